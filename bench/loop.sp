@@ -1,0 +1,32 @@
+unity-gain loop of the driver at five input levels, broken by series voltage injection
+
+.include ../spice/ale_output_driver.spice
+.include common.inc
+
+vin inx 0 {vdd/2}
+rin inx inp 1k
+vpd pdx 0 0
+rpd pdx pd 1k
+vtest testx 0 0
+rtest testx test 1k
+
+* injection in the feedback wire: the dc loop stays closed
+vinject inn out dc 0 ac 1
+
+xdut inp inn out tpin ibias pd test vdd vss vddo vsso ale_output_driver
+
+.control
+op
+let supply = v(vdd)
+set supply = "$&supply"
+foreach n 0 1 2 3 4
+  let level = 0.3 + $n / 4 * ($supply - 0.6)
+  alter vin dc = $&level
+  op
+  write loop_op{$n}.raw v(inp) v(out) i(vsso) i(vddo)
+  ac dec 40 1 1g
+  write loop_ac{$n}.raw v(out) v(inn)
+end
+.endc
+
+.end

@@ -1,0 +1,34 @@
+import re
+
+from figures import emit, run_folder, waves
+from measure import margins, point_faults, worst
+
+VOS_LIMIT_MV = 8
+IQ_RANGE_UA = (40, 250)
+PM_LIMIT_DEG = 45
+NAMES = ("lo", "mid", "hi")
+
+folder = run_folder()
+log = (folder / "run.log").read_text()
+found = re.findall(r"(?m)^iq_ua\s*=\s*(\S+)", log)
+if len(found) != 1:
+    raise SystemExit(f"run.log holds {len(found)} iq_ua lines, expected one")
+iq_ua = float(found[0])
+
+passed = IQ_RANGE_UA[0] <= iq_ua <= IQ_RANGE_UA[1]
+margins_deg = []
+for n, name in enumerate(NAMES):
+    point = waves(folder, f"mc_op{n}.raw")
+    v_out, v_in, i_sink, i_source = (float(point[key][0]) for key in ("v(out)", "v(inp)", "i(vsso)", "i(vddo)"))
+    vos_mv = 1e3 * (v_out - v_in)
+    emit(f"vos_{name}_mv", vos_mv)
+    # a sample whose point is off is a failed sample, not a missing one
+    faults = point_faults(v_out, v_in, i_sink, -i_source, idle=False)
+    for fault in faults:
+        print(f"sample fault at {name}: {fault}")
+    response = waves(folder, f"mc_ac{n}.raw")
+    loop = margins(response["frequency"], -response["v(out)"] / response["v(inn)"])
+    margins_deg.append(loop["pm_deg"])
+    passed = passed and not faults and abs(vos_mv) <= VOS_LIMIT_MV and loop["pm_deg"] >= PM_LIMIT_DEG
+emit("pm_deg", worst(margins_deg, "min")[1])
+emit("pass", int(passed))

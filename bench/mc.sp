@@ -1,0 +1,38 @@
+one mismatch sample of the driver: offset at three input levels, quiescent current, loop margins
+
+.include ../spice/ale_output_driver.spice
+.include common.inc
+
+vin inx 0 {vdd/2}
+rin inx inp 1k
+vpd pdx 0 0
+rpd pdx pd 1k
+vtest testx 0 0
+rtest testx test 1k
+
+* injection in the feedback wire: zero at dc, so the offsets are the closed loop's
+vinject inn out dc 0 ac 1
+
+xdut inp inn out tpin ibias pd test vdd vss vddo vsso ale_output_driver
+
+.control
+* idle current from a transient, input at mid-supply
+tran 10n 10u
+meas tran iq avg i(vsso) from=8u to=10u
+meas tran rail avg v(vdd) from=8u to=10u
+let iq_ua = iq * 1e6
+print iq_ua
+set supply = "$&rail"
+
+* 0.2 V, mid-supply and 0.2 V below the top rail
+foreach n 0 1 2
+  let level = 0.2 + $n / 2 * ($supply - 0.4)
+  alter vin dc = $&level
+  op
+  write mc_op{$n}.raw v(inp) v(out) i(vsso) i(vddo)
+  ac dec 40 1 1g
+  write mc_ac{$n}.raw v(out) v(inn)
+end
+.endc
+
+.end

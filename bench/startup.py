@@ -1,0 +1,53 @@
+import numpy as np
+
+from figures import emit, refuse, run_folder, waves
+from measure import point_faults, settling_time
+from measure._series import window_mean
+
+OUT_BAND_V = 10e-3
+IQ_BAND = 0.10
+FINAL_S = 2e-6
+INPUT_TOLERANCE_V = 10e-3
+
+record = waves(run_folder(), "startup.raw")
+t = record["time"]
+end = t[-1]
+faults = []
+
+
+def first_crossing(signal, level, falling):
+    crossed = signal <= level if falling else signal >= level
+    if not crossed.any():
+        raise SystemExit(f"the event signal never crosses {level:.3f} V")
+    k = int(np.argmax(crossed))
+    return float(np.interp(level, *(([signal[k], signal[k - 1]], [t[k], t[k - 1]]) if falling else ([signal[k - 1], signal[k]], [t[k - 1], t[k]]))))
+
+
+def event_time(name, origin, out, i_sink, i_source, v_in):
+    final_out, final_iq, final_source, final_in = (window_mean(t, wave, end - FINAL_S, end) for wave in (out, i_sink, i_source, v_in))
+    emit(f"{name}_out_v", final_out)
+    emit(f"{name}_isink_ua", 1e6 * final_iq)
+    emit(f"{name}_isource_ua", 1e6 * final_source)
+    # a driver that never started leaves the output where the load holds it, settled but wrong
+    if abs(final_out - final_in) > INPUT_TOLERANCE_V:
+        faults.append(f"{name}: output ends at {final_out:.4f} V, {1e3 * (final_out - final_in):.1f} mV from the input")
+    faults.extend(f"{name}: {fault}" for fault in point_faults(final_out, final_in, final_iq, final_source, idle=False))
+    if faults:
+        return None
+    t_out = settling_time(t, out, origin, OUT_BAND_V, final=final_out)
+    t_iq = settling_time(t, i_sink, origin, IQ_BAND * final_iq, final=final_iq)
+    value = max(t_out, t_iq)
+    emit(f"t_{name}_us", 1e6 * value)
+    return value
+
+
+vdd = float(np.max(record["v(vdd_b)"]))
+t_pd = first_crossing(record["v(pd_a)"], vdd / 2, falling=True)
+t_ramp = float(t[np.argmax(record["v(vdd_b)"] >= vdd)])
+times = [
+    event_time("pd", t_pd, record["v(out_a)"], record["i(vsso_a)"], -record["i(vddo_a)"], record["v(inp_a)"]),
+    event_time("ramp", t_ramp, record["v(out_b)"], record["i(vsso_b)"], -record["i(vddo_b)"], record["v(inp_b)"]),
+]
+if faults:
+    refuse(faults)
+emit("t_us", 1e6 * max(times))

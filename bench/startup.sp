@@ -1,0 +1,49 @@
+start-up of the driver: release of power-down, and a supply ramp
+
+.include ../spice/ale_output_driver.spice
+
+* both copies: input at 0.5 V, 10 uA bias, load to mid-supply, tester pin at mid-supply
+vmid mid 0 {vdd/2}
+vtpin tpin 0 {vdd/2}
+vin inx 0 0.5
+
+* power-down released at 10 us, supplies steady
+vdd_a vdd_a 0 {vdd}
+vddo_a vddo_a 0 {vdd}
+vss_a vss_a 0 0
+vsso_a vsso_a 0 0
+iib_a 0 ibx_a dc 10u
+rib_a ibx_a ibias_a 1k
+rin_a inx inp_a 1k
+vpd_a pdx_a 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
+rpd_a pdx_a pd_a 1k
+vtest_a testx_a 0 0
+rtest_a testx_a test_a 1k
+rload_a out_a mid 1k
+cload_a out_a mid 30p
+xpd inp_a out_a out_a tpin ibias_a pd_a test_a vdd_a vss_a vddo_a vsso_a ale_output_driver
+
+* supplies ramped from 0 to vdd over 10 us, power-down low
+vdd_b vdd_b 0 pwl(0 0 10u {vdd})
+vddo_b vddo_b 0 pwl(0 0 10u {vdd})
+vss_b vss_b 0 0
+vsso_b vsso_b 0 0
+iib_b 0 ibx_b dc 10u
+rib_b ibx_b ibias_b 1k
+rin_b inx inp_b 1k
+vpd_b pdx_b 0 0
+rpd_b pdx_b pd_b 1k
+vtest_b testx_b 0 0
+rtest_b testx_b test_b 1k
+rload_b out_b mid 1k
+cload_b out_b mid 30p
+xramp inp_b out_b out_b tpin ibias_b pd_b test_b vdd_b vss_b vddo_b vsso_b ale_output_driver
+
+.tran 5n 40u 0 5n
+
+.control
+run
+write startup.raw v(pd_a) v(inp_a) v(out_a) i(vsso_a) i(vddo_a) v(vdd_b) v(inp_b) v(out_b) i(vsso_b) i(vddo_b)
+.endc
+
+.end

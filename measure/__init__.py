@@ -1,0 +1,9 @@
+from .efficiency import efficiency
+from .loop import margins
+from .operating import point_faults
+from .rawfile import RawFileError, read
+from .settling import settling_time
+from .thd import harmonics, thd_dbc
+from .worst import worst
+
+__all__ = ["RawFileError", "efficiency", "harmonics", "margins", "point_faults", "read", "settling_time", "thd_dbc", "worst"]

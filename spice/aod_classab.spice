@@ -1,0 +1,28 @@
+* aod_classab: monticelli floating class-ab control
+.subckt aod_classab GP GN VABP VABN PD PDB VBN VBP VDD VSS
+
+* floating pair, two output-device fingers each at 8 uA
+xmap1 GN VABP GP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmap2 GN VABP GP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xman1 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
+xman2 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
+
+* pmos stack at 4 uA: one mp finger (4 uA a finger at iq) over one floating finger
+xmsp1 SP SP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmsp2 VABP VABP SP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmsk VABP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38
+
+* nmos stack at 4 uA: two mn fingers (2 uA a finger at iq) under one floating finger
+xmsn1 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
+xmsn2 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
+xmsn3 VABN VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
+xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=2 ad=0.81 as=0.81 pd=6.2 ps=6.2
+
+* power-down: both gate lines to their rails, so the floating pair is off
+xoffp VABP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffn VABN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire loads, dropped once drawn
+cwvabp VABP VDD 20f
+cwvabn VABN VSS 20f
+.ends aod_classab

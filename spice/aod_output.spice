@@ -1,0 +1,25 @@
+* aod_output: push-pull output stage with miller capacitors and the 1:50 replica
+.subckt aod_output GP GN OUT NREP PD PDB VDDO VSSO
+
+* mp: 25 fingers of 8 um, 0.85 mA at 150 mV with gp held near 0.6 V by the class-ab control
+xmp OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 mult=25 m=25 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* mn: 50 fingers of 7.5 um; the finger is sized by the replica's matching (2.6 um2)
+xmn OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 mult=50 m=50 ad=2.18 as=2.18 pd=15.6 ps=15.6
+
+* replica finger, inside the mn array
+xmnr NREP GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
+
+* miller capacitors, 3.2 pF each
+xccp GP OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xccn GN OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* power-down clamps
+xclp GP PDB VDDO VDDO sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcln GN PD VSSO VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire loads, dropped once drawn
+cwgp GP VDDO 50f
+cwgn GN VSSO 50f
+cwout OUT VSSO 100f
+.ends aod_output

@@ -1,0 +1,35 @@
+* aod_summing: folded-cascode summing stage with a floating current source
+.subckt aod_summing DNP DNM DPP DPM GP GN VABP VABN VBP VCP VCN VDD VSS
+
+* folds: the inp devices' drains land on the output branch (gp, gn)
+
+* pmos sources, 21 uA: 16 uA of class-ab current plus half the nmos tail at mid-supply
+xmsl DNM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16.8 l=2 ad=4.87 as=4.87 pd=34.2 ps=34.2
+xmsr DNP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16.8 l=2 ad=4.87 as=4.87 pd=34.2 ps=34.2
+
+* pmos cascodes, wide for a low vsg at ss and -40 C
+xmcl AL VCP DNM VDD sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xmcr GP VCP DNP VDD sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+
+* floating current source, a copy of the class-ab pair on the same gate lines
+xmfp1 BL VABP AL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmfp2 BL VABP AL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmfn1 AL VABN BL VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
+xmfn2 AL VABN BL VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
+
+* nmos cascodes
+xmkl BL VCN DPM VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xmkr GN VCN DPP VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+
+* nmos mirror, wide and long for a low vgs and matching
+xmml DPM BL VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xmmr DPP BL VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+* estimated wire loads, dropped once drawn
+cwfpl DNM VDD 20f
+cwfpr DNP VDD 20f
+cwfnl DPM VSS 20f
+cwfnr DPP VSS 20f
+cwal AL VSS 10f
+cwbl BL VSS 20f
+.ends aod_summing
