@@ -1,0 +1,194 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from rawwrite import write_raw
+
+
+def post(script, folder, *extra):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
+    done = subprocess.run([sys.executable, str(ROOT / "bench" / script), *extra], capture_output=True, text=True,
+                          env=environment, cwd=ROOT, timeout=60)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and " " not in name:
+            figures[name] = float(value)
+    return done.returncode, figures, done.stdout + done.stderr
+
+
+def loop_case(folder, margin_deg=60.0, bad_level=None):
+    f = np.logspace(0, 9, 361)
+    for n, level in enumerate((0.3, 0.6, 0.9, 1.2, 1.5)):
+        v_out = level + (0.3 if n == bad_level else 0.0001)
+        sink, source = (105e-6, 105e-6) if n == 2 else (400e-6, 60e-6)
+        write_raw(folder / f"loop_op{n}.raw", {"v(inp)": [level], "v(out)": [v_out], "i(vsso)": [sink], "i(vddo)": [-source]},
+                  plotname="Operating Point")
+        # two poles placed so that the margin is margin_deg, a worse one at the middle level
+        wanted = margin_deg - (5 if n == 2 else 0)
+        ugf = 4e6
+        p2 = ugf / math.tan(math.radians(90 - wanted))
+        s = 1j * f
+        loop = (ugf / 100) * 1e2 / (s + 1e-3 * ugf) * 1 / (1 + s / p2)
+        loop = loop * ugf / abs(loop[np.argmin(abs(f - ugf))]) / ugf
+        v_inn = np.ones_like(f, dtype=complex)
+        write_raw(folder / f"loop_ac{n}.raw", {"frequency": f + 0j, "v(out)": -loop * v_inn, "v(inn)": v_inn},
+                  plotname="AC Analysis")
+
+
+def test_loop_reports_the_worst_level(tmp_path):
+    loop_case(tmp_path)
+    code, figures, text = post("loop.py", tmp_path)
+    assert code == 0, text
+    levels = [figures[f"pm{n}_deg"] for n in range(5)]
+    assert figures["pm_deg"] == min(levels)
+    assert figures["pm_deg"] == pytest.approx(levels[2])
+    assert levels[2] < levels[0] - 3
+
+
+def test_loop_refuses_a_broken_operating_point(tmp_path):
+    loop_case(tmp_path, bad_level=4)
+    code, figures, text = post("loop.py", tmp_path)
+    assert code != 0
+    assert "pm_deg" not in figures
+    assert "refused" in text
+
+
+def test_loop_fails_on_a_missing_run(tmp_path):
+    loop_case(tmp_path)
+    (tmp_path / "loop_ac3.raw").unlink()
+    code, figures, _ = post("loop.py", tmp_path)
+    assert code != 0 and "pm_deg" not in figures
+
+
+def step_case(folder, tau=50e-9, clip=None):
+    t = np.concatenate((np.linspace(0, 10e-6, 200, endpoint=False), np.arange(10e-6, 30e-6 + 1e-12, 1e-9)))
+    out = np.full_like(t, 0.3)
+    rise = (t > 10e-6) & (t <= 20e-6)
+    fall = t > 20e-6
+    out[rise] = 1.3 - 1.0 * np.exp(-(t[rise] - 10e-6) / tau)
+    out[fall] = 0.3 + 1.0 * np.exp(-(t[fall] - 20e-6) / (2 * tau))
+    if clip is not None:
+        out = np.maximum(out, clip)
+    write_raw(folder / "step.raw", {"time": t, "v(inx)": np.where(rise, 1.3, 0.3), "v(out)": out})
+
+
+def test_step_times_each_edge(tmp_path):
+    step_case(tmp_path)
+    code, figures, text = post("step.py", tmp_path)
+    assert code == 0, text
+    assert figures["rise_us"] == pytest.approx(50e-3 * math.log(1000), rel=0.01)
+    assert figures["fall_us"] == pytest.approx(100e-3 * math.log(1000), rel=0.01)
+
+
+def test_step_refuses_a_clipped_output(tmp_path):
+    step_case(tmp_path, clip=0.45)
+    code, figures, text = post("step.py", tmp_path)
+    assert code != 0
+    assert "fall_us" not in figures and "final value" in text
+
+
+def startup_case(folder, started=True):
+    t = np.arange(0, 40e-6 + 1e-12, 5e-9)
+    vdd = 1.8
+    pd = np.where(t < 10e-6, vdd, 0.0)
+    ramp = np.minimum(t / 10e-6, 1.0) * vdd
+    on_pd = t > 10e-6
+    # the output reaches 0.5 V 1 us after power-down is released
+    out_pd = np.where(on_pd, 0.5 + 0.4 * np.exp(-np.clip(t - 10e-6, 0, None) / 0.2e-6), 0.9)
+    i_pd = np.where(on_pd, 450e-6 * (1 - np.exp(-np.clip(t - 10e-6, 0, None) / 0.1e-6)), 0.0)
+    out_ramp = np.full_like(t, 0.5)
+    i_ramp = np.full_like(t, 450e-6)
+    source = np.full_like(t, 50e-6)
+    if not started:
+        out_pd, i_pd = np.full_like(t, 0.9), np.zeros_like(t)
+    write_raw(folder / "startup.raw", {
+        "time": t, "v(pd_a)": pd, "v(inp_a)": np.full_like(t, 0.5), "v(out_a)": out_pd, "i(vsso_a)": i_pd,
+        "i(vddo_a)": -np.where(on_pd, source, 0.0) if started else np.zeros_like(t), "v(vdd_b)": ramp,
+        "v(inp_b)": np.full_like(t, 0.5), "v(out_b)": out_ramp, "i(vsso_b)": i_ramp, "i(vddo_b)": -source})
+
+
+def test_startup_times_the_power_down_release(tmp_path):
+    startup_case(tmp_path)
+    code, figures, text = post("startup.py", tmp_path)
+    assert code == 0, text
+    assert figures["t_pd_us"] == pytest.approx(0.2 * math.log(400 / 10), rel=0.02)
+    assert figures["t_us"] == pytest.approx(figures["t_pd_us"])
+
+
+def test_startup_refuses_a_driver_that_never_started(tmp_path):
+    startup_case(tmp_path, started=False)
+    code, figures, text = post("startup.py", tmp_path)
+    assert code != 0
+    assert "t_us" not in figures and "from the input" in text
+
+
+def test_func_takes_the_worst_pixel(tmp_path):
+    sys.path.insert(0, str(ROOT / "bench"))
+    from staircase import EDGE_S, PIXEL_S, PIXELS, START_S, levels
+
+    edges = START_S + np.arange(PIXELS + 1) * PIXEL_S
+    t = np.unique(np.concatenate((np.arange(0, edges[-1], 50e-9), edges, edges - EDGE_S, edges[:-1] + EDGE_S)))
+    index = np.clip(((t - START_S) // PIXEL_S).astype(int), 0, PIXELS - 1)
+    wanted = np.array(levels())[index]
+    out = wanted + np.where(index == 5, -3e-3, 0.5e-3)
+    write_raw(tmp_path / "func.raw", {"time": t, "v(inx)": wanted, "v(out)": out})
+    code, figures, text = post("func.py", tmp_path)
+    assert code == 0, text
+    assert figures["err_mv"] == pytest.approx(3.0, rel=1e-3)
+    write_raw(tmp_path / "func.raw", {"time": t, "v(inx)": wanted + 0.05, "v(out)": out})
+    assert post("func.py", tmp_path)[0] != 0
+
+
+def test_post_without_a_run_folder_fails(tmp_path):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    environment.pop("SIGNOFF_DIR", None)
+    done = subprocess.run([sys.executable, str(ROOT / "bench" / "thd.py")], capture_output=True, text=True,
+                          env=environment, cwd=ROOT, timeout=60)
+    assert done.returncode != 0
+
+
+def mc_case(folder, vos_mv=(1.0, -2.0, 3.0), iq_ua=60.0, margin_deg=70.0):
+    loop_case(folder, margin_deg=margin_deg)
+    for n, level in enumerate((0.2, 0.8, 1.4)):
+        write_raw(folder / f"mc_op{n}.raw", {"v(inp)": [level], "v(out)": [level + 1e-3 * vos_mv[n]],
+                                             "i(vsso)": [100e-6], "i(vddo)": [-100e-6]}, plotname="Operating Point")
+        (folder / f"mc_ac{n}.raw").write_text((folder / f"loop_ac{n}.raw").read_text())
+    (folder / "run.log").write_text(f"iq_ua = {iq_ua}\n" if iq_ua is not None else "no figure\n")
+
+
+@pytest.mark.parametrize("case, passed", [
+    ({}, 1),
+    ({"vos_mv": (1.0, 8.5, 3.0)}, 0),
+    ({"vos_mv": (-8.5, 1.0, 3.0)}, 0),
+    ({"iq_ua": 35.0}, 0),
+    ({"iq_ua": 260.0}, 0),
+    ({"margin_deg": 44.0}, 0),
+])
+def test_mc_sample_verdict(tmp_path, case, passed):
+    mc_case(tmp_path, **case)
+    code, figures, text = post("mc.py", tmp_path)
+    assert code == 0, text
+    assert figures["pass"] == passed
+
+
+def test_mc_without_its_idle_current_fails(tmp_path):
+    mc_case(tmp_path, iq_ua=None)
+    code, figures, _ = post("mc.py", tmp_path)
+    assert code != 0 and "pass" not in figures
+
+
+def test_thd_post_reads_a_planted_third(tmp_path):
+    t = np.linspace(0, 500e-6, 20001)
+    v = 0.9 + 0.5 * np.sin(2 * np.pi * 10e3 * t) + 0.5e-3 * np.sin(2 * np.pi * 30e3 * t)
+    write_raw(tmp_path / "thd.raw", {"time": t, "v(out)": v})
+    code, figures, text = post("thd.py", tmp_path)
+    assert code == 0, text
+    assert figures["thd_dbc"] == pytest.approx(-60, abs=0.1)
+    assert figures["h3_dbc"] == pytest.approx(-60, abs=0.1)
+    assert figures["h2_dbc"] < -100
