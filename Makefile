@@ -1,25 +1,35 @@
 CONFIG := signoff/driver.toml
-BENCHES := idd swing loop step thd testmode func startup noise
-PYTHON ?= python3
+BENCHES := idd swing loop step thd testmode func startup noise mc
+VENV := build/venv
+
+# post scripts run as python3 from PATH, so the venv comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+export PIP_NO_CACHE_DIR := 1
 
 .PHONY: sim test signoff staircase clean
 
-# the driver's benches at the typical corner
-sim:
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
-test:
-	$(PYTHON) -m pytest -q tests
+# the driver's benches at the typical corner, nominal devices
+sim: $(VENV)/installed
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+
+test: $(VENV)/installed
+	python3 -m pytest -q tests
 
 # every configuration in signoff/, whole, as CI runs it
-signoff:
+signoff: $(VENV)/installed
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-staircase:
-	$(PYTHON) bench/staircase.py
+staircase: $(VENV)/installed
+	python3 bench/staircase.py
 
 clean:
 	rm -rf build

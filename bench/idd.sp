@@ -20,6 +20,7 @@ let isupply = -(i(vdd) + i(vddo))
 meas tran idd avg isupply from=25u to=30u
 meas tran iq avg i(vsso) from=25u to=30u
 meas tran ipd avg isupply from=55u to=60u
+meas tran out_pd_v avg v(out) from=55u to=60u
 let idd_ua = idd * 1e6
 let iq_ua = iq * 1e6
 let ipd_ua = ipd * 1e6

@@ -13,10 +13,10 @@ xmsp2 VABP VABP SP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=
 xmsk VABP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38
 
 * nmos stack at 4 uA: two mn fingers (2 uA a finger at iq) under one floating finger
-xmsn1 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
-xmsn2 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
+xmsn1 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xmsn2 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
 xmsn3 VABN VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
-xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=2 ad=0.81 as=0.81 pd=6.2 ps=6.2
+xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.6 l=2 ad=1.62 as=1.62 pd=11.8 ps=11.8
 
 * power-down: both gate lines to their rails, so the floating pair is off
 xoffp VABP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -4,11 +4,12 @@
 * mp: 25 fingers of 8 um, 0.85 mA at 150 mV with gp held near 0.6 V by the class-ab control
 xmp OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 mult=25 m=25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* mn: 50 fingers of 7.5 um; the finger is sized by the replica's matching (2.6 um2)
-xmn OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 mult=50 m=50 ad=2.18 as=2.18 pd=15.6 ps=15.6
+* mn: 50 fingers of 15 um; the finger is sized by the replica's matching, not by the swing:
+* 7.5 um2 holds the replica within 15 % of the array at 3 sigma
+xmn OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 mult=50 m=50 ad=6.96 as=6.96 pd=48.6 ps=48.6
 
 * replica finger, inside the mn array
-xmnr NREP GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
+xmnr NREP GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
 
 * miller capacitors, 3.2 pF each
 xccp GP OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40

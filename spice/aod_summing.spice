@@ -4,8 +4,8 @@
 * folds: the inp devices' drains land on the output branch (gp, gn)
 
 * pmos sources, 21 uA: 16 uA of class-ab current plus half the nmos tail at mid-supply
-xmsl DNM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16.8 l=2 ad=4.87 as=4.87 pd=34.2 ps=34.2
-xmsr DNP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16.8 l=2 ad=4.87 as=4.87 pd=34.2 ps=34.2
+xmsl DNM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=33.6 l=2 ad=9.74 as=9.74 pd=67.8 ps=67.8
+xmsr DNP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=33.6 l=2 ad=9.74 as=9.74 pd=67.8 ps=67.8
 
 * pmos cascodes, wide for a low vsg at ss and -40 C
 xmcl AL VCP DNM VDD sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
