@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first circuit, by readers who had only the
+specification and the plan. Each case below held for the plan as written. Severity is high where a
+binding row fails, medium where yield or a later step is at risk, low where only a check is weakened.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - DR1
+     - At ss_cold the class-AB control limits the driving gate to about 1.0 V, so an output device sized
+       for a full-rail drive stops 0.3 V short of the rail.
+     - high
+     - MP and MN sized for 0.85 mA at 150 mV at the limited drive.
+     - swing bench, with V(GP) and V(GN), every corner
+   * - DR2
+     - Without gm control the crossover frequency halves where one pair conducts, and the tracking error
+       steps with the signal.
+     - high
+     - Tail-current switch, so the two pairs share one tail current.
+     - loop bench at five input levels; thd bench at every corner
+   * - DR3
+     - A model taking THD from each device's pulse gives large even harmonics that the push-pull
+       difference cancels.
+     - medium
+     - Pulses floored at Imin, push-pull difference through the load, divided by the loop gain.
+     - model test and model_agreement row (model not built yet)
+   * - DR4
+     - Input pairs of 20 um2 give 3.4 mV of offset sigma at 0.2 V and about 88 % yield.
+     - high
+     - PMOS pair of at least 80 um2, NMOS pair of at least 30 um2.
+     - mc bench at ss_cold, offsets at three levels per sample
+   * - DR5
+     - Long PMOS input devices raise VSG at ss_cold and open a dead band below mid-supply.
+     - high
+     - Input devices in weak inversion, PMOS pair at L = 0.35 um, tails at VDSAT of 0.1 V.
+     - loop and mc benches at ss_cold
+   * - DR6
+     - A settling time measured against a final value of the bench's choosing accepts a clipped output.
+     - medium
+     - Final value as the mean of the last 1 us of a 10 us hold, no figure 10 mV from the input.
+     - step bench; tests/test_posts.py (clipped case)
+   * - DR7
+     - A start-up timed from the start of a 10 us supply ramp measures the ramp.
+     - medium
+     - Each event timed from its own origin, both printed.
+     - startup bench; tests/test_posts.py
+   * - DR8
+     - A failed operating point silently becomes a transient one, and AC about a saturated point gives a
+       false margin; in power-down the bias source had no DC path.
+     - high
+     - Series voltage injection; each linearising bench checks V(OUT) - V(INP) and the output currents
+       and gives no figure when they are off; IBIAS keeps its diode in power-down.
+     - loop, noise and mc benches; tests/test_operating.py and tests/test_posts.py
+   * - DR9
+     - Default tolerances leave an interpolation floor of about -66 dBc between the budget and the limit.
+     - medium
+     - Maximum step 50 ns and reltol 1e-5 in the THD bench, proven on a linear network.
+     - tests/test_thd_floor.py
+   * - DR10
+     - The standard-threshold transmission gate is nearly off at mid-supply at ss_cold, and I(VSSO) also
+       carries the replica current.
+     - medium
+     - Wide gate, replica kept saturated, reference current I(VSSO) - I(TPIN).
+     - testmode bench with V(NREP), every corner
+   * - S1
+     - The random offset step between the pairs (about 2.2 mV sigma) is traced by the signal at the
+       hand-over; a quarter of parts miss -60 dBc while every row passes on nominal devices.
+     - high
+     - Hand-over centred at mid-supply by a divider at a third of VDD and spread over about 0.45 V by a
+       degenerated switch, so most of the step becomes gain error; both pairs doubled in area.
+     - project row thd_mismatch, 50 samples at every corner
+   * - S2
+     - No configuration of kind analog judges the drawn cells, so the rows after extraction gate nothing.
+     - high
+     - Not built yet: the drawn core and its configuration come with the layout. Until then every row is
+       the schematic's, and the gap is an open item.
+     - signoff/pending (drawn_core, extracted_rows)
+   * - S3
+     - The summing stage has no headroom at 1.6 V, slow and cold, and the tails cannot share the sources'
+       bias line.
+     - high
+     - One NMOS mirror of low VGS, fixed PMOS sources at VDSAT 0.15 V, the tails on a bias line of their
+       own.
+     - operating points at ss_cold at 0.2 V, mid-supply and 1.4 V (doc/failures.md); every row at ss_cold
+   * - S4
+     - The start-up row passes a driver that never starts, since the load holds the output still.
+     - high
+     - No start-up figure unless, after each event, the output ends within 10 mV of the input and both
+       output devices conduct. The suggested 40 to 250 uA window on I(VSSO) does not apply with the
+       input at 0.5 V, where the load takes 0.4 mA through MN.
+     - startup bench; tests/test_posts.py (a driver that never started)
+   * - S5
+     - One replica finger of 0.7 um2 reads outside 15 % on more than one part in ten, and the test-mode
+       row has no samples.
+     - medium
+     - Output fingers of 24 um by 0.5 um (12 um2 for the replica), MN of 50 such fingers.
+     - project row test_mode_mismatch, 50 samples at ss_cold
