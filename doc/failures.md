@@ -46,7 +46,7 @@ PMOS 168 um2). At ss_hot all 50 samples passed (worst -60.1 dBc) but 3 of 50 at 
 
 Fix, third attempt: 13 um of degeneration spreads the hand-over to about 0.45 V, and the divider at a
 third of VDD puts its centre within 50 mV of mid-supply at every corner. All 200 samples over the four
-corners pass; the worst is -63.0 dBc (tt, sample 13). Nominal THD at ss_hot went from -65.3 to -70.6 dBc.
+corners pass; the worst is -60.6 dBc (ff_cold). Nominal THD at ss_hot went from -65.3 to -70.6 dBc.
 
 ## Test-pin current on mismatch samples (project row test_mode_mismatch)
 
