@@ -4,8 +4,8 @@
 * mp: 25 fingers of 8 um, 0.85 mA at 150 mV with gp held near 0.6 V by the class-ab control
 xmp OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 mult=25 m=25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* mn: 50 fingers of 15 um; the finger is sized by the replica's matching, not by the swing:
-* 7.5 um2 holds the replica within 15 % of the array at 3 sigma
+* mn: 50 fingers of 24 um. the finger is sized by the replica's matching, not by the swing:
+* 12 um2 keeps the replica within 15 % of the array on every mismatch sample at -40 C
 xmn OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 mult=50 m=50 ad=6.96 as=6.96 pd=48.6 ps=48.6
 
 * replica finger, inside the mn array

@@ -1,9 +1,10 @@
 * aod_summing: folded-cascode summing stage with a floating current source
 .subckt aod_summing DNP DNM DPP DPM GP GN VABP VABN VBP VCP VCN VDD VSS
 
-* folds: the inp devices' drains land on the output branch (gp, gn)
+* the inp devices of both pairs fold into the output branch, the inn devices into the mirror branch
 
-* pmos sources, 21 uA: 16 uA of class-ab current plus half the nmos tail at mid-supply
+* pmos sources, 21 uA: 16 uA of class-ab current plus half the nmos tail at mid-supply.
+* the width is for a vdsat of 0.15 V, which leaves 0.1 V of margin at ss and -40 C
 xmsl DNM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=33.6 l=2 ad=9.74 as=9.74 pd=67.8 ps=67.8
 xmsr DNP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=33.6 l=2 ad=9.74 as=9.74 pd=67.8 ps=67.8
 
@@ -17,19 +18,19 @@ xmfp2 BL VABP AL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16
 xmfn1 AL VABN BL VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
 xmfn2 AL VABN BL VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
 
-* nmos cascodes
+* nmos cascodes, 10 to 20 uA
 xmkl BL VCN DPM VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
 xmkr GN VCN DPP VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
 
-* nmos mirror, wide and long for a low vgs and matching
+* nmos mirror, wide and long for a low vgs and for matching; its vgs sets the floating source's level
 xmml DPM BL VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xmmr DPP BL VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * estimated wire loads, dropped once drawn
-cwfpl DNM VDD 20f
-cwfpr DNP VDD 20f
-cwfnl DPM VSS 20f
-cwfnr DPP VSS 20f
+cwdnm DNM VDD 20f
+cwdnp DNP VDD 20f
+cwdpm DPM VSS 20f
+cwdpp DPP VSS 20f
 cwal AL VSS 10f
 cwbl BL VSS 20f
 .ends aod_summing

@@ -102,7 +102,7 @@ def test_plot_choice(raws):
 
 
 def test_hand_written_real():
-    vectors = read(CASES / "step.raw")
+    vectors = read(CASES / "step_raw.txt")
     assert list(vectors) == ["time", "v(out)", "i(vdd)"]
     assert np.array_equal(vectors["time"], [0, 1e-6, 2e-6, 4e-6])
     assert np.array_equal(vectors["v(out)"], [0, 0.25, 0.5, 0.75])
@@ -110,7 +110,7 @@ def test_hand_written_real():
 
 
 def test_hand_written_complex():
-    vectors = read(CASES / "lowpass.raw")
+    vectors = read(CASES / "lowpass_raw.txt")
     assert np.array_equal(vectors["frequency"], [1e3, 1e4])
     assert vectors["v(out)"] == pytest.approx(1 / (1 + 1j * vectors["frequency"] / 1e3), abs=1e-15)
 
@@ -192,7 +192,7 @@ def test_ascii_point_index_out_of_order_fails(raws, tmp_path):
 
 
 def test_nan_in_ascii_fails(tmp_path):
-    text = (CASES / "step.raw").read_text().replace("2.500000000000000e-01", "nan")
+    text = (CASES / "step_raw.txt").read_text().replace("2.500000000000000e-01", "nan")
     path = tmp_path / "nan.raw"
     path.write_text(text)
     with pytest.raises(RawFileError, match=r"NaN in v\(out\) at point 1"):
