@@ -16,6 +16,7 @@ xdut inp out out tpin ibias pd test vdd vss vddo vsso ale_output_driver
 .tran 5n 36u 0 5n
 
 .control
+set num_threads=1
 run
 write func.raw v(inx) v(out)
 .endc

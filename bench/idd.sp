@@ -15,6 +15,7 @@ xdut inp out out tpin ibias pd test vdd vss vddo vsso ale_output_driver
 .tran 10n 60u
 
 .control
+set num_threads=1
 run
 let isupply = -(i(vdd) + i(vddo))
 meas tran idd avg isupply from=25u to=30u

@@ -16,6 +16,7 @@ vinject inn out dc 0 ac 1
 xdut inp inn out tpin ibias pd test vdd vss vddo vsso ale_output_driver
 
 .control
+set num_threads=1
 op
 let supply = v(vdd)
 set supply = "$&supply"

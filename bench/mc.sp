@@ -16,6 +16,7 @@ vinject inn out dc 0 ac 1
 xdut inp inn out tpin ibias pd test vdd vss vddo vsso ale_output_driver
 
 .control
+set num_threads=1
 * idle current from a transient, input at mid-supply
 tran 10n 10u
 meas tran iq avg i(vsso) from=8u to=10u

@@ -13,6 +13,7 @@ rtest testx test 1k
 xdut inp out out tpin ibias pd test vdd vss vddo vsso ale_output_driver
 
 .control
+set num_threads=1
 op
 write noise_op.raw v(inp) v(out) i(vsso) i(vddo)
 noise v(out) vin dec 20 100 1meg

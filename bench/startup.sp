@@ -42,6 +42,7 @@ xramp inp_b out_b out_b tpin ibias_b pd_b test_b vdd_b vss_b vddo_b vsso_b ale_o
 .tran 5n 40u 0 5n
 
 .control
+set num_threads=1
 run
 write startup.raw v(pd_a) v(inp_a) v(out_a) i(vsso_a) i(vddo_a) v(vdd_b) v(inp_b) v(out_b) i(vsso_b) i(vddo_b)
 .endc

@@ -16,6 +16,7 @@ xdut inp out out tpin ibias pd test vdd vss vddo vsso ale_output_driver
 .tran 2n 30u 0 2n
 
 .control
+set num_threads=1
 run
 write step.raw v(inx) v(out)
 .endc

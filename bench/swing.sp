@@ -16,6 +16,7 @@ xdut inp out out tpin ibias pd test vdd vss vddo vsso ale_output_driver
 .tran 10n 30u
 
 .control
+set num_threads=1
 run
 meas tran out_low avg v(out) from=18u to=20u
 meas tran out_high avg v(out) from=28u to=30u

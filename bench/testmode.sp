@@ -16,6 +16,7 @@ xdut inp out out tpin ibias pd test vdd vss vddo vsso ale_output_driver
 .tran 10n 40u
 
 .control
+set num_threads=1
 run
 * vtpin sources the current that flows into the pin
 let itest = -i(vtpin)

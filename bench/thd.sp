@@ -18,6 +18,7 @@ xdut inp out out tpin ibias pd test vdd vss vddo vsso ale_output_driver
 .tran 50n 500u 90u 50n
 
 .control
+set num_threads=1
 run
 write thd.raw v(out)
 .endc

@@ -4,7 +4,7 @@
 * the inp devices of both pairs fold into the output branch, the inn devices into the mirror branch
 
 * pmos sources, 21 uA: 16 uA of class-ab current plus half the nmos tail at mid-supply.
-* the width is for a vdsat of 0.15 V, which leaves 0.1 V of margin at ss and -40 C
+* the width is for a vdsat of 0.15 V, which leaves 84 mV of margin at ss and -40 C
 xmsl DNM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=33.6 l=2 ad=9.74 as=9.74 pd=67.8 ps=67.8
 xmsr DNP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=33.6 l=2 ad=9.74 as=9.74 pd=67.8 ps=67.8
 

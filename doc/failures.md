@@ -14,8 +14,8 @@ loop predicts.
 
 Fix: every device of the class-AB loop (output fingers, floating pair, floating source, stacks) moved to
 L = 0.5 um, and both stack currents were trimmed to 3.5 uA. Iq is now 114 uA at tt, 65 uA at ss_cold,
-93 uA at ss_hot and 142 uA at ff_cold (testmode bench, nominal devices). The spread that remains follows
-the supply, through the same effect.
+93 uA at ss_hot and 142 uA at ff_cold (testmode bench, nominal devices). The spread that remains rises
+with the supply, but no run has yet separated the supply from the process corner.
 
 ## Operating-point guard refused a healthy loop
 
@@ -41,8 +41,8 @@ hand-over sat at 0.97 V at 1.6 V (0.17 V above mid-supply, hence the even harmon
 
 Second attempt: the hand-over reference became a resistive divider at 3/8 of VDD, the tail switch got
 8 um of res_high_po as degeneration and a 160 um width, and both pairs doubled in area (NMOS 60 um2,
-PMOS 168 um2). At ss_hot all 50 samples passed (worst -60.1 dBc) but 3 of 50 at ff_cold did not
-(worst -60.5 dBc): the hand-over was still narrow at -40 C.
+PMOS 168 um2). At ss_hot all 50 samples passed (worst -60.1 dBc) but 3 of 50 at ff_cold did not: the
+hand-over was still narrow at -40 C.
 
 Fix, third attempt: 13 um of degeneration spreads the hand-over to about 0.45 V, and the divider at a
 third of VDD puts its centre within 50 mV of mid-supply at every corner. All 200 samples over the four
@@ -56,11 +56,12 @@ against the 15 % limit; the signed error had a sigma of about 7 %.
 Cause: the replica finger runs in weak inversion at -40 C (gm/Id near 35 /V), so its threshold mismatch
 against the array maps almost fully onto the ratio.
 
-Second attempt: fingers of 15 um (7.5 um2) gave 2 of 50 outside, worst 15.6 %. The sample set moves with
-the netlist, so the count did not fall with the area.
+Second attempt: fingers of 15 um (7.5 um2) gave 2 of 50 outside, worst 15.6 %, and the signed error's
+sigma stayed near 7 % instead of the 5 % that the area predicts.
 
 Fix, third attempt: fingers of 24 um (12 um2), MN now 1200 um in 50 fingers. The worst of 50 samples is
-13.1 %. The larger MN loads GN with about 5 pF; the worst phase margin moved from 70.2 to 67.0 deg.
+13.1 %. The larger MN puts about 5 pF of gate capacitance on GN (estimated from its gate area); the
+worst phase margin is 67.0 deg (ff_cold), against 70.2 deg with the first-cut fingers.
 
 ## Summing-stage sources close to triode at ss_cold
 
@@ -70,8 +71,9 @@ Symptom: at ss_cold, mid-supply input, the PMOS summing sources had VSD = 0.244 
 Cause: the standard PMOS cascode needs about 1.15 V of VSG at -40 C, so its gate line VCP sits near
 0.1 V and the source is left with what remains of 1.6 V.
 
-Fix: sources (and every device on VBP) doubled in width, VDSAT 0.148 V. At 0.2 V, mid-supply and 1.4 V
-input the margin of every summing and tail device is now at least 0.1 V at ss_cold.
+Fix: sources (and every device on VBP) doubled in width, VDSAT 0.148 V. At ss_cold, with the input at
+0.2 V, mid-supply and 1.4 V, every summing device now has at least 84 mV of VDS above its VDSAT (the
+sources at 0.2 V), and each tail at least 0.15 V wherever it carries current.
 
 ## Input noise (stretch row noise, still missed)
 
