@@ -22,6 +22,7 @@ for n, name in enumerate(NAMES):
     v_out, v_in, i_sink, i_source = (float(point[key][0]) for key in ("v(out)", "v(inp)", "i(vsso)", "i(vddo)"))
     vos_mv = 1e3 * (v_out - v_in)
     emit(f"vos_{name}_mv", vos_mv)
+    emit(f"isink_{name}_ua", 1e6 * i_sink)
     # a sample whose point is off is a failed sample, not a missing one
     faults = point_faults(v_out, v_in, i_sink, -i_source, idle=False)
     for fault in faults:

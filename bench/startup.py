@@ -1,8 +1,7 @@
 import numpy as np
 
 from figures import emit, refuse, run_folder, waves
-from measure import point_faults, settling_time
-from measure._series import window_mean
+from measure import point_faults, settling_time, window_mean
 
 OUT_BAND_V = 10e-3
 IQ_BAND = 0.10
@@ -15,12 +14,14 @@ end = t[-1]
 faults = []
 
 
-def first_crossing(signal, level, falling):
-    crossed = signal <= level if falling else signal >= level
-    if not crossed.any():
-        raise SystemExit(f"the event signal never crosses {level:.3f} V")
-    k = int(np.argmax(crossed))
-    return float(np.interp(level, *(([signal[k], signal[k - 1]], [t[k], t[k - 1]]) if falling else ([signal[k - 1], signal[k]], [t[k - 1], t[k]]))))
+def first_crossing(signal, level):
+    """Time at which a falling signal first reaches level, interpolated."""
+    below = np.flatnonzero(signal <= level)
+    if not below.size or below[0] == 0:
+        raise SystemExit(f"the event signal does not fall through {level:.3f} V during the run")
+    k = below[0]
+    share = (signal[k - 1] - level) / (signal[k - 1] - signal[k])
+    return float(t[k - 1] + share * (t[k] - t[k - 1]))
 
 
 def event_time(name, origin, out, i_sink, i_source, v_in):
@@ -42,7 +43,7 @@ def event_time(name, origin, out, i_sink, i_source, v_in):
 
 
 vdd = float(np.max(record["v(vdd_b)"]))
-t_pd = first_crossing(record["v(pd_a)"], vdd / 2, falling=True)
+t_pd = first_crossing(record["v(pd_a)"], vdd / 2)
 t_ramp = float(t[np.argmax(record["v(vdd_b)"] >= vdd)])
 times = [
     event_time("pd", t_pd, record["v(out_a)"], record["i(vsso_a)"], -record["i(vddo_a)"], record["v(inp_a)"]),

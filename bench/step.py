@@ -1,6 +1,5 @@
 from figures import emit, refuse, run_folder, waves
-from measure import settling_time
-from measure._series import window_mean
+from measure import settling_time, window_mean
 
 BAND_V = 1e-3
 FINAL_TOLERANCE_V = 10e-3

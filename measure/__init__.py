@@ -1,3 +1,4 @@
+from ._series import window_mean
 from .efficiency import efficiency
 from .loop import margins
 from .operating import point_faults
@@ -6,4 +7,4 @@ from .settling import settling_time
 from .thd import harmonics, thd_dbc
 from .worst import worst
 
-__all__ = ["RawFileError", "efficiency", "harmonics", "margins", "point_faults", "read", "settling_time", "thd_dbc", "worst"]
+__all__ = ["RawFileError", "efficiency", "harmonics", "margins", "point_faults", "read", "settling_time", "thd_dbc", "window_mean", "worst"]

@@ -59,3 +59,15 @@ def test_planted_third_through_the_network(run):
     assert fundamental == pytest.approx(0.5 * gain[0], rel=1e-3)
     assert third == pytest.approx(0.5e-3 * gain[-1], rel=1e-2)
     assert second < 1e-5 * fundamental
+
+
+def test_thd_bench_runs_with_the_proven_options():
+    bench = (DECK.parent / "thd.sp").read_text().lower()
+    floor = DECK.read_text().lower()
+    options = [re.search(r"^\.options\b.*$", text, re.M) for text in (bench, floor)]
+    assert all(options) and options[0].group(0) == options[1].group(0)
+    steps = [re.search(r"^\.tran\s+(\S+)\s+\S+\s+\S+\s+(\S+)", text, re.M) for text in (bench, floor)]
+    assert all(steps) and steps[0].groups() == steps[1].groups()
+    post = (DECK.parent / "thd.py").read_text()
+    assert float(re.search(r"^F0_HZ = (\S+)$", post, re.M).group(1)) == F0
+    assert int(re.search(r"^PERIODS = (\d+)$", post, re.M).group(1)) == PERIODS
