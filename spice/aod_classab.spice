@@ -1,7 +1,7 @@
 * aod_classab: monticelli floating class-ab control
 .subckt aod_classab GP GN VABP VABN PD PDB VBN VBP VDD VSS
 
-* floating pair, two output-device fingers each at 8 uA
+* floating pair, two fingers a side at 8 uA; the pmos finger is mp's, the nmos finger the stack's
 xmap1 GN VABP GP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmap2 GN VABP GP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xman1 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6

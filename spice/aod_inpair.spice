@@ -19,7 +19,7 @@ xmpt TP VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 p
 * above vref the switch takes the tail current and hands it to the nmos pair,
 * so the two pairs share one current and the total gm stays flat in weak inversion.
 * the switch is lvt so that its vsg tracks the pair's. its degeneration spreads the
-* hand-over over about 0.4 V, which turns most of the offset step into gain error
+* hand-over over about 0.45 V, which turns most of the offset step into gain error
 xmsw SWD VREF SWS TP sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xrsw TP SWS VSS sky130_fd_pr__res_high_po w=0.35 l=13
 xmnd SWD SWD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6

@@ -26,7 +26,7 @@ xmkr GN VCN DPP VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60
 xmml DPM BL VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xmmr DPP BL VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
-* estimated wire loads, dropped once drawn
+* estimated wire loads, dropped once drawn; aod_inpair carries the other half of each fold net
 cwdnm DNM VDD 20f
 cwdnp DNP VDD 20f
 cwdpm DPM VSS 20f
