@@ -19,6 +19,7 @@ for n in range(LEVELS):
     found = margins(response["frequency"], -response["v(out)"] / response["v(inn)"])
     emit(f"pm{n}_deg", found["pm_deg"])
     emit(f"ugf{n}_mhz", 1e-6 * found["ugf_hz"])
+    emit(f"a0{n}_db", found["a0_db"])
     results.append(found)
 
 if faults:

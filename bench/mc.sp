@@ -25,6 +25,9 @@ let iq_ua = iq * 1e6
 print iq_ua
 set supply = "$&rail"
 
+* the sky130 body networks leave the default operating point short of kcl by tens of uA
+option reltol=1e-6 vntol=1e-10 abstol=1e-15
+
 * 0.2 V, mid-supply and 0.2 V below the top rail
 foreach n 0 1 2
   let level = 0.2 + $n / 2 * ($supply - 0.4)

@@ -15,7 +15,7 @@ xoffn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 
 * vbp: 10 uA into a pmos diode at the summing sources' density
 xsnkp VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiop VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xdiop VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=128.6 ps=128.6
 xoffp VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vbpt: the input tail runs at low vdsat, so it has its own diode
@@ -24,15 +24,16 @@ xsnkt VBPT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xdiot VBPT VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xofft VBPT PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vcp: narrow pmos diode, one vdsat below the sources at tt.
-* at ss and -40 C it sits near 0.1 V, its sink in triode
-xsnkc VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdioc VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vcp: a copy of the summing cascode at its density under 10 uA through 19 kOhm.
+* the summing sources keep that 0.19 V across them and the cascodes take the rest of vsg(mp)
+xsnkc VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrc VDD RC VSS sky130_fd_pr__res_high_po w=0.35 l=18
+xdioc VCP VCP RC VDD sky130_fd_pr__pfet_01v8 w=67 l=0.5 ad=19.4 as=19.4 pd=134.6 ps=134.6
 xoffc VCP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vcn: narrow nmos diode, fed with 10 uA from vbp
-xsrcc VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdion VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vcn: narrow nmos diode, fed with 5 uA from vbp
+xsrcc VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xdion VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.38 as=0.38 pd=3.18 ps=3.18
 xoffcn VCN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads, dropped once drawn

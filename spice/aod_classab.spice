@@ -1,29 +1,41 @@
 * aod_classab: monticelli floating class-ab control
 .subckt aod_classab GP GN VABP VABN PD PDB VBN VBP VDD VSS
 
-* floating pair, two fingers a side at 8 uA; the pmos finger is mp's, the nmos finger the stack's
-xmap1 GN VABP GP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmap2 GN VABP GP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* floating pair. the pmos fingers sit in a well tied to gp, so they have no body effect, and run
+* at half the density of the stack's floating finger to leave vsg to mp at -40 C
+xmap1 GN VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmap2 GN VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmap3 GN VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmap4 GN VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xman1 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
 xman2 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
 
-* pmos stack: one mp finger over one floating finger.
-* 3.5 uA rather than the 4 uA of an mp finger at iq, since mp runs at a higher vds
-xmsp1 SP SP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmsp2 VABP VABP SP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmsk VABP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38
+* pmos stack: one mp finger over two floating fingers in a well of their own
+xmsp1 SP SP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmsp2 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmsp3 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* nmos stack: two mn fingers under one floating finger, 3.5 uA for the same reason
-xmsn1 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
-xmsn2 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
-xmsn3 VABN VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
-xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.6 l=2 ad=1.62 as=1.62 pd=11.8 ps=11.8
+* pmos stack sink, a 1:1 copy of its own diode at low density.
+* a vdsat near 50 mV keeps it saturated with vabp at 0.15 V, slow and cold
+xmsb SB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=26.6 l=2 ad=7.71 as=7.71 pd=53.8 ps=53.8
+xmkd SB SB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xmsk VABP SB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+
+* nmos stack: three mn fingers under one floating finger
+xmsn1 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xmsn2 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xmsn3 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xmsn4 VABN VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
+xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=26.6 l=2 ad=7.71 as=7.71 pd=53.8 ps=53.8
 
 * power-down: both gate lines to their rails, so the floating pair is off
 xoffp VABP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffn VABN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffs SB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads, dropped once drawn
 cwvabp VABP VDD 20f
 cwvabn VABN VSS 20f
+cwsp SP VDD 20f
+cwsb SB VSS 10f
 .ends aod_classab

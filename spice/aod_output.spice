@@ -1,15 +1,16 @@
 * aod_output: push-pull output stage with miller capacitors and the 1:50 replica
 .subckt aod_output GP GN OUT NREP PD PDB VDDO VSSO
 
-* mp: 25 fingers of 8 um, 0.85 mA at 150 mV with gp held near 0.6 V by the class-ab control
-xmp OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 mult=25 m=25 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* mp: 16 fingers of 8 um by 1 um. the long, dense finger keeps vsg near 0.4 V at fs and 85 C,
+* which is the headroom of the summing source and cascode above gp
+xmp OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=8 l=1 mult=16 m=16 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* mn: 50 fingers of 24 um. the finger is sized by the replica's matching, not by the swing:
+* mn: 50 fingers of 12 um by 1 um. the finger is sized by the replica's matching, not by the swing:
 * 12 um2 keeps the replica within 15 % of the array on every mismatch sample at -40 C
-xmn OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 mult=50 m=50 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xmn OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=12 l=1 mult=50 m=50 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * replica finger, inside the mn array
-xmnr NREP GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xmnr NREP GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * miller capacitors, 3.2 pF each
 xccp GP OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40

@@ -4,17 +4,20 @@
 * the inp devices of both pairs fold into the output branch, the inn devices into the mirror branch
 
 * pmos sources, 21 uA: 16 uA of class-ab current plus half the nmos tail at mid-supply.
-* the width is for a vdsat of 0.15 V, which leaves 84 mV of margin at ss and -40 C
-xmsl DNM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=33.6 l=2 ad=9.74 as=9.74 pd=67.8 ps=67.8
-xmsr DNP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=33.6 l=2 ad=9.74 as=9.74 pd=67.8 ps=67.8
+* source and cascode share the vsg of mp, about 0.4 V at fs and 85 C, so both run near
+* 0.15 uA/um: vdsat 0.11 V and 0.075 V there
+xmsl DNM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=134.4 l=2 ad=39 as=39 pd=269.4 ps=269.4
+xmsr DNP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=134.4 l=2 ad=39 as=39 pd=269.4 ps=269.4
 
-* pmos cascodes, wide for a low vsg at ss and -40 C
-xmcl AL VCP DNM VDD sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xmcr GP VCP DNP VDD sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* pmos cascodes
+xmcl AL VCP DNM VDD sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
+xmcr GP VCP DNP VDD sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
 
 * floating current source, a copy of the class-ab pair on the same gate lines
-xmfp1 BL VABP AL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmfp2 BL VABP AL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmfp1 BL VABP AL AL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmfp2 BL VABP AL AL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmfp3 BL VABP AL AL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmfp4 BL VABP AL AL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmfn1 AL VABN BL VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
 xmfn2 AL VABN BL VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
 
@@ -23,8 +26,8 @@ xmkl BL VCN DPM VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60
 xmkr GN VCN DPP VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
 
 * nmos mirror, wide and long for a low vgs and for matching; its vgs sets the floating source's level
-xmml DPM BL VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xmmr DPP BL VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xmml DPM BL VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmmr DPP BL VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * estimated wire loads, dropped once drawn; aod_inpair carries the other half of each fold net
 cwdnm DNM VDD 20f
