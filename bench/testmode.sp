@@ -1,4 +1,4 @@
-test mode: replica current at the test pin against the output nmos current
+test mode: replica current at the test pin against the output nmos current, and test-pin leakage
 
 .include ../spice/ale_output_driver.spice
 .include common.inc
@@ -17,19 +17,92 @@ xdut inp out out tpin ibias pd test vdd vss vddo vsso ale_output_driver
 
 .control
 set num_threads=1
+* a failed meas keeps its old value and a window past the end of the run reads 0:
+* every figure starts from a sentinel and is printed only when the run reached its window
+let bad = 1e30
+
+* test mode, pin at mid-supply, then isolated at mid-supply
 run
+let vsup = v(vdd)[0]
+set vsup = "$&vsup"
+let tend = time[length(time) - 1]
 * vtpin sources the current that flows into the pin
 let itest = -i(vtpin)
 let imn = i(vsso) - itest
+let itest_a = bad
+let imn_a = bad
+let nrep_a = bad
+let lmid_a = bad
 meas tran itest_a avg itest from=18u to=20u
 meas tran imn_a avg imn from=18u to=20u
-meas tran nrep_v avg v(xdut.nrep) from=18u to=20u
-meas tran leak avg itest from=38u to=40u
-let itest_ua = itest_a * 1e6
-let iq_ua = imn_a * 1e6
-let err_pct = abs(50 * itest_a - imn_a) / imn_a * 100
-let tpin_leak_na = leak * 1e9
-print itest_ua iq_ua err_pct tpin_leak_na
+meas tran nrep_a avg v(xdut.nrep) from=18u to=20u
+meas tran lmid_a avg itest from=38u to=40u
+let done = tend gt 39.99u
+let ok_test = done and (itest_a lt bad) and (imn_a lt bad) and (nrep_a lt bad)
+let ok_mid = done and (lmid_a lt bad)
+if ok_test
+  let itest_ua = itest_a * 1e6
+  let iq_ua = imn_a * 1e6
+  let err_pct = abs(50 * itest_a - imn_a) / imn_a * 100
+  let tpin_iq_ua = 50 * itest_a * 1e6
+  let nrep_v = nrep_a
+  print itest_ua iq_ua err_pct tpin_iq_ua nrep_v
+else
+  echo "test-mode figures not measured"
+end
+set lmid = "$&lmid_a"
+set okm = "$&ok_mid"
+
+* isolated, pin held at each rail, test low from the start
+alter @vtest[pwl] = [ 0 0 20u 0 ]
+alter vtpin dc = 0
+tran 10n 20u
+let tend = time[length(time) - 1]
+let ileak = -i(vtpin)
+let lvss_a = bad
+meas tran lvss_a avg ileak from=18u to=20u
+let ok_vss = (tend gt 19.99u) and (lvss_a lt bad)
+set lvss = "$&lvss_a"
+set oks = "$&ok_vss"
+
+alter vtpin dc = $vsup
+tran 10n 20u
+let tend = time[length(time) - 1]
+let ileak = -i(vtpin)
+let lvdd_a = bad
+meas tran lvdd_a avg ileak from=18u to=20u
+let ok_vdd = (tend gt 19.99u) and (lvdd_a lt bad)
+
+let lmid = $lmid
+let lvss = $lvss
+let lvdd = lvdd_a
+let okm = $okm
+let oks = $oks
+if okm
+  let tpin_leak_mid_na = lmid * 1e9
+  print tpin_leak_mid_na
+end
+if oks
+  let tpin_leak_vss_na = lvss * 1e9
+  print tpin_leak_vss_na
+end
+if ok_vdd
+  let tpin_leak_vdd_na = lvdd * 1e9
+  print tpin_leak_vdd_na
+end
+if okm and oks and ok_vdd
+  let worst = abs(lmid)
+  if abs(lvss) gt worst
+    let worst = abs(lvss)
+  end
+  if abs(lvdd) gt worst
+    let worst = abs(lvdd)
+  end
+  let tpin_leak_na = worst * 1e9
+  print tpin_leak_na
+else
+  echo "test-pin leakage not measured at every pin level"
+end
 .endc
 
 .end
