@@ -85,3 +85,18 @@ device. The mirror runs in moderate inversion, so its gm is larger than the inpu
 
 Not fixed yet: degeneration of the mirror costs the headroom that the ss_cold budget leaves to the
 floating current source, and a longer mirror raises its VGS. The row is a stretch row and gates nothing.
+
+## Test pin leaking when isolated (design review R6, project row tpin_leak)
+
+Symptom: with TEST low and the test pin held at VDD, 1548 nA flowed into the pin at ff, 1.98 V, 85 C
+(`--corner ff_cold --at temp=85`) and 4.0 nA at tt, against 10 nA. The testmode bench had looked at mid-supply
+alone, where the same gate leaks 0.02 nA.
+
+Cause: the transmission gate's PMOS (40 um by 0.15 um) holds the full supply between the pin and the replica
+drain, which the replica keeps at VSS. pfet_01v8 at L = 0.15 um leaks about 40 nA/um there; at 0.25 um it
+leaks 0.24 pA/um. The NMOS at 0.15 um leaks 3 pA/um.
+
+Fix: both gate devices at L = 0.5 um, the PMOS at 20 um. The worst leakage over the five corners and the
+ff 85 C point is 0.10 nA (ff, 1.98 V, 85 C, pin at VDD). The NMOS's threshold does not rise with its length,
+so at ss_cold it still drops 7 mV (V(NREP) 0.793 V); the worst of 50 mismatch samples there reads 13.05 %,
+as before.
