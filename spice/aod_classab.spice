@@ -15,13 +15,13 @@ xmsp1 SP SP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 
 xmsp2 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmsp3 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* pmos stack sink, a 1:1 copy of its own diode at low density.
-* a vdsat near 50 mV keeps it saturated with vabp at 0.15 V, slow and cold
-xmsb SB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=26.6 l=2 ad=7.71 as=7.71 pd=53.8 ps=53.8
-xmkd SB SB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
-xmsk VABP SB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+* pmos stack sink: three mn fingers copying the nmos stack, so one source sets both stacks.
+* in weak inversion they stay saturated with vabp at 0.15 V, slow and cold
+xmsk1 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xmsk2 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xmsk3 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
-* nmos stack: three mn fingers under one floating finger
+* nmos stack: three mn fingers under one floating finger, fed from vbp
 xmsn1 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 xmsn2 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 xmsn3 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
@@ -31,11 +31,10 @@ xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=26.6 l=2 ad=7.71 as=7.71 pd=53.8
 * power-down: both gate lines to their rails, so the floating pair is off
 xoffp VABP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffn VABN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffs SB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads, dropped once drawn
 cwvabp VABP VDD 20f
 cwvabn VABN VSS 20f
 cwsp SP VDD 20f
-cwsb SB VSS 10f
+cwsn SN VSS 10f
 .ends aod_classab
