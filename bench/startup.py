@@ -14,12 +14,12 @@ end = t[-1]
 faults = []
 
 
-def first_crossing(signal, level):
-    """Time at which a falling signal first reaches level, interpolated."""
-    below = np.flatnonzero(signal <= level)
-    if not below.size or below[0] == 0:
-        raise SystemExit(f"the event signal does not fall through {level:.3f} V during the run")
-    k = below[0]
+def first_crossing(signal, level, rising=False):
+    """Time at which a signal first passes level (falling unless rising), interpolated."""
+    past = np.flatnonzero(signal >= level if rising else signal <= level)
+    if not past.size or past[0] == 0:
+        raise SystemExit(f"the event signal does not {'rise' if rising else 'fall'} through {level:.3g} during the run")
+    k = past[0]
     share = (signal[k - 1] - level) / (signal[k - 1] - signal[k])
     return float(t[k - 1] + share * (t[k] - t[k - 1]))
 
@@ -45,9 +45,12 @@ def event_time(name, origin, out, i_sink, i_source, v_in):
 vdd = float(np.max(record["v(vdd_b)"]))
 t_pd = first_crossing(record["v(pd_a)"], vdd / 2)
 t_ramp = float(t[np.argmax(record["v(vdd_b)"] >= vdd)])
+bias = record["i(vib_c)"]
+t_bias = first_crossing(bias, np.max(bias) / 2, rising=True)
 times = [
     event_time("pd", t_pd, record["v(out_a)"], record["i(vsso_a)"], -record["i(vddo_a)"], record["v(inp_a)"]),
     event_time("ramp", t_ramp, record["v(out_b)"], record["i(vsso_b)"], -record["i(vddo_b)"], record["v(inp_b)"]),
+    event_time("bias", t_bias, record["v(out_c)"], record["i(vsso_c)"], -record["i(vddo_c)"], record["v(inp_c)"]),
 ]
 if faults:
     refuse(faults)

@@ -1,4 +1,4 @@
-start-up of the driver: release of power-down, and a supply ramp
+start-up of the driver: release of power-down, a supply ramp, and the bias arriving last
 
 .include ../spice/ale_output_driver.spice
 
@@ -39,12 +39,30 @@ rload_b out_b mid 1k
 cload_b out_b mid 30p
 xramp inp_b out_b out_b tpin ibias_b pd_b test_b vdd_b vss_b vddo_b vsso_b ale_output_driver
 
+* supplies steady, power-down low, the bias arriving at 10 us.
+* the driver needs ibias whenever pd is low; until it comes leakage drives the gates
+vdd_c vdd_c 0 {vdd}
+vddo_c vddo_c 0 {vdd}
+vss_c vss_c 0 0
+vsso_c vsso_c 0 0
+iib_c 0 ibx_c pwl(0 0 10u 0 10.001u 10u)
+vib_c ibx_c iby_c 0
+rib_c iby_c ibias_c 1k
+rin_c inx inp_c 1k
+vpd_c pdx_c 0 0
+rpd_c pdx_c pd_c 1k
+vtest_c testx_c 0 0
+rtest_c testx_c test_c 1k
+rload_c out_c mid 1k
+cload_c out_c mid 30p
+xbias inp_c out_c out_c tpin ibias_c pd_c test_c vdd_c vss_c vddo_c vsso_c ale_output_driver
+
 .tran 5n 40u 0 5n
 
 .control
 set num_threads=1
 run
-write startup.raw v(pd_a) v(inp_a) v(out_a) i(vsso_a) i(vddo_a) v(vdd_b) v(inp_b) v(out_b) i(vsso_b) i(vddo_b)
+write startup.raw v(pd_a) v(inp_a) v(out_a) i(vsso_a) i(vddo_a) v(vdd_b) v(inp_b) v(out_b) i(vsso_b) i(vddo_b) i(vib_c) v(inp_c) v(out_c) i(vsso_c) i(vddo_c)
 .endc
 
 .end

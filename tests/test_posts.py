@@ -105,12 +105,18 @@ def startup_case(folder, started=True):
     out_ramp = np.full_like(t, 0.5)
     i_ramp = np.full_like(t, 450e-6)
     source = np.full_like(t, 50e-6)
+    # the bias arrives at 10 us; the output comes back from the bottom rail 0.3 us later
+    bias = np.where(t < 10e-6, 0.0, 10e-6)
+    out_bias = np.where(on_pd, 0.5 - 0.49 * np.exp(-np.clip(t - 10e-6, 0, None) / 0.3e-6), 0.01)
+    i_bias = np.where(on_pd, 450e-6, 900e-6)
     if not started:
         out_pd, i_pd = np.full_like(t, 0.9), np.zeros_like(t)
     write_raw(folder / "startup.raw", {
         "time": t, "v(pd_a)": pd, "v(inp_a)": np.full_like(t, 0.5), "v(out_a)": out_pd, "i(vsso_a)": i_pd,
         "i(vddo_a)": -np.where(on_pd, source, 0.0) if started else np.zeros_like(t), "v(vdd_b)": ramp,
-        "v(inp_b)": np.full_like(t, 0.5), "v(out_b)": out_ramp, "i(vsso_b)": i_ramp, "i(vddo_b)": -source})
+        "v(inp_b)": np.full_like(t, 0.5), "v(out_b)": out_ramp, "i(vsso_b)": i_ramp, "i(vddo_b)": -source,
+        "i(vib_c)": bias, "v(inp_c)": np.full_like(t, 0.5), "v(out_c)": out_bias, "i(vsso_c)": i_bias,
+        "i(vddo_c)": -source})
 
 
 def test_startup_times_the_power_down_release(tmp_path):
@@ -118,7 +124,8 @@ def test_startup_times_the_power_down_release(tmp_path):
     code, figures, text = post("startup.py", tmp_path)
     assert code == 0, text
     assert figures["t_pd_us"] == pytest.approx(0.2 * math.log(400 / 10), rel=0.02)
-    assert figures["t_us"] == pytest.approx(figures["t_pd_us"])
+    assert figures["t_bias_us"] == pytest.approx(0.3 * math.log(490 / 10), rel=0.02)
+    assert figures["t_us"] == pytest.approx(figures["t_bias_us"])
 
 
 def test_startup_refuses_a_driver_that_never_started(tmp_path):
