@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed twice before and during the first circuit, by readers who had only the
-specification and the plan. Each case below held for the plan as written. Severity is high where a
+specification and the plan, and the first whole circuit was reviewed once more at corners beyond
+the limits file's four and with further benches (R1 to R7). Each case below held for the plan or
+the circuit as written. Severity is high where a
 binding row fails, medium where yield or a later step is at risk, low where only a check is weakened.
 
 .. list-table::
@@ -103,3 +105,49 @@ binding row fails, medium where yield or a later step is at risk, low where only
      - medium
      - Output fingers of 24 um by 0.5 um (12 um2 for the replica), MN of 50 such fingers.
      - project row test_mode_mismatch, 50 samples at ss_cold
+   * - R1
+     - At fs, 1.6 V, 85 C the output PMOS's VSG is 0.22 V, the summing cascodes above GP sit in triode and
+       the DC loop gain falls to 32 dB; THD is -54.2 dBc.
+     - high
+     - Corner fs_hot in the limits. MP at L = 1 um (VSG 0.36 V there), summing source and cascode at VDSAT
+       0.11 and 0.08 V, VCP from a copy of the cascode under a fixed drop, floating PMOS devices in their own
+       wells, and the NMOS mirror under the PMOS pair's drains widened.
+     - project row loop_gain at every corner; thd, thd_mismatch and every other row at fs_hot
+   * - R2
+     - No row screens the absolute quiescent current: a class-AB loop off by three passes supply_current and
+       the mismatch row's window, and test_mode checks only a ratio.
+     - high
+     - Project rows tpin_screen (every process corner) and tpin_screen_mismatch (50 samples at tt), both at
+       1.8 V and 27 C, window 50 to 200 uA; the stacks share one current source, so a finger-count slip moves
+       both loops.
+     - planted faults classab_stack_one_finger and classab_stack_nine_fingers, each failing tpin_screen
+   * - R3
+     - With PD high the supply current is leakage-bound when hot: 2.2 uA at ff, 1.98 V, 85 C and 5.7 uA at
+       fs_hot.
+     - low
+     - No limit in the specification. The longer output devices brought it to 0.69 uA and 1.61 uA; the
+       figure is stated over temperature with the datasheet.
+     - idd bench at every corner (ipd_ua)
+   * - R4
+     - With VDDO up and VDD at 0 V the output stage conducts through both devices (5.0 mA at tt).
+     - medium
+     - VDDO must be tied to VDD and VSSO to VSS; the pin table says so. No sequencing bench.
+     - README pin table
+   * - R5
+     - With PD low and no IBIAS, leakage at fs_hot drives the output gates to a rail and OUT sinks 0.81 mA.
+     - medium
+     - IBIAS must be present whenever PD is low (pin table); the start-up bench times the bias arriving
+       after the supplies as a third event.
+     - startup bench (t_bias_us, counted in t_us), tests/test_posts.py
+   * - R6
+     - With TEST low and TPIN at VDD the transmission gate's short PMOS leaks 1.55 uA at ff, 1.98 V, 85 C.
+     - medium
+     - Both gate devices at L = 0.5 um: 0.10 nA at that point.
+     - project row tpin_leak (pin at VSS, mid-supply and VDD) at every corner
+   * - R7
+     - The PMOS stack's sink leaves saturation at sf, 1.6 V, -40 C, and Iq rises by 45 % from 1.6 V to 1.8 V.
+     - medium
+     - The sink is three output NMOS fingers copying the NMOS stack, in weak inversion; at least 58 mV above
+       VDSAT at every corner checked. Iq still rises by about 30 % from 1.6 V to 1.8 V at sf_cold, through the
+       output devices' drain voltage.
+     - tpin_screen at every process corner; operating points in doc/failures.md

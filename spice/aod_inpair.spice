@@ -19,20 +19,22 @@ xmpt TP VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 p
 * above vref the switch takes the tail current and hands it to the nmos pair,
 * so the two pairs share one current and the total gm stays flat in weak inversion.
 * the switch is lvt so that its vsg tracks the pair's. its degeneration spreads the
-* hand-over over about 0.45 V, which turns most of the offset step into gain error
+* hand-over over about 0.6 V, which turns most of the offset step into gain error
 xmsw SWD VREF SWS TP sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xrsw TP SWS VSS sky130_fd_pr__res_high_po w=0.35 l=13
-xmnd SWD SWD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xmnt TN SWD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xrsw TP SWS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+* wide tail mirror: its low vgs leaves the switch room to saturate when the nmos is slow and hot
+xmnd SWD SWD VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmnt TN SWD VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
-* hand-over reference at a third of vdd, which puts the hand-over at mid-supply at every supply
+* hand-over reference at 5/18 of vdd, which puts the hand-over within 0.13 V of mid-supply at every corner
 xrr1 VDD RR1 VSS sky130_fd_pr__res_high_po w=0.35 l=30
 xrr2 RR1 RR2 VSS sky130_fd_pr__res_high_po w=0.35 l=30
 xrr3 RR2 RR3 VSS sky130_fd_pr__res_high_po w=0.35 l=30
 xrr4 RR3 RR4 VSS sky130_fd_pr__res_high_po w=0.35 l=30
 xrr5 RR4 RR5 VSS sky130_fd_pr__res_high_po w=0.35 l=30
-xrr6 RR5 VREF VSS sky130_fd_pr__res_high_po w=0.35 l=30
-xrr7 VREF RR7 VSS sky130_fd_pr__res_high_po w=0.35 l=30
+xrr6 RR5 RR6 VSS sky130_fd_pr__res_high_po w=0.35 l=30
+xrr7a RR6 VREF VSS sky130_fd_pr__res_high_po w=0.35 l=15
+xrr7b VREF RR7 VSS sky130_fd_pr__res_high_po w=0.35 l=15
 xrr8 RR7 RR8 VSS sky130_fd_pr__res_high_po w=0.35 l=30
 xrr9 RR8 RRS VSS sky130_fd_pr__res_high_po w=0.35 l=30
 xmrs RRS PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -31,11 +31,11 @@ from the schematic with estimated wire loads and junction areas.
 | INP, INN | input | op-amp inputs; in use OUT is wired to INN (unity gain) |
 | OUT | output | to the load; high impedance in power-down |
 | TPIN | analog | test pin; with TEST high it carries I(MN)/50 into the chip when held at mid-supply, with TEST low it is isolated |
-| IBIAS | input | 10 uA into the chip; keeps its path to VSS in power-down |
+| IBIAS | input | 10 uA into the chip; must be present whenever PD is low, since without it leakage drives the output gates to a rail when hot; keeps its path to VSS in power-down |
 | PD | input | power-down, active high, static |
 | TEST | input | test mode, active high, static |
 | VDD, VSS | supply | core |
-| VDDO, VSSO | supply | output stage alone, so that I(VSSO) is the output NMOS current; may be tied to VDD and VSS |
+| VDDO, VSSO | supply | output stage alone, so that I(VSSO) is the output NMOS current; VDDO must be tied to VDD and VSSO to VSS, because with VDDO up and VDD at 0 V the output stage conducts through both devices |
 
 ## Results
 

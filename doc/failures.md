@@ -100,3 +100,68 @@ Fix: both gate devices at L = 0.5 um, the PMOS at 20 um. The worst leakage over 
 ff 85 C point is 0.10 nA (ff, 1.98 V, 85 C, pin at VDD). The NMOS's threshold does not rise with its length,
 so at ss_cold it still drops 7 mV (V(NREP) 0.793 V); the worst of 50 mismatch samples there reads 13.05 %,
 as before.
+
+## Loop gain collapsing at fs and 85 C (project row loop_gain)
+
+Symptom: at fs_hot the lowest DC loop gain over the five input levels was 32 dB (72 dB at tt, 49 dB at tt
+and 85 C), THD was -54.2 dBc, and the summing cascodes xmcl and xmcr ran at VDS 16 to 20 mV against a VDSAT
+of 0.24 to 0.28 V.
+
+Cause: the output PMOS's VSG sets the room above GP for the summing source and its cascode. At fs the kit
+lowers the LVT PMOS's |VT| by about 0.15 V, so VSG(MP) fell to 0.22 V at 117 uA, while the standard-threshold
+source alone needed 0.19 V and the cascode gate VCP, taken from a strong-inversion diode, did not follow.
+
+First attempt: MP as 16 fingers of 8 um by 1 um (VSG 0.36 V at fs_hot), the floating PMOS devices in wells tied
+to their sources so that the stack still fits at ss_cold, the summing sources four times wider (VDSAT 0.11 V at
+fs_hot), cascodes of 100 um by 0.5 um, and VCP taken as VDD less 10 uA through 19 kOhm less the VSG of a copy of
+the cascode. The lowest level gave 61.0 dB, at 0.3 V input.
+
+Second attempt: cascodes of 200 um by 1 um. The 0.3 V level stayed at 61.1 dB, because the limit there was
+the PMOS input pair: at fs_hot its VSG is -0.04 V, and with its drains at 0.21 V it sat in triode.
+
+Fix, third attempt: the summing NMOS mirror twice as wide and VCN lowered by 50 mV, so the pair's drains sit at
+0.15 to 0.20 V with the mirror still 70 mV above its VDSAT; the cascodes went back to 100 um by 0.5 um. The
+lowest level at fs_hot is now 65.3 dB (66.3 dB at 0.3 V) and 74.9 dB at tt; the follower error at 0.2 V input
+at fs_hot went from -3.0 mV to -0.8 mV.
+
+## Operating points short of convergence
+
+Symptom: with the new sizes the loop bench refused its figure at ff_cold, 0.3 V input: -I(VDDO) read -74 uA.
+The operating point gave 884 uA in VSSO where a 20 us transient from it settled to 745 uA, and the input
+source carried 155 nA.
+
+Cause: the models' body-resistance networks. With the default tolerances the operating point stops with the
+body nodes tens of microvolts off, which moves the supply currents by up to 130 uA.
+
+Fix: the loop, mc and noise decks tighten reltol, vntol and abstol before their operating points; the
+operating point then agrees with the transient within 1 %.
+
+## Stack sink in triode and the quiescent current off centre
+
+Symptom: at sf, 1.6 V, -40 C the PMOS stack's sink (nfet_01v8, 1.4 um by 2 um) ran at VDS 77 mV against a VDSAT
+of 143 mV, and the output quiescent current rose by 45 % from 1.6 V to 1.8 V there.
+
+Cause: the sink copied the bias line VBN at its density, in strong inversion, with only VDD - 2 VSG across it.
+
+Fix: the sink is three output NMOS fingers (LVT, 12 um by 1 um) copying the NMOS stack, in weak inversion with
+a VDSAT of 38 mV. One source now sets both stacks, so a slip in the NMOS stack moves both translinear loops.
+The sink keeps at least 58 mV above its VDSAT (sf_cold) and every stack device is saturated at the five
+corners and at sf and fs at both temperatures. Iq at 1.8 V and 27 C is 85 uA (ss), 98 uA (tt), 111 uA (fs)
+and 114 uA (ff). It still moves with the supply, by about 30 % from 1.6 V to 1.8 V at sf_cold, through the
+output devices' drain voltage, which grows with the supply while the stack diodes' does not.
+
+## THD on mismatch samples at fs_hot (project row thd_mismatch)
+
+Symptom: with fs_hot among the row's corners, 2 of 50 samples there missed -60 dBc (worst -58.5 dBc, second
+harmonic first). After the headroom fix above, 4 of 250 samples over the five corners missed, all of them one
+draw (sample 29) or its neighbour: -57.6 dBc at ff_cold, -58.5 and -58.7 dBc at fs_hot, -59.7 dBc at ss_cold.
+That draw has a 4.5 mV offset step between the pairs (2.6 sigma).
+
+Cause: the hand-over sat 0.13 V above mid-supply at fs_hot and was 0.45 V wide. At fs and 85 C the tail
+switch ran in triode, its drain held at 0.55 V by the tail mirror's diode (the NMOS is slow there) against a
+gate at VDD/3, so the switch only took over once the tail node had risen further.
+
+Fix: the tail mirror four times wider (its VGS 50 mV lower), 20 um of degeneration in place of 13 um (10 to
+90 % of the hand-over over about 0.6 V), and the reference at 5/18 of VDD. The centre now lies between 0.10 V
+below (ff_cold) and 0.13 V above (fs_hot) mid-supply; all 250 samples pass, the worst at -61.6 dBc (ff_cold,
+sample 29), and nominal THD is -71.1 dBc at worst (ss_hot).
