@@ -26,7 +26,7 @@ print iq_ua
 set supply = "$&rail"
 
 * the sky130 body networks leave the default operating point short of kcl by tens of uA
-option reltol=1e-6 vntol=1e-10 abstol=1e-15 itl1=1000
+option reltol=1e-5 vntol=1e-10 abstol=1e-15 itl1=1000
 
 * 0.2 V, mid-supply and 0.2 V below the top rail
 foreach n 0 1 2

@@ -15,7 +15,7 @@ xdut inp out out tpin ibias pd test vdd vss vddo vsso ale_output_driver
 .control
 set num_threads=1
 * the sky130 body networks leave the default operating point short of kcl by tens of uA
-option reltol=1e-6 vntol=1e-10 abstol=1e-15 itl1=1000
+option reltol=1e-5 vntol=1e-10 abstol=1e-15 itl1=1000
 op
 write noise_op.raw v(inp) v(out) i(vsso) i(vddo)
 noise v(out) vin dec 20 100 1meg

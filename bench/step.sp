@@ -13,8 +13,6 @@ rtest testx test 1k
 
 xdut inp out out tpin ibias pd test vdd vss vddo vsso ale_output_driver
 
-* the initial operating point needs more than the default 100 iterations at ff and -40 C
-.options itl1=1000
 .tran 2n 30u 0 2n
 
 .control

@@ -133,8 +133,11 @@ source carried 155 nA.
 Cause: the models' body-resistance networks. With the default tolerances the operating point stops with the
 body nodes tens of microvolts off, which moves the supply currents by up to 130 uA.
 
-Fix: the loop, mc and noise decks tighten reltol, vntol and abstol before their operating points; the
-operating point then agrees with the transient within 1 %.
+Fix: the loop, mc and noise decks set reltol 1e-5, vntol 1e-10, abstol 1e-15 and 1000 iterations before
+their operating points, which then agree with a transient from them. At reltol 1e-6 the direct solution
+failed and ngspice fell back to its transient operating point; 1e-5 converges directly at every corner.
+The step and func benches still reach their initial point at ff_cold through that fallback (finer gmin
+steps did not help); both settle for 4 us or more before any figure is taken.
 
 ## Stack sink in triode and the quiescent current off centre
 
