@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: sim test signoff staircase clean
+.PHONY: sim test signoff staircase layout clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -27,6 +27,10 @@ signoff: $(VENV)/installed
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# the drawn core: aod_output and aod_classab
+layout:
+	$(PYTHON_EXE) layout/draw_core.py
 
 staircase: $(VENV)/installed
 	python3 bench/staircase.py

@@ -22,8 +22,4 @@ xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.6 l=2 ad=1.62 as=1.62 pd=11.8 
 * power-down: both gate lines to their rails, so the floating pair is off
 xoffp VABP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffn VABN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads, dropped once drawn
-cwvabp VABP VDD 20f
-cwvabn VABN VSS 20f
 .ends aod_classab

@@ -11,16 +11,11 @@ xmn OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 mult=50 m=50 ad=6.96
 * replica finger, inside the mn array
 xmnr NREP GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
 
-* miller capacitors, 3.2 pF each
-xccp GP OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xccn GN OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* miller capacitors, 3.2 pF each: four 20 um units, since magic's mim unit stops at 30 um
+xccp GP OUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4
+xccn GN OUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4
 
 * power-down clamps
 xclp GP PDB VDDO VDDO sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcln GN PD VSSO VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads, dropped once drawn
-cwgp GP VDDO 50f
-cwgn GN VSSO 50f
-cwout OUT VSSO 100f
 .ends aod_output

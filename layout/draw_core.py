@@ -1,0 +1,277 @@
+import pathlib
+import klayout.db as db
+
+# device: (kind, w, l, fingers, d, g, s, b), as the schematic's instances
+DEVICES = {
+    "aod_output": {
+        "mp": ("pfet_lvt", 8, 0.5, 25, "OUT", "GP", "VDDO", "VDDO"),
+        "mn": ("nfet_lvt", 24, 0.5, 50, "OUT", "GN", "VSSO", "VSSO"),
+        "mnr": ("nfet_lvt", 24, 0.5, 1, "NREP", "GN", "VSSO", "VSSO"),
+        "clp": ("pfet", 2, 0.15, 1, "GP", "PDB", "VDDO", "VDDO"),
+        "cln": ("nfet", 1, 0.15, 1, "GN", "PD", "VSSO", "VSSO"),
+    },
+    "aod_classab": {
+        "map1": ("pfet_lvt", 8, 0.5, 1, "GN", "VABP", "GP", "VDD"),
+        "map2": ("pfet_lvt", 8, 0.5, 1, "GN", "VABP", "GP", "VDD"),
+        "man1": ("nfet_lvt", 7.5, 0.5, 1, "GP", "VABN", "GN", "VSS"),
+        "man2": ("nfet_lvt", 7.5, 0.5, 1, "GP", "VABN", "GN", "VSS"),
+        "msp1": ("pfet_lvt", 8, 0.5, 1, "SP", "SP", "VDD", "VDD"),
+        "msp2": ("pfet_lvt", 8, 0.5, 1, "VABP", "VABP", "SP", "VDD"),
+        "msk": ("nfet", 1.4, 2, 1, "VABP", "VBN", "VSS", "VSS"),
+        "msn1": ("nfet_lvt", 24, 0.5, 1, "SN", "SN", "VSS", "VSS"),
+        "msn2": ("nfet_lvt", 24, 0.5, 1, "SN", "SN", "VSS", "VSS"),
+        "msn3": ("nfet_lvt", 7.5, 0.5, 1, "VABN", "VABN", "SN", "VSS"),
+        "msc": ("pfet", 5.6, 2, 1, "VABN", "VBP", "VDD", "VDD"),
+        "offp": ("pfet", 1, 0.15, 1, "VABP", "PDB", "VDD", "VDD"),
+        "offn": ("nfet", 1, 0.15, 1, "VABN", "PD", "VSS", "VSS"),
+    },
+}
+
+# rows from the bottom: (dummies at both ends, fingers in order); "mn<" is mn's first even half, "mn>" the rest
+ROWS = {
+    "aod_output": [
+        (True, ["mn<", "mnr", "mn>"]),
+        (False, ["cln"]),
+        (False, ["clp"]),
+        (True, ["mp"]),
+    ],
+    "aod_classab": [
+        (False, ["msk", "offn"]),
+        (True, ["msn1", "msn2"]),
+        (True, ["man1", "msn3", "man2"]),
+        (False, ["msc", "offp"]),
+        (True, ["map1", "msp1", "msp2", "map2"]),
+    ],
+}
+
+# mim: (top, bottom, side um, units), units of at most 30 um a side
+MIMS = {
+    "aod_output": {"ccp": ("GP", "OUT", 20, 4), "ccn": ("GN", "OUT", 20, 4)},
+    "aod_classab": {},
+}
+
+PORTS = {
+    "aod_output": "GP GN OUT NREP PD PDB VDDO VSSO",
+    "aod_classab": "GP GN VABP VABN PD PDB VBN VBP VDD VSS",
+}
+
+# wide tracks and spines for the load current
+TRACK = {"OUT": 1.0, "VDDO": 1.0, "VSSO": 1.0, "VDD": 0.6, "VSS": 0.6}
+SPINE = {"OUT": 2.0, "VDDO": 2.0, "VSSO": 2.0, "VDD": 1.0, "VSS": 1.0}
+
+L = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
+    "met3_label": (70, 5), "met3_pin": (70, 16),
+}
+SD = 0.45  # source/drain strip between gates
+GRID = 0.005
+
+
+def snap(v):
+    return round(v / GRID) * GRID
+
+
+class Cell:
+    def __init__(self, layout, name):
+        self.layout, self.cell = layout, layout.create_cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.shapes(self.layout.layer(*L[layer])).insert(db.DBox(x0, y0, x1, y1))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        # centred array of square cuts in a window
+        pitch = size + space
+        nx, ny = int((x1 - x0 - size) / pitch + 1e-6) + 1, int((y1 - y0 - size) / pitch + 1e-6) + 1
+        if nx < 1 or ny < 1:
+            raise ValueError(f"no room for {layer} in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
+        ox = snap((x0 + x1 - (nx * pitch - space)) / 2)
+        oy = snap((y0 + y1 - (ny * pitch - space)) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                self.box(layer, ox + i * pitch, oy + j * pitch, ox + i * pitch + size, oy + j * pitch + size)
+
+
+def fingers(cell, dummies):
+    # one finger a gate: (device, kind, w, l, d, g, s)
+    devs, out = DEVICES[cell], []
+    for token in ROWS_OF[cell][dummies]:
+        name = token.rstrip("<>")
+        kind, w, l, nf, d, g, s, b = devs[name]
+        half = 2 * (nf // 4)
+        n = half if token.endswith("<") else nf - half if token.endswith(">") else nf
+        out += [(name, kind, w, l, d, g, s)] * n
+    return out
+
+
+def finger_row(c, y0, row_fingers, body, dummies):
+    # islands of shared diffusion, a break where the next finger shares no strip
+    kind = row_fingers[0][1]
+    if dummies:
+        first, last = row_fingers[0], row_fingers[-1]
+        row_fingers = [("dummy", kind, first[2], first[3], body, body, body)] + row_fingers + \
+                      [("dummy", kind, last[2], last[3], body, body, body)]
+    islands = []
+    for name, k, w, l, d, g, s in row_fingers:
+        isl = islands[-1] if islands else None
+        if isl and isl["w"] == w and isl["l"] == l and isl["strips"][-1] in (s, d):
+            nxt = d if isl["strips"][-1] == s else s
+        else:
+            isl = {"w": w, "l": l, "strips": [s], "gates": []}
+            islands.append(isl)
+            nxt = d
+        isl["gates"].append(g)
+        isl["strips"].append(nxt)
+    # place
+    x, strips, gates, wmax = 0.0, [], [], max(i["w"] for i in islands)
+    for isl in islands:
+        w, l, x0 = isl["w"], isl["l"], x
+        for k, net in enumerate(isl["strips"]):
+            strips.append((x + SD / 2, net, w))
+            x += SD
+            if k < len(isl["gates"]):
+                gates.append((x + l / 2, isl["gates"][k], w, l))
+                x += l
+        c.box("diff", x0, y0, x, y0 + w)
+        x += 0.6
+    x1 = x - 0.6
+    # strips: contacts, li, met1
+    for sx, net, w in strips:
+        c.cuts("licon", sx - 0.085, y0 + 0.12, sx + 0.085, y0 + w - 0.12, 0.17, 0.17)
+        c.box("li", sx - 0.115, y0 + 0.04, sx + 0.115, y0 + w - 0.04)
+        c.cuts("mcon", sx - 0.085, y0 + 0.12, sx + 0.085, y0 + w - 0.12, 0.17, 0.19)
+    # gates: poly, contact pad below the diffusion
+    for gx, net, w, l in gates:
+        pw = max(l, 0.27)
+        c.box("poly", gx - l / 2, y0 - 0.2, gx + l / 2, y0 + w + 0.13)
+        c.box("poly", gx - pw / 2, y0 - 0.53, gx + pw / 2, y0 - 0.2)
+        c.box("licon", gx - 0.085, y0 - 0.45, gx + 0.085, y0 - 0.28)
+        c.box("li", gx - 0.115, y0 - 0.53, gx + 0.115, y0 - 0.2)
+        c.box("mcon", gx - 0.085, y0 - 0.45, gx + 0.085, y0 - 0.28)
+    c.box("npc", -0.3, y0 - 0.55, x1 + 0.3, y0 - 0.18)
+    c.box("nsdm" if kind.startswith("n") else "psdm", -0.125, y0 - 0.125, x1 + 0.125, y0 + wmax + 0.125)
+    if kind.endswith("lvt"):
+        c.box("lvtn", -0.3, y0 - 0.3, x1 + 0.3, y0 + wmax + 0.45)
+    # tracks: strip nets above, gate nets below
+    above = list(dict.fromkeys([n for _, n, _ in strips] + [body]))
+    below = list(dict.fromkeys(n for _, n, _, _ in gates))
+    ring = (-1.2, y0 - 1.24, x1 + 1.2, y0 + wmax + 1.01)
+    tracks, y = {}, ring[3] + 0.5
+    for net in above:
+        tw = TRACK.get(net, 0.4)
+        tracks.setdefault(net, []).append((y, y + tw))
+        y += tw + 0.4
+    top = y - 0.4
+    y = ring[1] - 0.5
+    for net in below:
+        tw = TRACK.get(net, 0.4)
+        tracks.setdefault(net, []).append((y - tw, y))
+        y -= tw + 0.4
+    bottom = y + 0.4
+    for sx, net, w in strips:
+        t0, t1 = tracks[net][0]
+        c.box("met1", sx - 0.15, y0 + 0.06, sx + 0.15, t1)
+        c.cuts("via", sx - 0.075, t0 + 0.085, sx + 0.075, t1 - 0.085, 0.15, 0.17)
+    for gx, net, w, l in gates:
+        t0, t1 = tracks[net][-1]
+        c.box("met1", gx - 0.15, t0, gx + 0.15, y0 - 0.22)
+        c.cuts("via", gx - 0.075, t0 + 0.085, gx + 0.075, t1 - 0.085, 0.15, 0.17)
+    return x1, bottom, top, tracks, ring
+
+
+def guard_ring(c, x0, y0, x1, y1, nwell, m0, m1):
+    # tap ring with li, 0.41 wide; met1 on its sides alone, the left one from m0 to m1
+    t, imp = 0.41, "nsdm" if nwell else "psdm"
+    for bx0, by0, bx1, by1 in ((x0, y0, x1, y0 + t), (x0, y1 - t, x1, y1), (x0, y0, x0 + t, y1), (x1 - t, y0, x1, y1)):
+        c.box("tap", bx0, by0, bx1, by1)
+        c.box("li", bx0, by0, bx1, by1)
+        if bx1 - bx0 < 1:
+            c.box("met1", bx0, m0 if bx0 == x0 else by0, bx1, m1 if bx0 == x0 else by1)
+        c.box(imp, bx0 - 0.13, by0 - 0.13, bx1 + 0.13, by1 + 0.13)
+    for bx0, by0, bx1, by1 in ((x0 + 0.6, y0, x1 - 0.6, y0 + t), (x0 + 0.6, y1 - t, x1 - 0.6, y1),
+                               (x0, y0 + 0.6, x0 + t, y1 - 0.6), (x1 - t, y0 + 0.6, x1, y1 - 0.6)):
+        c.cuts("licon", bx0 + 0.12, by0 + 0.12, bx1 - 0.12, by1 - 0.12, 0.17, 0.23)
+        if bx1 - bx0 < 1:
+            c.cuts("mcon", bx0 + 0.12, by0 + 0.12, bx1 - 0.12, by1 - 0.12, 0.17, 0.23)
+    if nwell:
+        c.box("nwell", x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3)
+
+
+def mim_unit(c, x0, y0, side):
+    # capm with its top contacts; the caller draws the plates
+    c.box("capm", x0, y0, x0 + side, y0 + side)
+    c.cuts("via3", x0 + 0.3, y0 + 0.3, x0 + side - 0.3, y0 + side - 0.3, 0.2, 0.2)
+
+
+def draw(name):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    c = Cell(layout, name)
+    # tracks: net -> [(y0, y1, x end of its met2 or None)]
+    tracks, y = {}, 0.0
+    for index, (dummies, _) in enumerate(ROWS[name]):
+        rf = fingers(name, index)
+        kind, body = rf[0][1], DEVICES[name][rf[0][0]][7]
+        # lay out once to learn the depth under the diffusion
+        _, bottom, _, _, _ = finger_row(Cell(db.Layout(), "probe"), 0.0, rf, body, dummies)
+        row_y = y - bottom
+        x1, bottom, top, row_tracks, ring = finger_row(c, row_y, rf, body, dummies)
+        guard_ring(c, *ring, kind.startswith("p"), bottom, top)
+        for net, ts in row_tracks.items():
+            tracks.setdefault(net, []).extend((t0, t1, x1 + 0.3) for t0, t1 in ts)
+            if net == body:
+                for t0, t1 in ts:
+                    c.cuts("via", -1.2 + 0.03, t0 + 0.085, -1.2 + 0.38, t1 - 0.085, 0.15, 0.17)
+        y = top + 1.5
+    # spines: met3, one a net, left of the rows; mim bottom plates on the leftmost
+    bottoms = [m[1] for m in MIMS[name].values()]
+    order = [n for n in dict.fromkeys(PORTS[name].split() + sorted(tracks)) if n not in bottoms] + bottoms
+    sx, spine_x = -2.5, {}
+    for net in dict.fromkeys(order):
+        sw = SPINE.get(net, 0.6)
+        spine_x[net] = (sx - sw, sx)
+        sx -= sw + 1.5
+    # mims: left of the spines, stacked
+    my, cx1 = 0.0, sx + 1.5 - 1.0
+    for cap, (topnet, botnet, side, units) in MIMS[name].items():
+        cols = 2 if units > 1 else 1
+        rows, gap = (units + cols - 1) // cols, 1.2
+        wcap, hcap = cols * side + (cols - 1) * gap, rows * side + (rows - 1) * gap
+        cx0 = cx1 - wcap
+        for k in range(units):
+            mim_unit(c, cx0 + (k % cols) * (side + gap), my + (k // cols) * (side + gap), side)
+        c.box("met3", cx0 - 0.5, my - 0.5, spine_x[botnet][1], my + hcap + 0.5)
+        c.box("met4", cx0, my, cx1, my + hcap)
+        ymid = my + hcap / 2
+        s0, s1 = spine_x[topnet]
+        c.box("met4", cx1, ymid - 1.0, s1, ymid + 1.0)
+        c.cuts("via3", s0 + 0.1, ymid - 0.9, s1 - 0.1, ymid + 0.9, 0.2, 0.2)
+        tracks.setdefault(topnet, []).append((ymid - 1.0, ymid + 1.0, None))
+        tracks.setdefault(botnet, []).append((my - 0.5, my + hcap + 0.5, None))
+        my += hcap + 3.0
+    for net, (s0, s1) in spine_x.items():
+        ts = tracks[net]
+        lo, hi = min(t[0] for t in ts), max(t[1] for t in ts)
+        for t0, t1, xend in ts:
+            if xend is not None:
+                c.box("met2", s0, t0, xend, t1)
+                c.cuts("via2", s0 + 0.085, t0 + 0.085, s1 - 0.085, t1 - 0.085, 0.2, 0.2)
+        c.box("met3", s0, lo, s1, hi)
+        if net not in PORTS[name].split():
+            continue
+        c.box("met3_pin", s0, lo, s1, hi)
+        c.cell.shapes(layout.layer(*L["met3_label"])).insert(db.DText(net, (s0 + s1) / 2, (lo + hi) / 2))
+    return layout
+
+
+ROWS_OF = {cell: [row[1] for row in rows] for cell, rows in ROWS.items()}
+
+if __name__ == "__main__":
+    out = pathlib.Path(__file__).resolve().parent.parent / "build" / "layout"
+    out.mkdir(parents=True, exist_ok=True)
+    for cell in ROWS:
+        draw(cell).write(str(out / f"{cell}.gds"))
