@@ -1,6 +1,7 @@
 CONFIG := signoff/driver.toml
 BENCHES := idd swing loop step thd testmode func startup noise mc
 VENV := build/venv
+PYTHON_EXE ?= python3
 
 # post scripts run as python3 from PATH, so the venv comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
