@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: sim test signoff staircase layout clean
+.PHONY: sim test signoff staircase layout layout-png clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -32,6 +32,10 @@ signoff: $(VENV)/installed
 # the drawn core: aod_output and aod_classab
 layout:
 	$(PYTHON_EXE) layout/draw_core.py
+
+# doc/core_layout.png, both cells side by side
+layout-png: layout
+	klayout -zz -r layout/plot_core.py
 
 staircase: $(VENV)/installed
 	python3 bench/staircase.py
