@@ -96,16 +96,20 @@ class Cell:
                 self.box(layer, ox + i * pitch, oy + j * pitch, ox + i * pitch + size, oy + j * pitch + size)
 
 
-def fingers(cell, dummies):
-    # one finger a gate: (device, kind, w, l, d, g, s)
+def fingers(cell, tokens):
+    # one finger a gate: (device, kind, w, l, d, g, s), and the row's body
     devs, out = DEVICES[cell], []
-    for token in ROWS_OF[cell][dummies]:
+    for token in tokens:
         name = token.rstrip("<>")
         kind, w, l, nf, d, g, s, b = devs[name]
         half = 2 * (nf // 4)
         n = half if token.endswith("<") else nf - half if token.endswith(">") else nf
         out += [(name, kind, w, l, d, g, s)] * n
-    return out
+    bodies = {devs[t.rstrip("<>")][7] for t in tokens}
+    kinds = {devs[t.rstrip("<>")][0] for t in tokens}
+    if len(bodies) > 1 or len(kinds) > 1:
+        raise ValueError(f"{cell}: a row holds one kind on one body, not {tokens}")
+    return out, bodies.pop()
 
 
 def finger_row(c, y0, row_fingers, body, dummies):
@@ -203,6 +207,8 @@ def guard_ring(c, x0, y0, x1, y1, nwell, m0, m1):
 
 def mim_unit(c, x0, y0, side):
     # capm with its top contacts; the caller draws the plates
+    if side > 30:
+        raise ValueError("magic's mim unit is at most 30 um a side")
     c.box("capm", x0, y0, x0 + side, y0 + side)
     c.cuts("via3", x0 + 0.3, y0 + 0.3, x0 + side - 0.3, y0 + side - 0.3, 0.2, 0.2)
 
@@ -213,9 +219,9 @@ def draw(name):
     c = Cell(layout, name)
     # tracks: net -> [(y0, y1, x end of its met2 or None)]
     tracks, y = {}, 0.0
-    for index, (dummies, _) in enumerate(ROWS[name]):
-        rf = fingers(name, index)
-        kind, body = rf[0][1], DEVICES[name][rf[0][0]][7]
+    for dummies, tokens in ROWS[name]:
+        rf, body = fingers(name, tokens)
+        kind = rf[0][1]
         # lay out once to learn the depth under the diffusion
         _, bottom, _, _, _ = finger_row(Cell(db.Layout(), "probe"), 0.0, rf, body, dummies)
         row_y = y - bottom
@@ -225,7 +231,7 @@ def draw(name):
             tracks.setdefault(net, []).extend((t0, t1, x1 + 0.3) for t0, t1 in ts)
             if net == body:
                 for t0, t1 in ts:
-                    c.cuts("via", -1.2 + 0.03, t0 + 0.085, -1.2 + 0.38, t1 - 0.085, 0.15, 0.17)
+                    c.cuts("via", ring[0] + 0.03, t0 + 0.085, ring[0] + 0.38, t1 - 0.085, 0.15, 0.17)
         y = top + 1.5
     # spines: met3, one a net, left of the rows; mim bottom plates on the leftmost
     bottoms = [m[1] for m in MIMS[name].values()]
@@ -267,8 +273,6 @@ def draw(name):
         c.cell.shapes(layout.layer(*L["met3_label"])).insert(db.DText(net, (s0 + s1) / 2, (lo + hi) / 2))
     return layout
 
-
-ROWS_OF = {cell: [row[1] for row in rows] for cell, rows in ROWS.items()}
 
 if __name__ == "__main__":
     out = pathlib.Path(__file__).resolve().parent.parent / "build" / "layout"
