@@ -16,14 +16,14 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # the driver's benches at the typical corner, nominal devices
-sim: $(VENV)/installed
+sim: $(VENV)/installed layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 test: $(VENV)/installed
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, whole, as CI runs it
-signoff: $(VENV)/installed
+signoff: $(VENV)/installed layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

@@ -8,8 +8,9 @@ the output quiescent current, and a common-source push-pull stage with Miller ca
 In test mode a 1:50 replica finger inside the output NMOS array carries its share of the quiescent
 current to a test pin, so a production tester can read it directly.
 
-Every block is a hand-written SPICE subcircuit in `spice/`. Nothing is drawn yet: the results below are
-from the schematic with estimated wire loads and junction areas.
+Every block is a hand-written SPICE subcircuit in `spice/`. The core, aod_classab and aod_output, is drawn
+(see Layout below); the results table below is still the schematic run with estimated wire loads and
+junction areas, from before the core was drawn.
 
 ```
             VDD/VSS (core)                                        VDDO/VSSO (output)
@@ -79,16 +80,54 @@ built yet stands in `signoff/pending`.
 ## Open items
 
 `signoff/pending` is the one list of what is not met yet. Today it holds the Python model and its
-agreement row, the efficiency row that comes from it, the drawn core (aod_classab and aod_output) with
-its configuration of kind analog and the rows after extraction, the datasheet, and the three planted
-faults. The design failures met so far, with their causes and fixes, are in `doc/failures.md`; the design
+agreement row, the efficiency row that comes from it, the datasheet, and the two planted faults that
+are not written yet. The design failures met so far, with their causes and fixes, are in `doc/failures.md`; the design
 review's cases are in `doc/design_review.rst`, and `doc/review.md` gives the run that shows each.
+
+## Layout
+
+`layout/draw_core.py` draws aod_output and aod_classab from layers with klayout.db (`make layout` writes
+`build/layout/CELL.gds`; no GDS is committed). Every device is unit fingers in rows: MN's 50 fingers with
+the replica finger in the middle of the array on its own diffusion and shorted dummies at both ends, MP's
+25 fingers with dummies likewise; in aod_classab the floating pair and both stacks in common-centroid
+rows (dummy, map1, msp1, msp2, map2, dummy; dummy, msn1, msn2, dummy; dummy, man1, msn3, man2, dummy),
+every finger vertical as MP's and MN's are. Each row has its own tap ring; strips and gates go to met2
+tracks, tracks to one met3 spine a net, and the spines of the ports carry the labels. The Miller
+capacitors are four MIM units of 20 x 20 um each (the schematic says m=4), their bottom plates on OUT's
+spine. One ground a cell: VSSO in aod_output, VSS in aod_classab.
+
+`signoff run signoff/core.toml` checks both cells (KLayout's deck and Magic's full rules, netgen LVS,
+C-only extraction) and runs one row on the whole driver with the extracted core: core_iq, the output
+quiescent current I(VSSO) (`bench/core.sp`). `signoff/driver.toml` gives both cells their layout, so every
+driver row runs on the extracted core too. `signoff extract signoff/core.toml CELL` matches one cell and
+writes `build/extracted/CELL.spice` in seconds, for use while drawing. The planted layout fault
+`tests/faults/replica_on_out.patch` straps the replica's drain to OUT's track; LVS catches it.
+
+| Cell | KLayout DRC | Magic DRC | LVS | Area (um2) | Wiring (fF) |
+|---|---|---|---|---|---|
+| aod_output | 0 | 0 | match, 7 devices, 8 ports | 10185 | 749 |
+| aod_classab | 0 | 0 | match, 13 devices, 10 ports | 3479 | 143 |
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| core_iq (uA) | 40 to 250 | 114.3 | 64.8 | 92.6 | 141.9 | 123.2 |
+
+`doc/core_layout.png` (aod_output left, aod_classab right) is drawn by `make layout-png`, which runs
+`klayout -zz -r layout/plot_core.py`.
+
+Sizes live in the tables at the top of `layout/draw_core.py`: `DEVICES` holds each schematic instance as
+(kind, w, l, fingers, d, g, s, b), `ROWS` the rows of each cell from the bottom (dummies or not, device
+names in order; `mn<` and `mn>` split MN's fingers around the replica), `MIMS` the capacitor units and
+`PORTS` the .subckt lines. A change of the schematic is a change of these tables; a row holds one kind of
+device on one body, so a PMOS with its well on its own source goes in a row of its own.
 
 ## Running it
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3.11 with venv, and
 `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to
-the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. `make layout` needs
+a Python with KLayout's module, named by `$PYTHON_EXE` (else `python3`); `make sim` and `make signoff`
+run it first, since the driver's rows simulate the extracted core.
 
 On a fresh machine these two commands do all the set-up (each makes the Python environment in `build/venv`
 from `requirements.txt` when it is missing):
@@ -110,5 +149,6 @@ corner.
 | `bench/` | plain ngspice decks, one a bench, and the post scripts that read their raw files |
 | `measure/` | raw-file reader, THD, settling, loop margins, efficiency and worst-case picker |
 | `tests/` | pytest cases with known answers; `tests/cases/` holds inputs written here |
-| `signoff/` | `driver.toml`, the locked `driver.limits.toml`, and `pending` |
-| `doc/` | failures, design review |
+| `signoff/` | `driver.toml`, the locked `driver.limits.toml`, `core.toml` for the drawn core, and `pending` |
+| `layout/` | `draw_core.py`, the drawing of the core, and `plot_core.py`, its picture |
+| `doc/` | failures, design review, picture of the layout |

@@ -85,3 +85,14 @@ device. The mirror runs in moderate inversion, so its gm is larger than the inpu
 
 Not fixed yet: degeneration of the mirror costs the headroom that the ss_cold budget leaves to the
 floating current source, and a longer mirror raises its VGS. The row is a stretch row and gates nothing.
+
+## Latch-up spacing in the output NMOS array
+
+Symptom: the first drawn aod_output passed LVS and KLayout's deck but Magic gave 25 LU.2 errors
+(N-diff distance to P-tap must be < 15.0 um) along the middle of MN's 24 um fingers.
+
+Cause: the guard ring enclosed the gate and drain tracks as well as the array, so the middle of a finger
+lay about 12 um from the diffusion edge plus some 3 um of tracks from the nearest tap.
+
+Fix: the ring hugs the diffusion (0.6 um above, 0.7 um under the gate contacts), carries met1 on its
+sides alone, and the tracks run outside it; the middle of a finger is now about 12.8 um from a tap.
