@@ -112,6 +112,12 @@ writes `build/extracted/CELL.spice` in seconds, for use while drawing. The plant
 |---|---|---|---|---|---|---|
 | core_iq (uA) | 40 to 250 | 114.3 | 64.8 | 92.6 | 141.9 | 123.2 |
 
+A whole `signoff run signoff/driver.toml` on the extracted core met every row that the schematic met at
+tt, ss_cold, ss_hot and ff_cold (phase margin 68.2 deg at worst, ff_cold; test_mode_mismatch 10.4 % at
+worst; thd_mismatch -60.6 dBc at worst, ff_cold sample 13). THD at the fifth corner, fs_hot, is -54.1 dBc
+against -60, and the schematic gives the same (-54.2 dBc, `--schematic`): the circuit misses it, not the
+layout.
+
 `doc/core_layout.png` (aod_output left, aod_classab right) is drawn by `make layout-png`, which runs
 `klayout -zz -r layout/plot_core.py`.
 
