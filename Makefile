@@ -1,13 +1,14 @@
 CONFIG := signoff/driver.toml
 BENCHES := idd swing loop step thd testmode func startup noise mc
 VENV := build/venv
+PYTHON_EXE ?= python3
 
 # post scripts run as python3 from PATH, so the venv comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: sim test signoff staircase clean
+.PHONY: sim test signoff staircase layout layout-png clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -15,18 +16,26 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # the driver's benches at the typical corner, nominal devices
-sim: $(VENV)/installed
+sim: $(VENV)/installed layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 test: $(VENV)/installed
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, whole, as CI runs it
-signoff: $(VENV)/installed
+signoff: $(VENV)/installed layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# the drawn core: aod_output and aod_classab
+layout: $(VENV)/installed
+	$(PYTHON_EXE) layout/draw_core.py
+
+# doc/core_layout.png, both cells side by side
+layout-png: layout
+	klayout -zz -r layout/plot_core.py
 
 staircase: $(VENV)/installed
 	python3 bench/staircase.py

@@ -3,7 +3,7 @@
 xbias IBIAS PD PDB VBN VBP VBPT VCN VCP VDD VSS aod_bias
 xin INP INN DNP DNM DPP DPM PDB VBPT VDD VSS aod_inpair
 xsum DNP DNM DPP DPM GP GN VABP VABN VBP VCP VCN VDD VSS aod_summing
-xab GP GN VABP VABN PD PDB VBN VBP VDD VSS aod_classab
+xab GP GN VABP VABN PD PDB VBP VDD VSS aod_classab
 xout GP GN OUT NREP PD PDB VDDO VSSO aod_output
 xtest TEST NREP TPIN VDD VSS aod_test
 .ends ale_output_driver

@@ -1,5 +1,5 @@
 * aod_classab: monticelli floating class-ab control
-.subckt aod_classab GP GN VABP VABN PD PDB VBN VBP VDD VSS
+.subckt aod_classab GP GN VABP VABN PD PDB VBP VDD VSS
 
 * floating pair. the pmos fingers sit in a well tied to gp, so they have no body effect, and run
 * at half the density of the stack's floating finger to leave vsg to mp at -40 C
@@ -31,10 +31,4 @@ xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=26.6 l=2 ad=7.71 as=7.71 pd=53.8
 * power-down: both gate lines to their rails, so the floating pair is off
 xoffp VABP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffn VABN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads, dropped once drawn
-cwvabp VABP VDD 20f
-cwvabn VABN VSS 20f
-cwsp SP VDD 20f
-cwsn SN VSS 10f
 .ends aod_classab

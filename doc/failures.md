@@ -168,3 +168,14 @@ Fix: the tail mirror four times wider (its VGS 50 mV lower), 20 um of degenerati
 90 % of the hand-over over about 0.6 V), and the reference at 5/18 of VDD. The centre now lies between 0.10 V
 below (ff_cold) and 0.13 V above (fs_hot) mid-supply; all 250 samples pass, the worst at -61.6 dBc (ff_cold,
 sample 29), and nominal THD is -71.1 dBc at worst (ss_hot).
+
+## Latch-up spacing in the output NMOS array
+
+Symptom: the first drawn aod_output passed LVS and KLayout's deck but Magic gave 25 LU.2 errors
+(N-diff distance to P-tap must be < 15.0 um) along the middle of MN's 24 um fingers.
+
+Cause: the guard ring enclosed the gate and drain tracks as well as the array, so the middle of a finger
+lay about 12 um from the diffusion edge plus some 3 um of tracks from the nearest tap.
+
+Fix: the ring hugs the diffusion (0.6 um above, 0.7 um under the gate contacts), carries met1 on its
+sides alone, and the tracks run outside it; the middle of a finger is now about 12.8 um from a tap.
