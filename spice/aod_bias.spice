@@ -31,7 +31,8 @@ xrc VDD RC VSS sky130_fd_pr__res_high_po w=0.35 l=18
 xdioc VCP VCP RC VDD sky130_fd_pr__pfet_01v8 w=67 l=0.5 ad=19.4 as=19.4 pd=134.6 ps=134.6
 xoffc VCP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vcn: narrow nmos diode, fed with 5 uA from vbp
+* vcn: narrow nmos diode, fed with 5 uA from vbp. it puts the pmos pair's drains near 0.17 V,
+* which keeps the pair out of triode at 0.3 V input when the pmos is fast and hot
 xsrcc VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.6 ps=64.6
 xdion VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.38 as=0.38 pd=3.18 ps=3.18
 xoffcn VCN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

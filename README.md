@@ -9,8 +9,8 @@ In test mode a 1:50 replica finger inside the output NMOS array carries its shar
 current to a test pin, so a production tester can read it directly.
 
 Every block is a hand-written SPICE subcircuit in `spice/`. The core, aod_classab and aod_output, is drawn
-(see Layout below); the results table below is still the schematic run with estimated wire loads and
-junction areas, from before the core was drawn.
+by a klayout.db script, checked in Magic and netgen, and every row of the driver runs on its extracted
+netlist; the other four blocks are simulated as schematics with estimated wire loads and junction areas.
 
 ```
             VDD/VSS (core)                                        VDDO/VSSO (output)
@@ -40,83 +40,104 @@ junction areas, from before the core was drawn.
 
 ## Results
 
-Figures from `signoff run signoff/driver.toml` on the schematic netlists (estimated wire loads, no layout
-extracted), run on the circuits of this commit. The load, bias and stimulus are the specification's,
-through 1 kOhm with 1 ns edges. Every limit is the specification's; rows marked as the project's own come
-from the design review.
+Figures from `signoff run signoff/driver.toml`, the whole run of `bash .ci/run` in a fresh clone of this
+commit's circuits. aod_classab and aod_output are Magic's extracted netlists (capacitance only); aod_bias,
+aod_inpair, aod_summing and aod_test are schematics with estimated wire loads. The load, bias and stimulus
+are the specification's, through 1 kOhm with 1 ns edges. Every limit is the specification's; rows marked
+as the project's own come from the design reviews.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| swing_low (mV above VSS, 1.6 V) | at most 150 | 2.6 | 1.7 | 4.0 | 1.7 | met |
-| swing_high (mV below VDD, 1.6 V) | at most 150 | 25.2 | 24.4 | 31.1 | 19.2 | met |
-| thd (dBc, 1.0 Vpp, 10 kHz) | at most -60 | -76.0 | -73.5 | -70.6 | -78.1 | met |
-| phase_margin (deg, worst of five levels) | at least 50 | 69.6 | 69.0 | 70.8 | 67.0 | met |
-| settle_rise (us, 0.1 %) | at most 1.0 | 0.51 | 0.59 | 0.62 | 0.42 | met |
-| settle_fall (us, 0.1 %) | at most 1.0 | 0.57 | 0.63 | 0.68 | 0.48 | met |
-| supply_current (uA, 1.8 V, 27 C) | at most 450 | 216.6 | | | | met |
-| mismatch_yield (share of 50 samples) | at least 0.96 | | 1.00 | | | met |
-| test_mode (%) | at most 15 | 0.02 | 0.29 | 0.04 | 0.01 | met |
-| function_tt (mV) | at most 10 | 0.15 | | | | met |
-| function (mV) | at most 10 | 0.15 | 0.07 | 0.46 | 0.11 | met |
-| startup (us) | at most 10 | 0.37 | 0.36 | 0.35 | 0.39 | met |
-| model_agreement (dB) | at most 6 | | | | | open: no model yet |
-| noise (nV/rtHz, stretch) | at most 40 | 77.9 | 76.1 | 92.1 | 63.6 | missed, gates nothing |
-| efficiency (%, stretch) | at least 25 | | | | | not measured: no model yet |
-| thd_mismatch (dBc, worst of 50 samples, project's own) | at most -60 | -63.0 | -62.0 | -63.1 | -60.6 | met |
-| test_mode_mismatch (%, worst of 50 samples, project's own) | at most 15 | | 13.1 | | | met |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Status |
+|---|---|---|---|---|---|---|---|
+| swing_low (mV above VSS, 1.6 V) | at most 150 | 5.6 | 4.1 | 7.6 | 3.8 | 28.6 | met |
+| swing_high (mV below VDD, 1.6 V) | at most 150 | 71.1 | 67.5 | 86.6 | 54.3 | 71.2 | met |
+| thd (dBc, 1.0 Vpp, 10 kHz) | at most -60 | -76.0 | -72.8 | -70.7 | -81.6 | -72.3 | met |
+| phase_margin (deg, worst of five levels) | at least 50 | 64.3 | 65.4 | 67.3 | 59.8 | 65.3 | met |
+| settle_rise (us, 0.1 %) | at most 1.0 | 0.57 | 0.63 | 0.68 | 0.49 | 0.61 | met |
+| settle_fall (us, 0.1 %) | at most 1.0 | 0.61 | 0.68 | 0.74 | 0.51 | 0.71 | met |
+| supply_current (uA, 1.8 V, 27 C) | at most 450 | 209.2 | | | | | met |
+| mismatch_yield (share of 50 samples) | at least 0.96 | | 1.00 | | | | met |
+| test_mode (%) | at most 15 | 0.04 | 0.20 | 0.08 | 0.03 | 0.11 | met |
+| function_tt (mV) | at most 10 | 0.06 | | | | | met |
+| function (mV) | at most 10 | 0.06 | 0.05 | 0.09 | 0.06 | 0.14 | met |
+| startup (us, worst of three events) | at most 10 | 0.52 | 0.56 | 0.54 | 0.54 | 1.06 | met |
+| model_agreement (dB) | at most 6 | | | | | | open: no model yet |
+| noise (nV/rtHz, stretch) | at most 40 | 65.4 | 65.0 | 78.0 | 53.0 | 84.6 | missed, gates nothing |
+| efficiency (%, stretch) | at least 25 | | | | | | not measured: no model yet |
+| thd_mismatch (dBc, worst of 50 samples, project's own) | at most -60 | -66.5 | -65.8 | -67.5 | -61.6 | -63.9 | met |
+| test_mode_mismatch (%, worst of 50 samples, project's own) | at most 15 | | 13.3 | | | 9.6 | met |
+| tpin_leak (nA, TEST low, pin at VSS, mid-supply, VDD, project's own) | at most 10 | 0.004 | 0.002 | 0.049 | 0.011 | 0.040 | met |
+| loop_gain (dB, lowest of five levels, project's own) | at least 60 | 75.6 | 76.7 | 69.4 | 81.3 | 66.4 | met |
+| tpin_screen (uA, 50 x I(TPIN) at 1.8 V, 27 C, project's own) | 50 to 200 | 99.1 | 85.5 | 85.5 | 115.0 | 111.7 | met |
+| tpin_screen_mismatch (uA, 50 samples at tt, project's own) | 50 to 200 | 86.0 to 109.2 | | | | | met |
 
-Other figures of the same run, nominal devices:
+The tpin_screen columns name the lock's corners, whose process is taken at the tester's condition (1.8 V,
+27 C), so ss_cold and ss_hot are the same part. The two planted faults of a class-AB loop off by three
+(`tests/faults/classab_stack_one_finger.patch`, `classab_stack_nine_fingers.patch`, each a slip in the
+NMOS stack's finger count, in the schematic and the drawing alike) read 309.6 to 389.2 uA and 22.8 to
+31.2 uA there, outside the window at every process corner; the upward one also takes the supply current
+at tt to 466.6 uA, over 450 uA.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| output quiescent current (uA) | 114 | 65 | 93 | 142 |
-| lowest unity-gain frequency over five levels (MHz) | 3.97 | 3.68 | 2.77 | 5.42 |
-| slew rate, rising step (V/us) | 2.00 | 1.74 | 1.74 | 2.31 |
-| supply current in power-down (nA) | 7.5 | | | |
+`signoff run signoff/core.toml` on the same commit: zero DRC errors in KLayout's deck and in Magic's full
+rules, LVS match for both cells, and the one row on the core:
 
-The verdict of that run is SIGNOFF OPEN: every row that the circuit can meet today is met, and what is not
-built yet stands in `signoff/pending`.
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Status |
+|---|---|---|---|---|---|---|---|
+| core_iq (uA, output quiescent current, extracted core) | 40 to 250 | 99.1 | 55.4 | 80.6 | 121.7 | 102.4 | met |
+
+Other figures of the same driver run, nominal devices:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | fs_hot |
+|---|---|---|---|---|---|
+| output quiescent current (uA) | 99 | 55 | 81 | 122 | 102 |
+| lowest unity-gain frequency over five levels (MHz) | 3.56 | 3.20 | 2.48 | 5.19 | 2.82 |
+| slew rate, rising step (V/us) | 1.82 | 1.57 | 1.57 | 2.10 | 1.72 |
+| start-up after IBIAS arrives last (us) | 0.50 | 0.56 | 0.54 | 0.33 | 1.06 |
+| supply current in power-down (nA) | 4.1 | | | | |
+
+Extraction's effect, against `signoff sim signoff/driver.toml loop thd step --schematic` at the same
+corners (the drawn cells' schematics carry no wire loads): phase margin rose by 0.7 to 1.3 deg, THD rose
+by 0.4 to 0.5 dB (-76.5 to -76.0 dBc at tt, -71.1 to -70.7 dBc at ss_hot), and settling grew by 0.02 to
+0.04 us (ss_hot fall 0.70 to 0.74 us).
+
+The verdict of the driver run is SIGNOFF OPEN: every row that the circuit can meet today is met, and what
+is not built yet stands in `signoff/pending`. The sign-off notes that some operating points come from
+ngspice's transient fallback: the loop bench at ff_cold, 4 of the 50 mismatch samples and the func bench at
+ff_cold. The loop and mc benches check each such point (output within 20 mV of the input, both output
+devices conducting) before they give a figure, and func settles for 4 us before its first pixel.
 
 ## Open items
 
 `signoff/pending` is the one list of what is not met yet. Today it holds the Python model and its
-agreement row, the efficiency row that comes from it, the datasheet, and the two planted faults that
-are not written yet. The design failures met so far, with their causes and fixes, are in `doc/failures.md`; the design
-review's cases are in `doc/design_review.rst`, and `doc/review.md` gives the run that shows each.
+agreement row, the efficiency row that comes from it, the datasheet, and the planted fault that must move
+a figure of the model. The design failures met so far, with their causes and fixes, are in
+`doc/failures.md`; the design reviews' cases are in `doc/design_review.rst`, and `doc/review.md` gives
+the run that shows each finding of the plan's review.
 
 ## Layout
 
 `layout/draw_core.py` draws aod_output and aod_classab from layers with klayout.db (`make layout` writes
-`build/layout/CELL.gds`; no GDS is committed). Every device is unit fingers in rows: MN's 50 fingers with
-the replica finger in the middle of the array on its own diffusion and shorted dummies at both ends, MP's
-25 fingers with dummies likewise; in aod_classab the floating pair and both stacks in common-centroid
-rows (dummy, map1, msp1, msp2, map2, dummy; dummy, msn1, msn2, dummy; dummy, man1, msn3, man2, dummy),
-every finger vertical as MP's and MN's are. Each row has its own tap ring; strips and gates go to met2
-tracks, tracks to one met3 spine a net, and the spines of the ports carry the labels. The Miller
-capacitors are four MIM units of 20 x 20 um each (the schematic says m=4), their bottom plates on OUT's
-spine. One ground a cell: VSSO in aod_output, VSS in aod_classab.
-
-`signoff run signoff/core.toml` checks both cells (KLayout's deck and Magic's full rules, netgen LVS,
-C-only extraction) and runs one row on the whole driver with the extracted core: core_iq, the output
-quiescent current I(VSSO) (`bench/core.sp`). `signoff/driver.toml` gives both cells their layout, so every
-driver row runs on the extracted core too. `signoff extract signoff/core.toml CELL` matches one cell and
-writes `build/extracted/CELL.spice` in seconds, for use while drawing. The planted layout fault
-`tests/faults/replica_on_out.patch` straps the replica's drain to OUT's track; LVS catches it.
+`build/layout/CELL.gds`; no GDS is committed). Every device is unit fingers in rows, one kind of device on
+one body a row, each row in its own tap ring. MN is 50 fingers of 12 um by 1 um with the replica finger in
+the middle of the array on its own diffusion and shorted dummies at both ends; MP is 16 fingers of 8 um by
+1 um with dummies likewise. In aod_classab the PMOS stack's sink (three MN fingers) and the NMOS stack's
+three MN fingers are interleaved in one row, the floating NMOS finger of the stack sits between the two
+floating-pair NMOS fingers, and the floating PMOS fingers, whose wells are tied to their sources (GP for the
+floating pair, SP for the stack), have a row and a well each; every finger is vertical as MP's and MN's
+are. Strips and gates go to met2 tracks, tracks to one met3 spine a net, and the spines of the ports carry
+the labels. The Miller capacitors are four MIM units of 20 x 20 um each (the schematic says m=4), their
+bottom plates on OUT's spine. One ground a cell: VSSO in aod_output, VSS in aod_classab.
 
 | Cell | KLayout DRC | Magic DRC | LVS | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|
-| aod_output | 0 | 0 | match, 7 devices, 8 ports | 10185 | 749 |
-| aod_classab | 0 | 0 | match, 13 devices, 10 ports | 3479 | 143 |
+| aod_output | 0 | 0 | match | 12474 | 656 |
+| aod_classab | 0 | 0 | match | 5548 | 214 |
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot |
-|---|---|---|---|---|---|---|
-| core_iq (uA) | 40 to 250 | 114.3 | 64.8 | 92.6 | 141.9 | 123.2 |
-
-A whole `signoff run signoff/driver.toml` on the extracted core met every row that the schematic met at
-tt, ss_cold, ss_hot and ff_cold (phase margin 68.2 deg at worst, ff_cold; test_mode_mismatch 10.4 % at
-worst; thd_mismatch -60.6 dBc at worst, ff_cold sample 13). THD at the fifth corner, fs_hot, is -54.1 dBc
-against -60, and the schematic gives the same (-54.2 dBc, `--schematic`): the circuit misses it, not the
-layout.
+`signoff/core.toml` checks both cells (KLayout's deck and Magic's full rules, netgen LVS, C-only
+extraction) and runs core_iq on the whole driver with the extracted core (`bench/core.sp`).
+`signoff/driver.toml` gives both cells their layout, so every driver row runs on the extracted core too.
+`signoff extract signoff/core.toml CELL` matches one cell and writes `build/extracted/CELL.spice` in
+seconds, for use while drawing. The planted layout fault `tests/faults/replica_on_out.patch` straps the
+replica's drain to OUT's track; LVS catches it.
 
 `doc/core_layout.png` (aod_output left, aod_classab right) is drawn by `make layout-png`, which runs
 `klayout -zz -r layout/plot_core.py`.
@@ -124,16 +145,16 @@ layout.
 Sizes live in the tables at the top of `layout/draw_core.py`: `DEVICES` holds each schematic instance as
 (kind, w, l, fingers, d, g, s, b), `ROWS` the rows of each cell from the bottom (dummies or not, device
 names in order; `mn<` and `mn>` split MN's fingers around the replica), `MIMS` the capacitor units and
-`PORTS` the .subckt lines. A change of the schematic is a change of these tables; a row holds one kind of
-device on one body, so a PMOS with its well on its own source goes in a row of its own.
+`PORTS` the .subckt lines. A change of the schematic is a change of these tables.
 
 ## Running it
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3.11 with venv, and
 `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to
-the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. `make layout` needs
-a Python with KLayout's module, named by `$PYTHON_EXE` (else `python3`); `make sim` and `make signoff`
-run it first, since the driver's rows simulate the extracted core.
+the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. The drawn core needs
+Magic, netgen and KLayout. `make layout` runs `$PYTHON_EXE` (else the `python3` of `build/venv`, which
+`requirements.txt` gives KLayout's module); `make sim` and `make signoff` run it first, since the driver's
+rows simulate the extracted core.
 
 On a fresh machine these two commands do all the set-up (each makes the Python environment in `build/venv`
 from `requirements.txt` when it is missing):

@@ -135,9 +135,10 @@ body nodes tens of microvolts off, which moves the supply currents by up to 130 
 
 Fix: the loop, mc and noise decks set reltol 1e-5, vntol 1e-10, abstol 1e-15 and 1000 iterations before
 their operating points, which then agree with a transient from them. At reltol 1e-6 the direct solution
-failed and ngspice fell back to its transient operating point; 1e-5 converges directly at every corner.
-The step and func benches still reach their initial point at ff_cold through that fallback (finer gmin
-steps did not help); both settle for 4 us or more before any figure is taken.
+failed and ngspice fell back to its transient operating point; 1e-5 converged directly at every corner
+on the schematic. On the extracted core the loop bench at ff_cold and 4 of the 50 mismatch samples still
+reach their points through that fallback, and so does the func bench at ff_cold (finer gmin steps did not
+help); the guard checks each such point, and func settles for 4 us before its first pixel.
 
 ## Stack sink in triode and the quiescent current off centre
 
