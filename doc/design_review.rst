@@ -125,9 +125,9 @@ binding row fails, medium where yield or a later step is at risk, low where only
      - With PD high the supply current is leakage-bound when hot: 2.2 uA at ff, 1.98 V, 85 C and 5.7 uA at
        fs_hot.
      - low
-     - No limit in the specification. The longer output devices brought it to 0.69 uA and 1.61 uA; the
-       figure is stated over temperature with the datasheet.
-     - idd bench at every corner (ipd_ua)
+     - No limit in the specification. The longer output devices brought it to 0.69 uA and 1.61 uA
+       (extracted core); the figure is to be stated over temperature in the datasheet.
+     - idd bench (ipd_ua), at tt in the sign-off and at every corner by ``signoff sim``
    * - R4
      - With VDDO up and VDD at 0 V the output stage conducts through both devices (5.0 mA at tt).
      - medium

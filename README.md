@@ -175,7 +175,7 @@ corner.
 | `spice/` | one subcircuit a file: `aod_bias`, `aod_inpair`, `aod_summing`, `aod_classab`, `aod_output`, `aod_test`, and the top level `ale_output_driver` |
 | `bench/` | plain ngspice decks, one a bench, and the post scripts that read their raw files |
 | `measure/` | raw-file reader, THD, settling, loop margins, efficiency and worst-case picker |
-| `tests/` | pytest cases with known answers; `tests/cases/` holds inputs written here |
+| `tests/` | pytest cases with known answers; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | `driver.toml`, the locked `driver.limits.toml`, `core.toml` for the drawn core, and `pending` |
 | `layout/` | `draw_core.py`, the drawing of the core, and `plot_core.py`, its picture |
 | `doc/` | failures, design review, picture of the layout |
