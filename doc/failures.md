@@ -122,7 +122,9 @@ the PMOS input pair: at fs_hot its VSG is -0.04 V, and with its drains at 0.21 V
 Fix, third attempt: the summing NMOS mirror twice as wide and VCN lowered by 50 mV, so the pair's drains sit at
 0.15 to 0.20 V with the mirror still 70 mV above its VDSAT; the cascodes went back to 100 um by 0.5 um. The
 lowest level at fs_hot is now 65.3 dB (66.3 dB at 0.3 V) and 74.9 dB at tt; the follower error at 0.2 V input
-at fs_hot went from -3.0 mV to -0.8 mV.
+at fs_hot went from -3.0 mV to -0.8 mV. Below GN, where the NMOS is fast and hot (sf and ff at 85 C), the
+summing NMOS cascode keeps at least 82 mV and the mirror at least 59 mV above VDSAT at 0.3 V, mid-supply and
+VDD - 0.3 V (operating points of the schematic).
 
 ## Operating points short of convergence
 
