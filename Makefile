@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: sim test signoff staircase layout layout-png clean
+.PHONY: sim test signoff staircase layout layout-png sweeps clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -36,6 +36,10 @@ layout: $(VENV)/installed
 # doc/core_layout.png, both cells side by side
 layout-png: layout
 	klayout -zz -r layout/plot_core.py
+
+# thd against amplitude and frequency at every corner, model and a few transistor points
+sweeps: $(VENV)/installed layout
+	PYTHONPATH=. python3 -m model.sweeps
 
 staircase: $(VENV)/installed
 	python3 bench/staircase.py

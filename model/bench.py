@@ -3,6 +3,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from string import Template
 
 from measure import RawFileError, read, thd_dbc
 
@@ -31,10 +32,16 @@ class SimulationError(RuntimeError):
     """An ngspice run that failed or reported an error."""
 
 
-def compose(deck, header, netlist):
-    """The deck with the corner's header and cells first and its own includes made absolute."""
-    lines = deck.read_text().splitlines()
-    composed = [lines[0], f".include {header}", f".include {netlist}"]
+def compose(deck, header, netlist, fields=None):
+    """The deck with the corner's header and cells first and its own includes made absolute.
+
+    fields fill a deck written as a string.Template (${amplitude} and the like).
+    """
+    text = deck.read_text()
+    if fields is not None:
+        text = Template(text).substitute(fields)
+    lines = text.splitlines()
+    composed = [lines[0], f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
     for line in lines[1:]:
         match = INCLUDE.match(line)
         if match:
