@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: sim test signoff staircase layout layout-png clean
+.PHONY: sim test signoff staircase layout layout-png datasheet clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -36,6 +36,20 @@ layout: $(VENV)/installed
 # doc/core_layout.png, both cells side by side
 layout-png: layout
 	klayout -zz -r layout/plot_core.py
+
+# doc/datasheet.md and its plots, from the driver's sign-off and three short runs at tt
+DRIVER_RUN := build/signoff/driver
+SHEET_RUNS := build/signoff
+SHEET_TEMPS := -40,-20,0,27,50,70,85
+
+datasheet: $(VENV)/installed layout $(DRIVER_RUN)/spec/values.csv
+	signoff sim $(CONFIG) step --corner tt --samples 0 -j 2 --out $(SHEET_RUNS)/datasheet-step
+	signoff sim $(CONFIG) loop --corner tt --samples 0 -j 2 --out $(SHEET_RUNS)/datasheet-loop
+	signoff sim $(CONFIG) idd --corner tt --samples 0 -j 2 --at temp=$(SHEET_TEMPS) --out $(SHEET_RUNS)/datasheet-idd
+	PYTHONPATH=. python3 doc/datasheet.py --driver $(DRIVER_RUN) --runs $(SHEET_RUNS)
+
+$(DRIVER_RUN)/spec/values.csv:
+	@echo "no sign-off run of the driver in $(DRIVER_RUN): make signoff first" >&2; exit 1
 
 staircase: $(VENV)/installed
 	python3 bench/staircase.py

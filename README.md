@@ -6,7 +6,9 @@ from a 1.6 V to 1.98 V supply between -40 C and 85 C. A complementary LVT input 
 constant-gm tail switch feeds a folded-cascode summing stage, a Monticelli floating class-AB control sets
 the output quiescent current, and a common-source push-pull stage with Miller capacitors drives the pin.
 In test mode a 1:50 replica finger inside the output NMOS array carries its share of the quiescent
-current to a test pin, so a production tester can read it directly.
+current to a test pin, so a production tester can read it directly. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), gives the pins, the operating conditions, the electrical
+characteristics over the corners and typical curves.
 
 Every block is a hand-written SPICE subcircuit in `spice/`. The core, aod_classab and aod_output, is drawn
 by a klayout.db script, checked in Magic and netgen, and every row of the driver runs on its extracted
@@ -108,10 +110,10 @@ devices conducting) before they give a figure, and func settles for 4 us before 
 ## Open items
 
 `signoff/pending` is the one list of what is not met yet. Today it holds the Python model and its
-agreement row, the efficiency row that comes from it, the datasheet, and the planted fault that must move
-a figure of the model. The design failures met so far, with their causes and fixes, are in
-`doc/failures.md`; the design reviews' cases are in `doc/design_review.rst`, and `doc/review.md` gives
-the run that shows each finding of the plan's review.
+agreement row, the efficiency row that comes from it, the datasheet's figures from the model and its plot
+of THD against amplitude, and the planted fault that must move a figure of the model. The design failures
+met so far, with their causes and fixes, are in `doc/failures.md`; the design reviews' cases are in
+`doc/design_review.rst`, and `doc/review.md` gives the run that shows each finding of the plan's review.
 
 ## Layout
 
@@ -165,8 +167,9 @@ make test    # the tests of the measurement code and the benches' scripts
 ```
 
 `make signoff` runs `signoff run` whole on every configuration in `signoff/`, as CI does; `bash .ci/run`
-is CI itself. While designing, `signoff sim signoff/driver.toml BENCH --corner tt` runs one bench at one
-corner.
+is CI itself. After `make signoff`, `make datasheet` runs three short benches at tt and rewrites the
+tables and plots of `doc/datasheet.md`, as its last section describes. While designing,
+`signoff sim signoff/driver.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Project tree
 
@@ -178,4 +181,4 @@ corner.
 | `tests/` | pytest cases with known answers; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | `driver.toml`, the locked `driver.limits.toml`, `core.toml` for the drawn core, and `pending` |
 | `layout/` | `draw_core.py`, the drawing of the core, and `plot_core.py`, its picture |
-| `doc/` | failures, design review, picture of the layout |
+| `doc/` | datasheet with its generator `datasheet.py` and plots, failures, design review, picture of the layout |
