@@ -182,3 +182,46 @@ lay about 12 um from the diffusion edge plus some 3 um of tracks from the neares
 
 Fix: the ring hugs the diffusion (0.6 um above, 0.7 um under the gate contacts), carries met1 on its
 sides alone, and the tracks run outside it; the middle of a finger is now about 12.8 um from a tap.
+
+## Model THD 10 dB above the transistors (row model_agreement)
+
+Symptom: the first model divided the harmonics of the push-pull pulses by |1 + T(nf)| alone and read
+-66.1 dBc at tt against -76.0 dBc from the transistors, 9.9 dB apart, and 3.4 to 14.1 dB apart at the
+other corners. These figures come from block runs made outside the sign-off, with the model's equations
+applied to them by hand.
+
+Cause: the Miller capacitors close a local loop round the output devices. At 10 kHz the gates follow the
+output through them, so the loop gain that acts on the output devices' own nonlinearity is their return
+ratio, (1 + gm_out Z_L)(1 + T), and not 1 + T alone. With gm_out of 2.0 to 3.6 mS at idle the local loop
+is worth 9 to 13 dB.
+
+Fix: the model divides the crossover harmonics by (1 + gm_out Z_L(nf))(1 + T(nf)), with gm_out from the
+output stage's block run (load current against the mean of the two gate voltages, within 20 uA of idle).
+
+## Model second harmonic 5 dB high (row model_agreement_all)
+
+Symptom: with the tracking error's unity-gain frequency taken with the load resistor lifted, the model
+read -75.2 dBc at ff_cold against -81.6 dBc from the transistors (6.4 dB apart), its second harmonic
+5 dB above theirs. The other corners lay within 4.3 dB. Block runs made outside the sign-off, as above.
+
+Cause: without the load the output stage idles at every level, and the bandwidth rises by about a third
+from 0.2 V to VDD - 0.2 V with the input pairs' gm. Into the load the sinking half (MN) has more
+transconductance than the sourcing half (MP), and that asymmetry cancels part of the slope, so the
+transistors' second harmonic is lower.
+
+Fix: the bandwidth against common mode comes from the loop runs with the load, at the levels at least
+0.2 V from mid-supply, where one device carries the load; the crossover between them is left to the
+pulses. The five corners now agree within 0.4 to 4.6 dB.
+
+## Block-run sweeps that never finished under the sign-off's settings
+
+Symptom: the model bench's first block run, a DC sweep of the input from 50 mV to VDD - 50 mV, took
+20 s on its own but ran for more than ten minutes under `signoff sim`, each point going through gmin
+stepping.
+
+Cause: the sign-off runs ngspice with `ngbehavior=hsa`, with which every point of the DC sweep failed
+to converge from its neighbour.
+
+Fix: the output stage and the offset are taken from a slow transient ramp (1.7 V/ms) down and up again,
+6 s for both; the offset is the mean of the two directions, so the loop's lag of about 0.1 mV cancels.
+The output stage from the ramp agrees with the DC sweep within 0.1 uA.
