@@ -62,15 +62,16 @@ as the project's own come from the design reviews.
 | function_tt (mV) | at most 10 | 0.06 | | | | | met |
 | function (mV) | at most 10 | 0.06 | 0.05 | 0.09 | 0.06 | 0.14 | met |
 | startup (us, worst of three events) | at most 10 | 0.52 | 0.56 | 0.54 | 0.54 | 1.06 | met |
-| model_agreement (dB) | at most 6 | | | | | | open: no model yet |
+| model_agreement (dB, model against transistors at the thd row's condition) | at most 6 | 0.44 | | | | | met |
 | noise (nV/rtHz, stretch) | at most 40 | 65.4 | 65.0 | 78.0 | 53.0 | 84.6 | missed, gates nothing |
-| efficiency (%, stretch) | at least 25 | | | | | | not measured: no model yet |
+| efficiency (%, stretch, model, 1.4 Vpp, 1 kHz) | at least 25 | 33.9 | | | | | met |
 | thd_mismatch (dBc, worst of 50 samples, project's own) | at most -60 | -66.5 | -65.8 | -67.5 | -61.6 | -63.9 | met |
 | test_mode_mismatch (%, worst of 50 samples, project's own) | at most 15 | | 13.3 | | | 9.6 | met |
 | tpin_leak (nA, TEST low, pin at VSS, mid-supply, VDD, project's own) | at most 10 | 0.004 | 0.002 | 0.049 | 0.011 | 0.040 | met |
 | loop_gain (dB, lowest of five levels, project's own) | at least 60 | 75.6 | 76.7 | 69.4 | 81.3 | 66.4 | met |
 | tpin_screen (uA, 50 x I(TPIN) at 1.8 V, 27 C, project's own) | 50 to 200 | 99.1 | 85.5 | 85.5 | 115.0 | 111.7 | met |
 | tpin_screen_mismatch (uA, 50 samples at tt, project's own) | 50 to 200 | 86.0 to 109.2 | | | | | met |
+| model_agreement_all (dB, project's own) | at most 6 | 0.44 | 4.60 | 3.00 | 3.52 | 2.95 | met |
 
 The tpin_screen columns name the lock's corners, whose process is taken at the tester's condition (1.8 V,
 27 C), so ss_cold and ss_hot are the same part. The two planted faults of a class-AB loop off by three
@@ -148,6 +149,55 @@ Sizes live in the tables at the top of `layout/draw_core.py`: `DEVICES` holds ea
 (kind, w, l, fingers, d, g, s, b), `ROWS` the rows of each cell from the bottom (dummies or not, device
 names in order; `mn<` and `mn>` split MN's fingers around the replica), `MIMS` the capacitor units and
 `PORTS` the .subckt lines. A change of the schematic is a change of these tables.
+
+## Model
+
+The model in `model/` (numpy and scipy) gives the driver's offset, gain error, input noise, crossover
+distortion and efficiency from block runs made at the same corner. Its command bench `model` runs four
+decks through the corner's header and the cells' netlists: `model/blocks.sp` (idle supply currents from a
+transient, then a slow input ramp down to 50 mV above VSS, up to 50 mV below VDD and down again, with the
+load and with its resistor lifted) and the decks of the loop, noise and thd benches. It prints the model's
+figures beside the transistors' THD at the THD row's condition, so one run holds both sides of
+model_agreement.
+
+- Each output device's current over a period of the load current is its floor plus a cosine pulse of
+  reduced conduction angle alpha, set by the quiescent current, the device's current at the opposite peak
+  and at its own peak, all read from the ramp. The harmonics of a pulse are the Fourier expressions of
+  C. Enz and V. Kopta, "RF Power Amplifiers", lecture 11 of "Low-power Radio Design for the IoT",
+  section "Reduced Conduction Angle" (`model/classab.py`).
+- The load carries I(MP) - I(MN). MN's pulse comes half a period after MP's, so its n-th harmonic enters
+  with (-1)^n and the even orders cancel as far as the two halves match.
+- Each harmonic over the fundamental is divided by the return ratio of the output devices,
+  (1 + gm_out Z_L(nf)) (1 + T(nf)). T is the loop gain at mid-supply from the loop run, Z_L the load, and
+  gm_out the output stage's transconductance at idle, from the ramp. The first factor is the local loop
+  that the Miller capacitors close round MP and MN; the two capacitors are equal, so the drive is the mean
+  of the two gate voltages.
+- The input stage adds the offset against common mode (the ramp without the load resistor) and the tracking
+  error v'/(2 pi f_u(v)), with f_u the loop's gain-bandwidth product at 100 kHz, taken from the loop runs at
+  the levels at least 0.2 V from mid-supply, where one output device carries the load.
+- Efficiency is the load power over VDD times the mean of the core's idle current and MP's pulse, through
+  `measure/efficiency.py`, at 1.4 Vpp and 1 kHz.
+- Offset is read at mid-supply, gain error is 1/(1 + T) at 1 Hz, and noise is the .noise run at 10 kHz.
+
+Model figures of the same driver run (model; the transistors' THD from the extracted core and the other
+blocks as schematics):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | fs_hot |
+|---|---|---|---|---|---|
+| THD, model (dBc, 1.0 Vpp, 10 kHz) | -76.5 | -77.4 | -73.7 | -78.1 | -69.4 |
+| THD, transistors in the same bench (dBc) | -76.0 | -72.8 | -70.7 | -81.6 | -72.3 |
+| crossover term alone (dBc) | -77.9 | -79.5 | -75.0 | -81.1 | -75.6 |
+| input-stage terms alone (dBc) | -84.2 | -84.5 | -81.8 | -81.9 | -71.1 |
+| conduction angle, MP and MN (deg) | 191, 187 | 188, 181 | 189, 185 | 194, 190 | 189, 189 |
+| efficiency (%, 1.4 Vpp, 1 kHz) | 33.9 | 44.0 | 41.8 | 29.6 | 39.6 |
+| offset at mid-supply (mV) | -0.05 | -0.04 | -0.08 | -0.03 | -0.13 |
+| gain error (%) | 0.017 | 0.015 | 0.034 | 0.009 | 0.045 |
+| input noise at 10 kHz (nV/rtHz) | 65.4 | 65.0 | 78.0 | 53.0 | 84.6 |
+
+`make sweeps` runs the model bench at every corner and takes the model's THD against amplitude (0.1 to
+1.4 Vpp at 10 kHz) and frequency (1 to 100 kHz at 1.0 Vpp), with transistor runs at the ends of each
+sweep as a check. It takes a few minutes, too long for CI, and writes `doc/sweeps.md` and
+`doc/sweeps.csv` with the command and the commit that made them, failures included.
 
 ## Running it
 
