@@ -32,8 +32,10 @@ binding row fails, medium where yield or a later step is at risk, low where only
      - A model taking THD from each device's pulse gives large even harmonics that the push-pull
        difference cancels.
      - medium
-     - Pulses floored at Imin, push-pull difference through the load, divided by the loop gain.
-     - model test and model_agreement row (model not built yet)
+     - Pulses floored at Imin, push-pull difference through the load, divided by the output devices'
+       return ratio, plus the input stage's offset and tracking error against common mode.
+     - tests/test_classab.py (symmetric class-B pair, textbook pulses), tests/test_model.py; model bench,
+       rows model_agreement and model_agreement_all
    * - DR4
      - Input pairs of 20 um2 give 3.4 mV of offset sigma at 0.2 V and about 88 % yield.
      - high
