@@ -19,6 +19,7 @@ GENERATOR = "doc/datasheet.py"
 TYPICAL = "tt"
 CORE = {"aod_classab", "aod_output"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+AMPLITUDE_SWEEP_HZ = 10e3
 SWEEPS_HEADER = ["corner", "amplitude_vpp", "frequency_hz", "thd_model_dbc", "thd_transistor_dbc"]
 LOGS = ("run.log", "post.log", "command.log")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+\w+=.*)?\s*$")
@@ -389,9 +390,9 @@ def sweeps(path):
     if not path.is_file():
         raise Missing(f"{show(path)} does not exist, as the amplitude sweeps have not run")
     with path.open(newline="") as stream:
-        table = list(csv.reader(stream))
+        table = list(csv.reader(line for line in stream if not line.startswith("#")))
     if not table or table[0] != SWEEPS_HEADER:
-        raise Missing(f"{show(path)} is garbled: its first line is not {','.join(SWEEPS_HEADER)}")
+        raise Missing(f"{show(path)} is garbled: its first line after the comments is not {','.join(SWEEPS_HEADER)}")
     points = []
     for line_number, line in enumerate(table[1:], 2):
         where = f"{show(path)} line {line_number}"
@@ -408,7 +409,9 @@ def sweeps(path):
 
 
 def thd_plot(sweeps_path, path):
-    points = sweeps(sweeps_path)
+    points = [point for point in sweeps(sweeps_path) if point[1] == AMPLITUDE_SWEEP_HZ]
+    if not points:
+        raise Missing(f"{show(sweeps_path)} holds no point at {AMPLITUDE_SWEEP_HZ / 1e3:g} kHz")
     figure = Figure(figsize=(5.0, 3.0), layout="tight")
     axis = figure.subplots()
     for n, key in enumerate(sorted({(corner, frequency) for corner, frequency, *_ in points})):
@@ -424,8 +427,8 @@ def thd_plot(sweeps_path, path):
     axis.grid(alpha=0.3)
     axis.legend(fontsize="small")
     save(figure, path, "THD against output amplitude")
-    return (f"THD against output amplitude, the model as lines and the transistors as points. From {show(sweeps_path)}, "
-            "written by the amplitude sweeps, which does not record the transistor runs' netlist.")
+    return (f"THD against output amplitude at 10 kHz, the model as lines and the transistors as points (extracted core, "
+            f"other blocks schematic). From {show(sweeps_path)}, written by make sweeps, which doc/sweeps.md describes.")
 
 
 def curves(runs, sweeps_path, folder, problems):

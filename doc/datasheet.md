@@ -89,17 +89,13 @@ Corner figures from the driver run in build/signoff/driver, assembled from `sign
 | Power-down supply current | PD high, 1.8 V, 85 C | tt only | 88.9 | tt only | nA | datasheet-idd run, idd bench | extracted core, other blocks schematic |
 | Start-up time | worst of PD release, supply ramp and IBIAS last, input at 0.5 V | 0.52 (tt) | 0.52 | 1.06 (fs_hot) | us | driver run, startup bench | extracted core, other blocks schematic |
 | Input noise | 10 kHz, from .noise | 53 (ff_cold) | 65 | 85 (fs_hot) | nV/rtHz | driver run, noise bench | extracted core, other blocks schematic |
-| THD, model | 1.0 Vpp about mid-supply, 10 kHz | missing | missing | missing | dBc | driver run, model bench | missing |
-| THD, transistors of the model bench | 1.0 Vpp about mid-supply, 10 kHz | missing | missing | missing | dBc | driver run, model bench | missing |
-| THD, model against transistors | difference of the two figures above | missing | missing | missing | dB | driver run, model bench | missing |
-| Efficiency, model | load power over supply power, 1.4 Vpp, 1 kHz | missing | missing | missing | % | driver run, model bench | missing |
-| Offset, model | systematic | missing | missing | missing | mV | driver run, model bench | missing |
-| Gain error, model | unity gain | missing | missing | missing | % | driver run, model bench | missing |
-| Input noise, model | 10 kHz | missing | missing | missing | nV/rtHz | driver run, model bench | missing |
-
-Missing from this table:
-
-- model.thd_dbc, model.thd_transistor_dbc, model.thd_err_db, model.eff_pct, model.vos_mv, model.gain_err_pct, model.en_nv, because build/signoff/driver/spec/model/tt does not exist, so the model bench has not run at tt.
+| THD, model | 1.0 Vpp about mid-supply, 10 kHz | -78.1 (ff_cold) | -76.5 | -69.4 (fs_hot) | dBc | driver run, model bench | model |
+| THD, transistors of the model bench | 1.0 Vpp about mid-supply, 10 kHz | -81.6 (ff_cold) | -76.0 | -70.7 (ss_hot) | dBc | driver run, model bench | extracted core, other blocks schematic |
+| THD, model against transistors | difference of the two figures above | 0.4 (tt) | 0.4 | 4.6 (ss_cold) | dB | driver run, model bench | model |
+| Efficiency, model | load power over supply power, 1.4 Vpp, 1 kHz | 29.6 (ff_cold) | 33.9 | 44.0 (ss_cold) | % | driver run, model bench | model |
+| Offset, model | systematic | -0.13 (fs_hot) | -0.05 | -0.03 (ff_cold) | mV | driver run, model bench | model |
+| Gain error, model | unity gain | 0.009 (ff_cold) | 0.017 | 0.045 (fs_hot) | % | driver run, model bench | model |
+| Input noise, model | 10 kHz | 53 (ff_cold) | 65 | 85 (fs_hot) | nV/rtHz | driver run, model bench | model |
 <!-- end characteristics -->
 
 ## Typical curves
@@ -117,7 +113,9 @@ Missing from this table:
 
 *Output quiescent current I(VSSO) against temperature at tt, 1.8 V, idle, input at mid-supply. From the datasheet-idd run (idd bench at 7 temperatures), extracted core, other blocks schematic.*
 
-The plot thd_amplitude.png (THD against amplitude) is missing, because doc/sweeps.csv does not exist, as the amplitude sweeps have not run.
+![THD against amplitude](thd_amplitude.png)
+
+*THD against output amplitude at 10 kHz, the model as lines and the transistors as points (extracted core, other blocks schematic). From doc/sweeps.csv, written by make sweeps, which doc/sweeps.md describes.*
 <!-- end curves -->
 
 ![Layout of the core](core_layout.png)
@@ -155,12 +153,17 @@ of three events, each timed until the output stays within 10 mV and the output q
 10 % of their final values: PD released with the supplies up, the supplies ramped over 10 us with PD
 low, and IBIAS arriving last.
 
-## Open items
+## Model
 
-The model's figures (THD and its agreement with the transistors, efficiency, offset, gain error and
-noise) come from the model bench, which is not built yet. Their rows read missing, and `make datasheet`
-fails until the bench prints them at every corner. The plot of THD against output amplitude waits for
-`doc/sweeps.csv`, which the amplitude sweeps will write.
+The model's rows come from the Python model of the driver (`model/`), which takes its parameters from
+block runs at the same corner: the output devices' currents and gate voltages against the load current,
+the loop gain at five input levels, the offset against common mode, the input noise and the idle supply
+currents. It treats each output device's current as a cosine pulse of reduced conduction angle above its
+minimum current, divides the harmonics of the push-pull difference by the output devices' return ratio,
+and adds the input stage's offset and tracking error against common mode. The same bench runs the
+transistors at the THD row's condition, and the difference of the two is held to 6 dB at every corner.
+The README gives its equations, and `doc/sweeps.md` its THD against amplitude and frequency with
+transistor points beside it.
 
 ## Generating this datasheet
 
@@ -170,11 +173,11 @@ figures. `make datasheet` then runs the step and loop benches at tt and the idd 
 the generated blocks of this file and the plots. It fails with a message naming what is missing when a
 run, a figure or `doc/sweeps.csv` is missing or cannot be read, and the block in question says so.
 
-The tables and plots of this revision come from the circuits of commit 1264888. Its driver run is not a
-whole sign-off but the run of
+The tables and plots of this revision come from the circuits and the model of commit 2a2292c, which the
+later commits leave unchanged. Its driver run is not a whole sign-off but the run of
 
 ```
-signoff sim signoff/driver.toml idd swing loop step thd testmode func startup noise --samples 0 -j 2 --out build/signoff/driver
+signoff sim signoff/driver.toml idd swing loop step thd testmode func startup noise model --samples 0 -j 5 --out build/signoff/driver
 ```
 
 which runs each bench at the corners of its rows on nominal devices, with the core extracted as in the
