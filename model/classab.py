@@ -1,8 +1,5 @@
-"""Class-AB output pair as cosine current pulses of reduced conduction angle.
-
-The Fourier expressions of a pulse are those of C. Enz and V. Kopta, "RF Power Amplifiers", lecture 11
-of "Low-power Radio Design for the IoT", section "Reduced Conduction Angle".
-"""
+"""Pulse harmonics after C. Enz and V. Kopta, "RF Power Amplifiers", lecture 11 of "Low-power Radio Design
+for the IoT", section "Reduced Conduction Angle"."""
 
 import math
 

@@ -78,7 +78,10 @@ The tpin_screen columns name the lock's corners, whose process is taken at the t
 (`tests/faults/classab_stack_one_finger.patch`, `classab_stack_nine_fingers.patch`, each a slip in the
 NMOS stack's finger count, in the schematic and the drawing alike) read 309.6 to 389.2 uA and 22.8 to
 31.2 uA there, outside the window at every process corner; the upward one also takes the supply current
-at tt to 466.6 uA, over 450 uA.
+at tt to 466.6 uA, over 450 uA. The third planted circuit fault, `tests/faults/miller_gn_one_unit.patch`,
+leaves the multiplier off the GN Miller capacitor in the schematic and the drawing (one MIM unit of four);
+phase_margin catches it at ff_cold (45.7 deg), and it moves the model's THD at tt from -76.5 to -79.0 dBc
+as the crossover at mid-supply rises from 3.56 to 5.22 MHz.
 
 `signoff run signoff/core.toml` on the same commit: zero DRC errors in KLayout's deck and in Magic's full
 rules, LVS match for both cells, and the one row on the core:
@@ -102,19 +105,25 @@ corners (the drawn cells' schematics carry no wire loads): phase margin rose by 
 by 0.4 to 0.5 dB (-76.5 to -76.0 dBc at tt, -71.1 to -70.7 dBc at ss_hot), and settling grew by 0.02 to
 0.04 us (ss_hot fall 0.70 to 0.74 us).
 
-The verdict of the driver run is SIGNOFF OPEN: every row that the circuit can meet today is met, and what
-is not built yet stands in `signoff/pending`. The sign-off notes that some operating points come from
-ngspice's transient fallback: the loop bench at ff_cold, 4 of the 50 mismatch samples and the func bench at
-ff_cold. The loop and mc benches check each such point (output within 20 mV of the input, both output
-devices conducting) before they give a figure, and func settles for 4 us before its first pixel.
+The verdict of the driver run is SIGNOFF PASS, and so is that of the core: every binding row and every
+row of the project's own is met, the three planted circuit faults are caught, and `signoff/pending` is
+empty. The stretch row noise is missed at every corner (53 to 85 nV/rtHz against 40) and gates nothing.
+The sign-off notes that some operating points come from ngspice's transient fallback: the loop bench at
+ff_cold, 4 of the 50 mismatch samples and the func bench at ff_cold. The loop and mc benches check each
+such point (output within 20 mV of the input, both output devices conducting) before they give a figure,
+and func settles for 4 us before its first pixel. CI took 29 minutes 51 seconds, of which the driver's
+spec check was 1639 s.
 
 ## Open items
 
-`signoff/pending` is the one list of what is not met yet. Today it holds the Python model and its
-agreement row, the efficiency row that comes from it, the datasheet's figures from the model and its plot
-of THD against amplitude, and the planted fault that must move a figure of the model. The design failures
-met so far, with their causes and fixes, are in `doc/failures.md`; the design reviews' cases are in
+`signoff/pending` is the one list of what is not met yet, and it is empty. The design failures met so far,
+with their causes and fixes, are in `doc/failures.md`; the design reviews' cases are in
 `doc/design_review.rst`, and `doc/review.md` gives the run that shows each finding of the plan's review.
+The model's THD sweeps (`doc/sweeps.md`) record where it parts from the transistors by more than 6 dB. At
+0.2 Vpp it reads 6 to 15 dB more distortion than they show, because its pulses cut off more sharply than
+the real devices. At 1.4 Vpp on a 1.6 V supply, where the output comes within 0.1 V of a rail, it reads
+12 to 13 dB less at ss_cold and ss_hot and 9 dB more at fs_hot, because its tracking term takes the loop
+gain only at the loop bench's levels, which stop 0.3 V from the rails.
 
 ## Layout
 
@@ -228,6 +237,7 @@ tables and plots of `doc/datasheet.md`, as its last section describes. While des
 | `spice/` | one subcircuit a file: `aod_bias`, `aod_inpair`, `aod_summing`, `aod_classab`, `aod_output`, `aod_test`, and the top level `ale_output_driver` |
 | `bench/` | plain ngspice decks, one a bench, and the post scripts that read their raw files |
 | `measure/` | raw-file reader, THD, settling, loop margins, efficiency and worst-case picker |
+| `model/` | the Python model of the driver, its command bench (`bench.py`, `blocks.sp`) and the sweeps (`sweeps.py`, `thd_point.sp`) |
 | `tests/` | pytest cases with known answers; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | `driver.toml`, the locked `driver.limits.toml`, `core.toml` for the drawn core, and `pending` |
 | `layout/` | `draw_core.py`, the drawing of the core, and `plot_core.py`, its picture |
