@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -53,17 +54,17 @@ def compose(deck, header, netlist, fields=None):
     return "\n".join(composed) + "\n"
 
 
-def simulate(name, folder, header, netlist):
-    place = folder / name
+def simulate(deck, place, header, netlist, fields=None, environment=None):
+    """Compose deck into place/run.sp and run it there; fails on an exit status or an error line."""
     place.mkdir(parents=True, exist_ok=True)
-    (place / "run.sp").write_text(compose(DECKS[name], header, netlist))
+    (place / "run.sp").write_text(compose(deck, header, netlist, fields))
     with open(place / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT, env=environment)
     text = (place / "run.log").read_text(errors="replace")
     errors = [line.strip() for line in text.splitlines() if ERROR.match(line)]
     if result.returncode != 0 or errors:
         reason = errors[0] if errors else f"exit status {result.returncode}"
-        raise SimulationError(f"ngspice run {name} failed: {reason} (see {place / 'run.log'})")
+        raise SimulationError(f"ngspice run of {deck.name} failed: {reason} (see {place / 'run.log'})")
     return place
 
 
@@ -93,8 +94,8 @@ def report(model, transistor_dbc):
     total = model.thd_dbc(THD_AMPLITUDE_V, THD_FREQUENCY_HZ)
     source, sink = model.devices(THD_AMPLITUDE_V, THD_FREQUENCY_HZ)
     emit("iq_ua", 1e6 * model.quiescent_source)
-    emit("alpha_mp_deg", source.alpha * 180 / 3.141592653589793)
-    emit("alpha_mn_deg", sink.alpha * 180 / 3.141592653589793)
+    emit("alpha_mp_deg", math.degrees(source.alpha))
+    emit("alpha_mn_deg", math.degrees(sink.alpha))
     emit("gm_out_ms", 1e3 * model.gm_out)
     emit("thd_crossover_dbc", model.thd_dbc(THD_AMPLITUDE_V, THD_FREQUENCY_HZ, "crossover"))
     emit("thd_input_dbc", model.thd_dbc(THD_AMPLITUDE_V, THD_FREQUENCY_HZ, "input"))
@@ -110,8 +111,8 @@ def report(model, transistor_dbc):
 def main():
     folder, header, netlist, vdd = environment()
     try:
-        for name in DECKS:
-            simulate(name, folder, header, netlist)
+        for name, deck in DECKS.items():
+            simulate(deck, folder / name, header, netlist)
         model = DriverModel(load(folder, vdd, LOAD_OHM))
         transistor_dbc = transistor_thd(folder)
     except (SimulationError, BlockRunError, RawFileError, ValueError) as exc:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from measure import RawFileError, read, thd_dbc
 
-from .bench import ROOT, SimulationError, compose
+from .bench import ROOT, SimulationError, simulate
 from .blockruns import BlockRunError, load
 from .driver import LOAD_OHM, DriverModel
 
@@ -52,7 +52,6 @@ def main_point(folder):
 
 def transistor_thd(folder, init, amplitude_vpp, frequency_hz):
     place = folder / "sweep" / f"{amplitude_vpp:g}vpp_{frequency_hz:g}hz"
-    place.mkdir(parents=True, exist_ok=True)
     period = 1 / frequency_hz
     step = min(MAX_STEP_S, period / 2000)
     fields = {
@@ -62,12 +61,7 @@ def transistor_thd(folder, init, amplitude_vpp, frequency_hz):
         "stop": f"{(PERIODS + 1) * period:g}",
         "start": f"{0.9 * period:g}",
     }
-    (place / "run.sp").write_text(compose(POINT_DECK, folder / "header.spice", folder / "cells.spice", fields))
-    with open(place / "run.log", "w") as log:
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(init))
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT, env=environment)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice failed, see {place / 'run.log'}")
+    simulate(POINT_DECK, place, folder / "header.spice", folder / "cells.spice", fields, dict(os.environ, SPICE_USERINIT_DIR=str(init)))
     record = read(place / "thd.raw")
     return thd_dbc(record["time"], record["v(out)"], frequency_hz, PERIODS)
 
