@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: sim test signoff staircase layout layout-png sweeps datasheet clean
+.PHONY: sim test signoff staircase layout layout-png sweeps crossed datasheet clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -40,6 +40,12 @@ layout-png: layout
 # thd against amplitude and frequency at every corner, model and a few transistor points
 sweeps: $(VENV)/installed layout
 	PYTHONPATH=. python3 -m model.sweeps
+
+# every bench once at the crossings of bench/crossed.toml, nominal devices, outside CI
+CROSSED := $(shell grep -o 'name = "[a-z0-9_]*"' bench/crossed.toml | cut -d '"' -f 2 | paste -sd ,)
+
+crossed: $(VENV)/installed layout
+	signoff sim bench/crossed.toml $(BENCHES) model --corner $(CROSSED) --samples 0 -j 8 --out build/signoff/crossed
 
 # doc/datasheet.md and its plots, from the driver's sign-off and three short runs at tt
 DRIVER_RUN := build/signoff/driver
