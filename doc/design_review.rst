@@ -114,7 +114,8 @@ binding row fails, medium where yield or a later step is at risk, low where only
      - Corner fs_hot in the limits. MP at L = 1 um (VSG 0.36 V there), summing source and cascode at VDSAT
        0.11 and 0.08 V, VCP from a copy of the cascode under a fixed drop, floating PMOS devices in their own
        wells, and the NMOS mirror under the PMOS pair's drains widened.
-     - project row loop_gain at every corner; thd, thd_mismatch and every other row at fs_hot
+     - project row loop_gain at every corner; thd, thd_mismatch and every other row at fs_hot; the NMOS side
+       fast and hot (sf, 1.6 V, 85 C) in ``make crossed`` (doc/crossed_corners.md)
    * - R2
      - No row screens the absolute quiescent current: a class-AB loop off by three passes supply_current and
        the mismatch row's window, and test_mode checks only a ratio.
@@ -152,4 +153,5 @@ binding row fails, medium where yield or a later step is at risk, low where only
      - The sink is three output NMOS fingers copying the NMOS stack, in weak inversion; at least 58 mV above
        VDSAT at every corner checked. Iq still rises by about 30 % from 1.6 V to 1.8 V at sf_cold, through the
        output devices' drain voltage.
-     - tpin_screen at every process corner; operating points in doc/failures.md
+     - tpin_screen at every process corner; operating points in doc/failures.md; Iq at both supplies
+       at every process in ``make crossed`` (doc/crossed_corners.md)

@@ -114,6 +114,12 @@ such point (output within 20 mV of the input, both output devices conducting) be
 and func settles for 4 us before its first pixel. CI took 29 minutes 51 seconds, of which the driver's
 spec check was 1639 s.
 
+`make crossed` runs every bench once, outside CI, at the 37 crossings of the specification's ranges that
+the lock leaves out (`bench/crossed.toml`: process, 1.6 or 1.98 V, -40 or 85 C, passives low or high). On
+commit c287007 every binding row and every row of the project's own was met at each of them, with the
+extracted core and nominal devices. `doc/crossed_corners.md` gives the worst figures and where they fall.
+The output quiescent current there rises by 34 to 62 % from 1.6 V to 1.98 V, within 54 to 144 uA.
+
 ## Open items
 
 `signoff/pending` is the one list of what is not met yet, and it is empty. The design failures met so far,
@@ -227,18 +233,19 @@ make test    # the tests of the measurement code and the benches' scripts
 
 `make signoff` runs `signoff run` whole on every configuration in `signoff/`, as CI does; `bash .ci/run`
 is CI itself. After `make signoff`, `make datasheet` runs three short benches at tt and rewrites the
-tables and plots of `doc/datasheet.md`, as its last section describes. While designing,
-`signoff sim signoff/driver.toml BENCH --corner tt` runs one bench at one corner.
+tables and plots of `doc/datasheet.md`, as its last section describes. `make crossed` runs every bench
+at the crossed corners (about 11 minutes). While designing, `signoff sim signoff/driver.toml BENCH
+--corner tt` runs one bench at one corner.
 
 ## Project tree
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: `aod_bias`, `aod_inpair`, `aod_summing`, `aod_classab`, `aod_output`, `aod_test`, and the top level `ale_output_driver` |
-| `bench/` | plain ngspice decks, one a bench, and the post scripts that read their raw files |
+| `bench/` | plain ngspice decks, one a bench, the post scripts that read their raw files, and `crossed.toml`, the crossed corners |
 | `measure/` | raw-file reader, THD, settling, loop margins, efficiency and worst-case picker |
 | `model/` | the Python model of the driver, its command bench (`bench.py`, `blocks.sp`) and the sweeps (`sweeps.py`, `thd_point.sp`) |
 | `tests/` | pytest cases with known answers; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | `driver.toml`, the locked `driver.limits.toml`, `core.toml` for the drawn core, and `pending` |
 | `layout/` | `draw_core.py`, the drawing of the core, and `plot_core.py`, its picture |
-| `doc/` | datasheet with its generator `datasheet.py` and plots, failures, design review, picture of the layout |
+| `doc/` | datasheet with its generator `datasheet.py` and plots, crossed corners, sweeps, failures, design review, picture of the layout |

@@ -15,7 +15,8 @@ loop predicts.
 Fix: every device of the class-AB loop (output fingers, floating pair, floating source, stacks) moved to
 L = 0.5 um, and both stack currents were trimmed to 3.5 uA. Iq is now 114 uA at tt, 65 uA at ss_cold,
 93 uA at ss_hot and 142 uA at ff_cold (testmode bench, nominal devices). The spread that remains rises
-with the supply, but no run has yet separated the supply from the process corner.
+with the supply. The crossed corners (`doc/crossed_corners.md`) later separated the two: at one process,
+temperature and passive corner it rises by 34 to 62 % from 1.6 V to 1.98 V.
 
 ## Operating-point guard refused a healthy loop
 
