@@ -1,12 +1,15 @@
+import functools
 import pathlib
+import sys
+
 import klayout.db as db
 
-# device: (kind, w, l, fingers, d, g, s, b), as the schematic's instances
+# device: (kind, w, l, fingers, d, g, s, b), as the schematic's instances; w is one finger's
 DEVICES = {
     "aod_output": {
-        "mp": ("pfet_lvt", 8, 1, 16, "OUT", "GP", "VDDO", "VDDO"),
-        "mn": ("nfet_lvt", 12, 1, 50, "OUT", "GN", "VSSO", "VSSO"),
-        "mnr": ("nfet_lvt", 12, 1, 1, "NREP", "GN", "VSSO", "VSSO"),
+        "mp": ("pfet_lvt", 4, 1, 32, "OUT", "GP", "VDDO", "VDDO"),
+        "mn": ("nfet_lvt", 6, 1, 100, "OUT", "GN", "VSSO", "VSSO"),
+        "mnr": ("nfet_lvt", 6, 1, 2, "NREP", "GN", "VSSO", "VSSO"),
         "clp": ("pfet", 2, 0.15, 1, "GP", "PDB", "VDDO", "VDDO"),
         "cln": ("nfet", 1, 0.15, 1, "GN", "PD", "VSSO", "VSSO"),
     },
@@ -17,41 +20,60 @@ DEVICES = {
         "map4": ("pfet_lvt", 8, 0.5, 1, "GN", "VABP", "GP", "GP"),
         "man1": ("nfet_lvt", 7.5, 0.5, 1, "GP", "VABN", "GN", "VSS"),
         "man2": ("nfet_lvt", 7.5, 0.5, 1, "GP", "VABN", "GN", "VSS"),
-        "msp1": ("pfet_lvt", 8, 1, 1, "SP", "SP", "VDD", "VDD"),
+        "msp1": ("pfet_lvt", 4, 1, 2, "SP", "SP", "VDD", "VDD"),
         "msp2": ("pfet_lvt", 8, 0.5, 1, "VABP", "VABP", "SP", "SP"),
         "msp3": ("pfet_lvt", 8, 0.5, 1, "VABP", "VABP", "SP", "SP"),
-        "msk1": ("nfet_lvt", 12, 1, 1, "VABP", "SN", "VSS", "VSS"),
-        "msk2": ("nfet_lvt", 12, 1, 1, "VABP", "SN", "VSS", "VSS"),
-        "msk3": ("nfet_lvt", 12, 1, 1, "VABP", "SN", "VSS", "VSS"),
-        "msn1": ("nfet_lvt", 12, 1, 1, "SN", "SN", "VSS", "VSS"),
-        "msn2": ("nfet_lvt", 12, 1, 1, "SN", "SN", "VSS", "VSS"),
-        "msn3": ("nfet_lvt", 12, 1, 1, "SN", "SN", "VSS", "VSS"),
+        "msk": ("nfet_lvt", 6, 1, 6, "VABP", "SN", "VSS", "VSS"),
+        "msn": ("nfet_lvt", 6, 1, 6, "SN", "SN", "VSS", "VSS"),
         "msn4": ("nfet_lvt", 7.5, 0.5, 1, "VABN", "VABN", "SN", "VSS"),
-        "msc": ("pfet", 26.6, 2, 1, "VABN", "VBP", "VDD", "VDD"),
+        "msc": ("pfet", 13.3, 2, 2, "VABN", "VBP", "VDD", "VDD"),
         "offp": ("pfet", 1, 0.15, 1, "VABP", "PDB", "VDD", "VDD"),
         "offn": ("nfet", 1, 0.15, 1, "VABN", "PD", "VSS", "VSS"),
     },
 }
 
-# rows from the bottom: (dummies at both ends, fingers in order); "mn<" is mn's first even half, "mn>" the rest.
-# the stack's mn copies and the pmos stack's sink interleave; each pmos well holds one body
+# rows from the bottom: (shorted dummies at each end, fingers in order); "name:k" takes k of the
+# device's fingers, "name" the rest. Every finger that a row depends on matching sits in continuous
+# diffusion with the surroundings of what it copies (see MATCHED): the replica pair in the middle
+# of mn, the stacks' copies of mn and mp with as many dummies as bring their mean stress to the
+# array's; the nmos stack's source msc, which copies the undrawn bias diode, a dummy at each end for
+# the models' reference surroundings (sa = sb = 3 um) that the diode's schematic has. Each pmos well
+# holds one body
 ROWS = {
     "aod_output": [
-        (True, ["mn<", "mnr", "mn>"]),
-        (False, ["cln"]),
-        (False, ["clp"]),
-        (True, ["mp"]),
+        (2, ["mn:50", "mnr", "mn:50"]),
+        (0, ["cln"]),
+        (0, ["clp"]),
+        (2, ["mp"]),
     ],
     "aod_classab": [
-        (False, ["offn"]),
-        (True, ["msk1", "msn1", "msk2", "msn2", "msk3", "msn3"]),
-        (True, ["man1", "msn4", "man2"]),
-        (False, ["msc", "offp"]),
-        (True, ["msp1"]),
-        (True, ["msp2", "msp3"]),
-        (True, ["map1", "map2", "map3", "map4"]),
+        (0, ["offn"]),
+        (20, ["msk:2", "msn:2", "msn:2", "msk:2", "msk:2", "msn:2"]),
+        (1, ["man1", "msn4", "man2"]),
+        (1, ["msc"]),
+        (0, ["offp"]),
+        (10, ["msp1"]),
+        (3, ["msp2", "msp3"]),
+        (2, ["map1", "map2", "map3", "map4"]),
     ],
 }
+
+# copies and what they copy: (cell, devices) against (cell, devices), or against the models' reference
+# surroundings (sa = sb = SAREF) that an undrawn schematic has; their fingers' mean length-of-diffusion
+# term, 1/(sa + l/2) + 1/(sb + l/2), must agree within STRESS_TOLERANCE
+SAREF = 3.0
+MATCHED = [
+    (("aod_output", ["mnr"]), ("aod_output", ["mn"])),
+    (("aod_classab", ["msn"]), ("aod_output", ["mn"])),
+    (("aod_classab", ["msk"]), ("aod_classab", ["msn"])),
+    (("aod_classab", ["msp1"]), ("aod_output", ["mp"])),
+    (("aod_classab", ["msp2", "msp3"]), ("aod_classab", ["map1", "map2", "map3", "map4"])),
+    (("aod_classab", ["msn4"]), ("aod_classab", ["man1", "man2"])),
+]
+# msc, the nmos stack's source, against the bias diode it copies; two fingers with a dummy each side
+# come nearest (0.41 against 0.50 per um), about 3 % of its current
+MATCHED_REFERENCE = [(("aod_classab", ["msc"]), 0.1)]
+STRESS_TOLERANCE = 0.04  # 1/um: about 0.5 % of drain current in weak inversion
 
 # mim: (top, bottom, side um, units), units of at most 30 um a side
 MIMS = {
@@ -64,9 +86,12 @@ PORTS = {
     "aod_classab": "GP GN VABP VABN PD PDB VBP VDD VSS",
 }
 
-# wide tracks and spines for the load current
-TRACK = {"OUT": 1.0, "VDDO": 1.0, "VSSO": 1.0, "VDD": 0.6, "VSS": 0.6}
-SPINE = {"OUT": 2.0, "VDDO": 2.0, "VSSO": 2.0, "VDD": 1.0, "VSS": 1.0}
+# wide tracks and spines for the short-circuit limit of 20 mA: the kit's tech LEF allows 2.8 mA/um
+# of met2 and 6.8 mA/um of met3 (average, Tj 90 C), so 7.5 um of met2 carries 21 mA and 3.5 um of
+# met3 23.8 mA; a 0.6 um met1 strip 1.68 mA, against 1.25 mA from one of mp's 16 drain strips
+TRACK = {"OUT": 7.5, "VDDO": 7.5, "VSSO": 7.5, "VDD": 0.6, "VSS": 0.6}
+SPINE = {"OUT": 3.5, "VDDO": 3.5, "VSSO": 3.5, "VDD": 1.0, "VSS": 1.0}
+STRIP_M1 = 0.6
 
 L = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -105,51 +130,59 @@ class Cell:
                 self.box(layer, ox + i * pitch, oy + j * pitch, ox + i * pitch + size, oy + j * pitch + size)
 
 
-def fingers(cell, tokens):
-    # one finger a gate: (device, kind, w, l, d, g, s), and the row's body
+def fingers(cell, tokens, left):
+    # one finger a gate: (device, kind, w, l, d, g, s), and the row's body; left counts the fingers
+    # of each device not yet placed
     devs, out = DEVICES[cell], []
     for token in tokens:
-        name = token.rstrip("<>")
+        name, _, count = token.partition(":")
         kind, w, l, nf, d, g, s, b = devs[name]
-        half = 2 * (nf // 4)
-        n = half if token.endswith("<") else nf - half if token.endswith(">") else nf
+        n = int(count) if count else left[name]
+        if n < 1 or n > left[name]:
+            raise ValueError(f"{cell}: {token} asks for {n} of the {left[name]} fingers of {name} left")
+        left[name] -= n
         out += [(name, kind, w, l, d, g, s)] * n
-    bodies = {devs[t.rstrip("<>")][7] for t in tokens}
-    kinds = {devs[t.rstrip("<>")][0] for t in tokens}
+    names = {t.partition(":")[0] for t in tokens}
+    bodies = {devs[n][7] for n in names}
+    kinds = {devs[n][0] for n in names}
     if len(bodies) > 1 or len(kinds) > 1:
         raise ValueError(f"{cell}: a row holds one kind on one body, not {tokens}")
     return out, bodies.pop()
 
 
-def finger_row(c, y0, row_fingers, body, dummies):
-    # islands of shared diffusion, a break where the next finger shares no strip
+def finger_row(c, y0, row_fingers, body, dummies, extents=None):
+    # islands of shared diffusion, a break where the next finger shares no strip; extents, when
+    # given, gets each finger's (device, sa, sb), the distances from its gate to its diffusion's ends
     kind = row_fingers[0][1]
-    if dummies:
-        first, last = row_fingers[0], row_fingers[-1]
-        row_fingers = [("dummy", kind, first[2], first[3], body, body, body)] + row_fingers + \
-                      [("dummy", kind, last[2], last[3], body, body, body)]
+    first, last = row_fingers[0], row_fingers[-1]
+    row_fingers = [("dummy", kind, first[2], first[3], body, body, body)] * dummies + row_fingers + \
+                  [("dummy", kind, last[2], last[3], body, body, body)] * dummies
     islands = []
     for name, k, w, l, d, g, s in row_fingers:
         isl = islands[-1] if islands else None
         if isl and isl["w"] == w and isl["l"] == l and isl["strips"][-1] in (s, d):
             nxt = d if isl["strips"][-1] == s else s
         else:
-            isl = {"w": w, "l": l, "strips": [s], "gates": []}
+            isl = {"w": w, "l": l, "strips": [s], "gates": [], "names": []}
             islands.append(isl)
             nxt = d
         isl["gates"].append(g)
+        isl["names"].append(name)
         isl["strips"].append(nxt)
     # place
     x, strips, gates, wmax = 0.0, [], [], max(i["w"] for i in islands)
     for isl in islands:
-        w, l, x0 = isl["w"], isl["l"], x
+        w, l, x0, placed = isl["w"], isl["l"], x, []
         for k, net in enumerate(isl["strips"]):
             strips.append((x + SD / 2, net, w))
             x += SD
             if k < len(isl["gates"]):
                 gates.append((x + l / 2, isl["gates"][k], w, l))
+                placed.append((isl["names"][k], x))
                 x += l
         c.box("diff", x0, y0, x, y0 + w)
+        if extents is not None:
+            extents += [(name, snap(gx - x0), snap(x - gx - l)) for name, gx in placed if name != "dummy"]
         x += 0.6
     x1 = x - 0.6
     # strips: contacts, li, met1
@@ -185,9 +218,11 @@ def finger_row(c, y0, row_fingers, body, dummies):
         tracks.setdefault(net, []).append((y - tw, y))
         y -= tw + 0.4
     bottom = y + 0.4
+    # strips of short gates keep the narrow met1 that leaves 0.14 um between neighbours
+    m1 = min(STRIP_M1, SD + min(i["l"] for i in islands) - 0.3)
     for sx, net, w in strips:
         t0, t1 = tracks[net][0]
-        c.box("met1", sx - 0.15, y0 + 0.06, sx + 0.15, t1)
+        c.box("met1", sx - m1 / 2, y0 + 0.06, sx + m1 / 2, t1)
         c.cuts("via", sx - 0.075, t0 + 0.085, sx + 0.075, t1 - 0.085, 0.15, 0.17)
     for gx, net, w, l in gates:
         t0, t1 = tracks[net][-1]
@@ -222,19 +257,20 @@ def mim_unit(c, x0, y0, side):
     c.cuts("via3", x0 + 0.3, y0 + 0.3, x0 + side - 0.3, y0 + side - 0.3, 0.2, 0.2)
 
 
-def draw(name):
+def draw(name, extents=None):
     layout = db.Layout()
     layout.dbu = 0.001
     c = Cell(layout, name)
+    left = {dev: spec[3] for dev, spec in DEVICES[name].items()}
     # tracks: net -> [(y0, y1, x end of its met2 or None)]
     tracks, y = {}, 0.0
     for dummies, tokens in ROWS[name]:
-        rf, body = fingers(name, tokens)
+        rf, body = fingers(name, tokens, left)
         kind = rf[0][1]
         # lay out once to learn the depth under the diffusion
         _, bottom, _, _, _ = finger_row(Cell(db.Layout(), "probe"), 0.0, rf, body, dummies)
         row_y = y - bottom
-        x1, bottom, top, row_tracks, ring = finger_row(c, row_y, rf, body, dummies)
+        x1, bottom, top, row_tracks, ring = finger_row(c, row_y, rf, body, dummies, extents)
         guard_ring(c, *ring, kind.startswith("p"), bottom, top)
         for net, ts in row_tracks.items():
             tracks.setdefault(net, []).extend((t0, t1, x1 + 0.3) for t0, t1 in ts)
@@ -242,6 +278,9 @@ def draw(name):
                 for t0, t1 in ts:
                     c.cuts("via", ring[0] + 0.03, t0 + 0.085, ring[0] + 0.38, t1 - 0.085, 0.15, 0.17)
         y = top + 1.5
+    unplaced = {dev: n for dev, n in left.items() if n}
+    if unplaced:
+        raise ValueError(f"{name}: fingers left out of every row: {unplaced}")
     # spines: met3, one a net, left of the rows; mim bottom plates on the leftmost
     bottoms = [m[1] for m in MIMS[name].values()]
     order = [n for n in dict.fromkeys(PORTS[name].split() + sorted(tracks)) if n not in bottoms] + bottoms
@@ -283,7 +322,57 @@ def draw(name):
     return layout
 
 
+@functools.cache
+def diffusion(name):
+    """Each drawn finger of the cell as (device, sa, sb) in um, dummies left out, in drawing order."""
+    extents = []
+    draw(name, extents)
+    return tuple(extents)
+
+
+def stress(sa, sb, l):
+    """The length-of-diffusion term of the kit's MOS models, 1/(sa + l/2) + 1/(sb + l/2), in 1/um."""
+    return 1 / (sa + l / 2) + 1 / (sb + l / 2)
+
+
+def mean_stress(name, devices):
+    fingers = [(dev, sa, sb) for dev, sa, sb in diffusion(name) if dev in devices]
+    if not fingers:
+        raise ValueError(f"{name}: no drawn fingers of {devices}")
+    return sum(stress(sa, sb, DEVICES[name][dev][2]) for dev, sa, sb in fingers) / len(fingers)
+
+
+def reference_stress(name, devices):
+    """The term for the models' reference surroundings, at the devices' gate length."""
+    lengths = {DEVICES[name][dev][2] for dev in devices}
+    if len(lengths) != 1:
+        raise ValueError(f"{name}: {devices} have more than one gate length")
+    return stress(SAREF, SAREF, lengths.pop())
+
+
+def report():
+    # the drawn diffusion extents, one line a distinct finger, as the schematics carry them
+    for name in ROWS:
+        counts = {}
+        for dev, sa, sb in diffusion(name):
+            key = (dev, min(sa, sb), max(sa, sb))
+            counts[key] = counts.get(key, 0) + 1
+        for (dev, sa, sb), n in counts.items():
+            print(f"{name} {dev} fingers={n} sa={sa:g} sb={sb:g} sd={SD:g}")
+    for (c1, d1), (c2, d2) in MATCHED:
+        print(f"stress {c1}:{'+'.join(d1)} {mean_stress(c1, d1):.4f} against "
+              f"{c2}:{'+'.join(d2)} {mean_stress(c2, d2):.4f} per um")
+    for (c1, d1), _ in MATCHED_REFERENCE:
+        print(f"stress {c1}:{'+'.join(d1)} {mean_stress(c1, d1):.4f} against the reference "
+              f"{reference_stress(c1, d1):.4f} per um")
+
+
 if __name__ == "__main__":
+    if sys.argv[1:] == ["--diffusion"]:
+        report()
+        sys.exit(0)
+    if sys.argv[1:]:
+        sys.exit("usage: draw_core.py [--diffusion]")
     out = pathlib.Path(__file__).resolve().parent.parent / "build" / "layout"
     out.mkdir(parents=True, exist_ok=True)
     for cell in ROWS:

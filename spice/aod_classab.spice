@@ -1,34 +1,50 @@
 * aod_classab: monticelli floating class-ab control
+* every finger carries its drawn diffusion extents (sa, sb, sd in um), as in aod_output: the stack
+* fingers copy mp's and mn's fingers, so their rows have dummies enough to give them the mean
+* length-of-diffusion stress of the arrays they copy
 .subckt aod_classab GP GN VABP VABN PD PDB VBP VDD VSS
 
 * floating pair. the pmos fingers sit in a well tied to gp, so they have no body effect, and run
-* at half the density of the stack's floating finger to leave vsg to mp at -40 C
-xmap1 GN VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmap2 GN VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmap3 GN VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmap4 GN VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xman1 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
-xman2 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
+* at half the density of the stack's floating finger to leave vsg to mp at -40 C.
+* one diffusion with two dummies at each end
+xmap1 GN VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=2.35 sb=5.2 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmap2 GN VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmap3 GN VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmap4 GN VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=2.35 sb=5.2 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* nmos fingers each on a diffusion of its own, like the stack's floating finger beside them
+xman1 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 sd=0.45 ad=2.18 as=2.18 pd=15.6 ps=15.6
+xman2 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 sd=0.45 ad=2.18 as=2.18 pd=15.6 ps=15.6
 
-* pmos stack: one mp finger over two floating fingers in a well of their own
-xmsp1 SP SP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmsp2 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmsp3 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* pmos stack: a pair of mp's fingers about one drain, ten dummies at each end for mp's mean stress,
+* over two floating fingers in a well of their own, three dummies at each end for the floating pair's
+xmsp1 SP SP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=14.95 sb=16.4 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsp2 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmsp3 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* pmos stack sink: three mn fingers copying the nmos stack, so one source sets both stacks.
-* in weak inversion they stay saturated with vabp at 0.15 V, slow and cold
-xmsk1 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xmsk2 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xmsk3 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+* pmos stack sink: six mn fingers copying the nmos stack, so one source sets both stacks.
+* in weak inversion they stay saturated with vabp at 0.15 V, slow and cold.
+* one row with the nmos stack, in pairs about a drain, sink and stack as a b b a a b, twenty dummies
+* at each end for mn's mean stress
+xmsk_1 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=29.45 sb=45.4 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsk_2 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=30.9 sb=43.95 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsk_3 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=36.7 sb=38.15 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsk_4 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=35.25 sb=39.6 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsk_5 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=33.8 sb=41.05 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsk_6 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=32.35 sb=42.5 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* nmos stack: three mn fingers under one floating finger, fed from vbp
-xmsn1 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xmsn2 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xmsn3 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xmsn4 VABN VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
-xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=26.6 l=2 ad=7.71 as=7.71 pd=53.8 ps=53.8
+* nmos stack: six mn fingers under one floating finger, fed from vbp
+xmsn_1 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=32.35 sb=42.5 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsn_2 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=33.8 sb=41.05 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsn_3 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=35.25 sb=39.6 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsn_4 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=36.7 sb=38.15 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsn_5 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=30.9 sb=43.95 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsn_6 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=29.45 sb=45.4 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsn4 VABN VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 sd=0.45 ad=2.18 as=2.18 pd=15.6 ps=15.6
+* the stack's source, a copy of the bias diode: two fingers about one drain with a dummy at each end,
+* near the models' reference surroundings (sa = sb = 3 um) that the undrawn diode's schematic has
+xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.3 l=2 mult=2 m=2 sa=2.9 sb=5.35 sd=0.45 ad=3.86 as=3.86 pd=27.18 ps=27.18
 
 * power-down: both gate lines to their rails, so the floating pair is off
-xoffp VABP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffn VABN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffp VABP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffn VABN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends aod_classab
