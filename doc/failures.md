@@ -226,3 +226,41 @@ to converge from its neighbour.
 Fix: the output stage and the offset are taken from a slow transient ramp (1.7 V/ms) down and up again,
 6 s for both; the offset is the mean of the two directions, so the loop's lag of about 0.1 mV cancels.
 The output stage from the ramp agrees with the DC sweep within 0.1 uA.
+
+## Power-down current over 1 uA when hot (row pd_current)
+
+Symptom: with PD high the driver drew 1.61 uA at fs_hot (22 nA from VDD, 1588 nA from VDDO) against
+the row's 1 uA. The clamps held GP at VDDO and GN at VSSO, and the floating PMOS fingers of aod_classab
+(four LVT fingers of 8 um by 0.5 um) conducted 300 nA each at VSG = 0 across the full supply; MP leaked
+370 to 386 nA into the load. Runs of `bench/idd.sp`'s circuit on the schematic with the switch under
+test in aod_classab.
+
+First attempt, a regular PMOS switch in the floating fingers' source, gate on PD, alone or with a copy
+of it in the PMOS stack (between SP and the stack's floating fingers) to cancel its drop: the output
+quiescent current fell at ss_cold from 55.4 uA to 37.3 uA (16 um switch), 40.5 uA (48 um), 38.0 uA
+(16 um with an 8 um copy) and 40.2 uA (32 um with a 16 um copy). Cause: GP sits 0.84 V above VSS there,
+so the regular switch has almost no overdrive; its drop of tens of millivolts enters the translinear
+loop, and the copy does not match it because the stack carries 3.6 uA against the fingers' 5.6 uA.
+
+Second attempt, the same switch and copy as LVT devices at L = 0.35 um: the quiescent current stayed
+within 0.8 % at every corner, but the power-down current read 0.92 uA at fs_hot (16 um switch) and
+1.12 uA (32 um). Cause: an LVT switch at VSG = 0 leaks as the fingers do, and in a stack of two LVT
+devices the middle node hardly moves.
+
+Third attempt, a switch in the fingers' drain. An LVT PMOS there (gate on PD) keeps their drain a VSG
+of its own above VSS, which squeezes the fingers' VSD at ss_cold: the quiescent current fell by 6.6 %
+(8 um) and 4.6 % (24 um), and the power-down current read 0.74 to 0.78 uA at fs_hot. An LVT NMOS alone
+(gate on PDB) left the quiescent current within 0.2 % and the power-down current at 0.39 uA, but it
+cannot pass GN above VDD less its threshold: in the swing bench GN stopped at 0.81 V instead of 1.47 V
+at ss_cold, and swing_low rose from 4.1 to 12.9 mV (5.6 to 12.9 mV at tt).
+
+Fix: a transmission gate in the fingers' drain, between DP and GN. The LVT NMOS (4 um by 0.35 um, gate
+on PDB) carries the fingers' current from idle down to the bottom rail with a few millivolts of drop,
+outside the translinear loop; the regular PMOS (4 um by 0.15 um, gate on PD, well on GP) takes over
+when GN rises towards GP as the output sinks. In power-down both are regular-threshold or slow-NMOS
+devices held off, and the path is cut. The power-down current is now 0.417 uA at fs_hot, of which MP's
+leakage into the load is 0.370 uA. Against the same benches without the switch, at the five corners:
+the output quiescent current moved by 0.1 to 0.15 uA (at most 0.2 %), swing_low by at most 0.12 mV,
+THD by at most 0.05 dB, the worst phase margin by 0.02 deg, loop gain by 0.03 dB and settling by
+0.001 us. Start-up after the bias arrives last grew from 0.54 to 0.67 us at ss_cold and from 0.29 to
+0.50 us at ff_cold, under the PD-release and fs_hot events that set the row.
