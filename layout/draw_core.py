@@ -14,10 +14,10 @@ DEVICES = {
         "cln": ("nfet", 1, 0.15, 1, "GN", "PD", "VSSO", "VSSO"),
     },
     "aod_classab": {
-        "map1": ("pfet_lvt", 8, 0.5, 1, "GN", "VABP", "GP", "GP"),
-        "map2": ("pfet_lvt", 8, 0.5, 1, "GN", "VABP", "GP", "GP"),
-        "map3": ("pfet_lvt", 8, 0.5, 1, "GN", "VABP", "GP", "GP"),
-        "map4": ("pfet_lvt", 8, 0.5, 1, "GN", "VABP", "GP", "GP"),
+        "map1": ("pfet_lvt", 8, 0.5, 1, "DP", "VABP", "GP", "GP"),
+        "map2": ("pfet_lvt", 8, 0.5, 1, "DP", "VABP", "GP", "GP"),
+        "map3": ("pfet_lvt", 8, 0.5, 1, "DP", "VABP", "GP", "GP"),
+        "map4": ("pfet_lvt", 8, 0.5, 1, "DP", "VABP", "GP", "GP"),
         "man1": ("nfet_lvt", 7.5, 0.5, 1, "GP", "VABN", "GN", "VSS"),
         "man2": ("nfet_lvt", 7.5, 0.5, 1, "GP", "VABN", "GN", "VSS"),
         "msp1": ("pfet_lvt", 4, 1, 2, "SP", "SP", "VDD", "VDD"),
@@ -29,6 +29,8 @@ DEVICES = {
         "msc": ("pfet", 13.3, 2, 2, "VABN", "VBP", "VDD", "VDD"),
         "offp": ("pfet", 1, 0.15, 1, "VABP", "PDB", "VDD", "VDD"),
         "offn": ("nfet", 1, 0.15, 1, "VABN", "PD", "VSS", "VSS"),
+        "swn": ("nfet_lvt", 4, 0.35, 1, "DP", "PDB", "GN", "VSS"),
+        "swp": ("pfet", 4, 0.15, 1, "GN", "PD", "DP", "GP"),
     },
 }
 
@@ -49,12 +51,13 @@ ROWS = {
     "aod_classab": [
         (0, ["offn"]),
         (20, ["msk:2", "msn:2", "msn:2", "msk:2", "msk:2", "msn:2"]),
-        (1, ["man1", "msn4", "man2"]),
+        (1, ["man1", "msn4", "man2", "swn"]),
         (1, ["msc"]),
         (0, ["offp"]),
         (10, ["msp1"]),
         (3, ["msp2", "msp3"]),
         (2, ["map1", "map2", "map3", "map4"]),
+        (0, ["swp"]),
     ],
 }
 

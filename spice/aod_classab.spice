@@ -6,11 +6,11 @@
 
 * floating pair. the pmos fingers sit in a well tied to gp, so they have no body effect, and run
 * at half the density of the stack's floating finger to leave vsg to mp at -40 C.
-* one diffusion with two dummies at each end
-xmap1 GN VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=2.35 sb=5.2 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmap2 GN VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmap3 GN VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmap4 GN VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=2.35 sb=5.2 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* one diffusion with two dummies at each end. their drains reach gn through the power-down switch below
+xmap1 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=2.35 sb=5.2 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmap2 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmap3 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmap4 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=2.35 sb=5.2 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * nmos fingers each on a diffusion of its own, like the stack's floating finger beside them
 xman1 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 sd=0.45 ad=2.18 as=2.18 pd=15.6 ps=15.6
 xman2 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 sd=0.45 ad=2.18 as=2.18 pd=15.6 ps=15.6
@@ -43,6 +43,17 @@ xmsn4 VABN VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 s
 * the stack's source, a copy of the bias diode: two fingers about one drain with a dummy at each end,
 * near the models' reference surroundings (sa = sb = 3 um) that the undrawn diode's schematic has
 xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.3 l=2 mult=2 m=2 sa=2.9 sb=5.35 sd=0.45 ad=3.86 as=3.86 pd=27.18 ps=27.18
+
+* power-down switch in the floating pmos fingers' drains, a transmission gate between dp and gn.
+* in power-down gp is clamped to vddo and gn to vsso, and the lvt fingers at vsg = 0 would leak
+* 1.2 uA at fs and 85 C across the full supply; the gate, off, leaves 25 nA. in the drain, not the
+* source, so its drop leaves the translinear loop and iq alone (a source switch sits at vsg = gp,
+* 0.84 V at ss and -40 C, and moved iq by a third). the nmos carries dp to gn from idle (gn near
+* 0.5 V) down to the bottom rail: lvt at its shortest length, 3 to 9 mV of drop at idle. the pmos
+* carries it when gn rises towards gp as the output sinks, where the nmos runs out of vgs; regular
+* vt, since an lvt pmos here leaks as the fingers do. its well shares gp with the floating fingers
+xswn DP PDB GN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 sa=0.45 sb=0.45 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswp GN PD DP GP sky130_fd_pr__pfet_01v8 w=4 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down: both gate lines to their rails, so the floating pair is off
 xoffp VABP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
