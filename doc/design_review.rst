@@ -105,7 +105,9 @@ binding row fails, medium where yield or a later step is at risk, low where only
      - One replica finger of 0.7 um2 reads outside 15 % on more than one part in ten, and the test-mode
        row has no samples.
      - medium
-     - Output fingers of 24 um by 0.5 um (12 um2 for the replica), MN of 50 such fingers.
+     - Output fingers of 24 um by 0.5 um (12 um2 for the replica), MN of 50 such fingers; since R1, fingers
+       of 12 um by 1 um, MN 600 um; since R8, MN 100 fingers of 6 um by 1 um with a two-finger replica,
+       still 12 um2.
      - project row test_mode_mismatch, 50 samples at ss_cold
    * - R1
      - At fs, 1.6 V, 85 C the output PMOS's VSG is 0.22 V, the summing cascodes above GP sit in triode and

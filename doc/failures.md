@@ -60,9 +60,13 @@ against the array maps almost fully onto the ratio.
 Second attempt: fingers of 15 um (7.5 um2) gave 2 of 50 outside, worst 15.6 %, and the signed error's
 sigma stayed near 7 % instead of the 5 % that the area predicts.
 
-Fix, third attempt: fingers of 24 um (12 um2), MN now 1200 um in 50 fingers. The worst of 50 samples is
-13.1 %. The larger MN puts about 5 pF of gate capacitance on GN (estimated from its gate area); the
-worst phase margin is 67.0 deg (ff_cold), against 70.2 deg with the first-cut fingers.
+Fix, third attempt: fingers of 24 um by 0.5 um (12 um2), MN then 1200 um in 50 fingers. The worst of 50
+samples was 13.1 %. The larger MN put about 5 pF of gate capacitance on GN (estimated from its gate
+area); the worst phase margin was 67.0 deg (ff_cold), against 70.2 deg with the first-cut fingers.
+
+Later changes: the fix of R1 (loop gain at fs_hot) moved the output fingers to 12 um by 1 um, MN 600 um in
+50 fingers, the replica still 12 um2. The re-drawing for diffusion stress (below) made MN 100 fingers of
+6 um by 1 um with a replica of two such fingers, again 12 um2.
 
 ## Summing-stage sources close to triode at ss_cold
 
@@ -175,14 +179,15 @@ sample 29), and nominal THD is -71.1 dBc at worst (ss_hot).
 
 ## Latch-up spacing in the output NMOS array
 
-Symptom: the first drawn aod_output passed LVS and KLayout's deck but Magic gave 25 LU.2 errors
-(N-diff distance to P-tap must be < 15.0 um) along the middle of MN's 24 um fingers.
+Symptom: the first drawn aod_output, with MN's fingers then 24 um wide, passed LVS and KLayout's deck but
+Magic gave 25 LU.2 errors (N-diff distance to P-tap must be < 15.0 um) along the middle of the fingers.
 
 Cause: the guard ring enclosed the gate and drain tracks as well as the array, so the middle of a finger
 lay about 12 um from the diffusion edge plus some 3 um of tracks from the nearest tap.
 
 Fix: the ring hugs the diffusion (0.6 um above, 0.7 um under the gate contacts), carries met1 on its
-sides alone, and the tracks run outside it; the middle of a finger is now about 12.8 um from a tap.
+sides alone, and the tracks run outside it; the middle of a 24 um finger was then about 12.8 um from a
+tap. MN's fingers are now 6 um wide, so no point of the array is more than about 4 um from its ring.
 
 ## Model THD 10 dB above the transistors (row model_agreement)
 
