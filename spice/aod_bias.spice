@@ -1,5 +1,5 @@
 * aod_bias: master mirror, current-source and cascode bias lines, power-down
-.subckt aod_bias IBIAS PD PDB VBN VBP VBPT VCN VCP VDD VSS
+.subckt aod_bias IBIAS PD PDB VBN VBP VBPT VCN VCP GN VLIM VDD VSS
 
 * power-down inverter
 xinvp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -37,10 +37,31 @@ xsrcc VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.6 p
 xdion VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.38 as=0.38 pd=3.18 ps=3.18
 xoffcn VCN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* short-circuit limit of the output nmos. a narrow copy of an mn finger senses gn against 5 uA, which
+* the 612 um array over the 0.42 um copy scales to 11 to 14 mA; the copy tracks the array's vt over the
+* corners and its current stays out of vsso. only the excess over 5 uA reaches vlim, so the clamp in
+* aod_output sees vgs = 0 until the limit, and loads gn with nothing in normal use
+* 5 uA into ld, half the vbp diode's density
+xsrcl LD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.6 ps=64.6
+* the copy: mn's device and length at its narrowest width, gate on gn
+xcpy LD GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the excess: a small pmos diode keeps ld a low-impedance node, so the limit loop's second pole
+* stays far above its crossover; 1 uA here is 20 uA in the clamp, 4 x 5 through the two mirrors.
+* not lvt: an lvt mirror at vsg = 0 leaks into vlim when the pmos is fast and hot, and the clamp
+* then takes five times that from gn
+xdexc LD LD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmexc VLIM LD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vlim: nmos diode, the clamp's mirror input; it holds vlim at vss when no excess flows
+xlimd VLIM VLIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * estimated wire loads, dropped once drawn
 cwvbn VBN VSS 20f
 cwvbp VBP VDD 20f
 cwvbpt VBPT VDD 10f
 cwvcn VCN VSS 20f
 cwvcp VCP VDD 20f
+cwld LD VDD 10f
+* gn and vlim run to the output stage
+cwgn GN VSS 40f
+cwvlim VLIM VSS 40f
 .ends aod_bias

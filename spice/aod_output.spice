@@ -1,5 +1,5 @@
 * aod_output: push-pull output stage with miller capacitors and the 1:50 replica
-.subckt aod_output GP GN OUT NREP PD PDB VDDO VSSO
+.subckt aod_output GP GN OUT NREP PD PDB VLIM VDDO VSSO
 
 * mp: 16 fingers of 8 um by 1 um. the long, dense finger keeps vsg near 0.4 V at fs and 85 C,
 * which is the headroom of the summing source and cascode above gp
@@ -19,4 +19,8 @@ xccn GN OUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4
 * power-down clamps
 xclp GP PDB VDDO VDDO sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcln GN PD VSSO VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* short-circuit clamp: five times aod_bias's vlim diode, it takes the 20 uA that drives gn up when
+* mn's copy there passes its 5 uA; with no excess its vgs is 0 and it does not load gn
+xlim GN VLIM VSSO VSSO sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 .ends aod_output
