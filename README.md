@@ -16,7 +16,7 @@ netlist; the other four blocks are simulated as schematics with estimated wire l
 
 ```
             VDD/VSS (core)                                        VDDO/VSSO (output)
- IBIAS --> aod_bias --VBN VBP VBPT VCN VCP PDB--> every block
+ IBIAS --> aod_bias --VBN VBP VBPT VCN VCP PDB--> every block; GN's copy --VLIM--> clamp in aod_output
  PD ---->     |
  INP ----> aod_inpair    DNP DNM --> aod_summing --GP--+--> aod_output  MP ---+
  INN ----> NMOS + PMOS   DPP DPM -->  folded cascode   |    push-pull         +--> OUT
@@ -122,7 +122,15 @@ The output quiescent current there rises by 34 to 62 % from 1.6 V to 1.98 V, wit
 
 ## Open items
 
-`signoff/pending` is the one list of what is not met yet, and it is empty. The design failures met so far,
+The output's short-circuit current is limited (row short_circuit, at most 20 mA into a short to either
+rail, `bench/short.sp`). A 0.42 um copy of an MN finger in aod_bias senses GN against a fixed 5 uA, and
+only the excess, mirrored by 20, reaches an NMOS clamp from GN to VSSO in aod_output; with no excess the
+clamp's VGS is 0, so it neither loads GN nor adds to I(VSSO). On the schematics the sink current into a
+short is 11.1 to 14.2 mA over the five corners (158 mA before), and the source side, 4.2 to 11.9 mA, needs
+no limit. The drawn aod_output does not hold the clamp and its VLIM port yet: until it is re-drawn the
+driver's rows run with `--schematic`, and `signoff/pending` says so.
+
+`signoff/pending` is the one list of what is not met yet. The design failures met so far,
 with their causes and fixes, are in `doc/failures.md`; the design reviews' cases are in
 `doc/design_review.rst`, and `doc/review.md` gives the run that shows each finding of the plan's review.
 The model's THD sweeps (`doc/sweeps.md`) record where it parts from the transistors by more than 6 dB. At

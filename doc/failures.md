@@ -226,3 +226,34 @@ to converge from its neighbour.
 Fix: the output stage and the offset are taken from a slow transient ramp (1.7 V/ms) down and up again,
 6 s for both; the offset is the mean of the two directions, so the loop's lag of about 0.1 mV cancels.
 The output stage from the ramp agrees with the DC sweep within 0.1 uA.
+
+## Output short circuit unlimited (design review R9, project row short_circuit)
+
+Symptom: with the input at VSS and OUT through 1 Ohm to VDD, 158.3 mA flowed into the short at ff_cold
+and 102.3 mA at tt (`bench/short.sp`), with GN at the top rail and the whole 612 um MN array on. The
+source side gave at most 11.9 mA (ff_cold).
+
+Cause: nothing bounded GN: in a short the loop drives it as far as the summing stage can, and the array's
+current then goes with the square of a rail-to-rail gate drive.
+
+First attempt: a voltage clamp. A 0.42 um copy of an MN finger as a diode at 5 uA in aod_bias, less
+the VSG of a PMOS replica, gave VLIM, and a 64 um LVT PMOS from GN to VSSO with its gate on VLIM held
+GN at the copy's VGS. The short current fell to 8.2 to 11.9 mA, but the loop gain at the lowest input
+level fell to 49.5 dB at ff_cold (row loop_gain, at least 60) and the THD at fs_hot rose to -66.9 dBc.
+Cause: the clamp's VSG in normal use sits only 0.2 to 0.25 V below its VSG in a short (the array's VGS
+at 0.7 mA and at 10 mA), so its subthreshold current of a few nA, and the transconductance that goes
+with it, loads the high-impedance GN node. No single device driven by GN's voltage alone can separate
+the two by the six decades that the node needs.
+
+Second attempt: the copy senses GN instead: its gate on GN, its drain on a fixed 5 uA, and only the
+excess over 5 uA, mirrored by 20, reaches an NMOS clamp from GN to VSSO whose VGS is 0 until then.
+The loop gain came back (66.4 dB at fs_hot), and the short current was 11.1 to 14.2 mA, highest at
+ss_cold, where the copy's drain sits only 0.37 V above VSS. Third attempt: LVT PMOS fingers in the
+excess mirror, to keep that drain higher, brought it to 9.9 to 12.9 mA, but the output quiescent
+current at fs_hot fell from 102.41 to 102.04 uA and the power-down supply current rose by 20 nA there:
+at VSG = 0 the fast, hot LVT mirror leaked into VLIM, and the clamp took five times that from GN.
+
+Fix: the excess mirror in standard-VT PMOS. The sink limit is 11.1 to 14.2 mA over the five corners,
+the source side is unchanged, and the quiescent current and every earlier row are as before; the
+power-down supply current rises by 2 to 7 pA (operating point with PD high), the off-state leakage of
+the new 5 uA branch.
