@@ -12,6 +12,7 @@ DEVICES = {
         "mnr": ("nfet_lvt", 6, 1, 2, "NREP", "GN", "VSSO", "VSSO"),
         "clp": ("pfet", 2, 0.15, 1, "GP", "PDB", "VDDO", "VDDO"),
         "cln": ("nfet", 1, 0.15, 1, "GN", "PD", "VSSO", "VSSO"),
+        "lim": ("nfet", 5, 1, 1, "GN", "VLIM", "VSSO", "VSSO"),
     },
     "aod_classab": {
         "map1": ("pfet_lvt", 8, 0.5, 1, "DP", "VABP", "GP", "GP"),
@@ -44,7 +45,7 @@ DEVICES = {
 ROWS = {
     "aod_output": [
         (2, ["mn:50", "mnr", "mn:50"]),
-        (0, ["cln"]),
+        (0, ["cln", "lim"]),
         (0, ["clp"]),
         (2, ["mp"]),
     ],
@@ -85,7 +86,7 @@ MIMS = {
 }
 
 PORTS = {
-    "aod_output": "GP GN OUT NREP PD PDB VDDO VSSO",
+    "aod_output": "GP GN OUT NREP PD PDB VLIM VDDO VSSO",
     "aod_classab": "GP GN VABP VABN PD PDB VBP VDD VSS",
 }
 

@@ -3,7 +3,7 @@
 * sd the strip between gates, um), which the kit's models take as length-of-diffusion stress; magic's
 * extraction writes none of them, so only the schematic shows the stress (signoff/stress.toml).
 * fingers the drawing places mirror-symmetrically share one line with mult=2
-.subckt aod_output GP GN OUT NREP PD PDB VDDO VSSO
+.subckt aod_output GP GN OUT NREP PD PDB VLIM VDDO VSSO
 
 * mp: 32 fingers of 4 um by 1 um, 128 um in all. the long, dense finger keeps vsg near 0.4 V at fs and
 * 85 C, which is the headroom of the summing source and cascode above gp. 4 um fingers in pairs about a
@@ -89,4 +89,9 @@ xccn GN OUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4
 * power-down clamps, each a diffusion of its own
 xclp GP PDB VDDO VDDO sky130_fd_pr__pfet_01v8 w=2 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcln GN PD VSSO VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* short-circuit clamp: five times aod_bias's vlim diode, it takes the 20 uA that drives gn up when
+* mn's copy there passes its 5 uA; with no excess its vgs is 0 and it does not load gn.
+* on the power-down clamp's row, a diffusion of its own
+xlim GN VLIM VSSO VSSO sky130_fd_pr__nfet_01v8 w=5 l=1 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.6 ps=10.6
 .ends aod_output
