@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed twice before and during the first circuit, by readers who had only the
 specification and the plan, and the first whole circuit was reviewed once more at corners beyond
-the limits file's four and with further benches (R1 to R7). Each case below held for the plan or
-the circuit as written. Severity is high where a
+the limits file's four and with further benches (R1 to R7). The drawn core was reviewed a third time,
+with runs beyond the specification (R8 to R14), and the plan of the next phase once (P3, P4 here; P1
+and P2 belong to the second load range, not built yet). Each case below held for the plan or the
+circuit as written. Severity is high where a
 binding row fails, medium where yield or a later step is at risk, low where only a check is weakened.
 
 .. list-table::
@@ -131,8 +133,8 @@ binding row fails, medium where yield or a later step is at risk, low where only
        fs_hot.
      - low
      - No limit in the specification. The longer output devices brought it to 0.69 uA and 1.61 uA
-       (extracted core); the figure is to be stated over temperature in the datasheet.
-     - idd bench (ipd_ua), at tt in the sign-off and at every corner by ``signoff sim``
+       (extracted core); since R10 a project row bounds it at every corner.
+     - project row pd_current (idd bench) at every corner; the datasheet gives it over the corners
    * - R4
      - With VDDO up and VDD at 0 V the output stage conducts through both devices (5.0 mA at tt).
      - medium
@@ -152,8 +154,75 @@ binding row fails, medium where yield or a later step is at risk, low where only
    * - R7
      - The PMOS stack's sink leaves saturation at sf, 1.6 V, -40 C, and Iq rises by 45 % from 1.6 V to 1.8 V.
      - medium
-     - The sink is three output NMOS fingers copying the NMOS stack, in weak inversion; at least 58 mV above
+     - The sink is output NMOS fingers copying the NMOS stack (three of 12 um then, six of 6 um since R8), in
+       weak inversion; at least 58 mV above
        VDSAT at every corner checked. Iq still rises by about 30 % from 1.6 V to 1.8 V at sf_cold, through the
        output devices' drain voltage.
      - tpin_screen at every process corner; operating points in doc/failures.md; Iq at both supplies
        at every process in ``make crossed`` (doc/crossed_corners.md)
+   * - R8
+     - The drawn replica finger ended its diffusion (sb 0.45 um) inside an array of about 38 um, and the
+       stack fingers sat on diffusions of their own; with the drawn extents test_mode read 15.6 % at tt
+       and 18.7 % at ss_cold. Magic's extraction writes no sa or sb, so no extracted run could see it.
+     - high
+     - MN as 100 fingers of 6 um with the replica pair (VSSO-NREP-VSSO) in the middle of the same
+       diffusion; stack rows common-centroid in pairs (A B B A A B) with dummies enough for the arrays'
+       mean stress; the stack's source msc near the reference surroundings of the bias diode it copies.
+       The schematics carry every finger's drawn sa, sb and sd.
+     - tests/test_stress.py (schematic against drawing, matched fingers' mean stress); signoff/stress.toml,
+       rows test_mode_stress, tpin_screen_stress and core_iq_stress at every corner; planted fault
+       replica_own_diffusion, caught by test_mode_stress
+   * - R9
+     - Nothing limited the sink current: with the input at VSS and OUT through 1 Ohm to VDD, 158 mA flowed
+       at ff_cold (103 mA at tt).
+     - high
+     - A 0.42 um copy of an MN finger in aod_bias senses GN against a fixed 5 uA; only the excess,
+       mirrored by 20, drives an NMOS clamp from GN to VSSO in aod_output, whose VGS is 0 in normal use.
+       OUT, VSSO and VDDO tracks of 7.5 um met2 and spines of 3.5 um met3 carry 20 mA within the kit's DC
+       current density.
+     - project row short_circuit (bench/short.sp), every corner; tests/test_short.py
+   * - R10
+     - With PD high, 1.61 uA flowed at fs_hot: the floating PMOS fingers conducted at VSG = 0 between the
+       clamped gates, and MP leaked into the load.
+     - medium
+     - A transmission gate in the floating PMOS fingers' drains, open in power-down; IBIAS's own current
+       stated apart.
+     - project row pd_current (idd bench), every corner; tests/test_idd_deck.py
+   * - R11
+     - Input noise was 65.4 nV/rtHz at tt and 84.6 at fs_hot, 85 % flicker of the summing stage's NMOS
+       mirror.
+     - medium
+     - NOISE_FIX
+     - NOISE_SHOWN
+   * - R12
+     - The tester screen on mismatch ran at the typical process alone, with the reason that the tester
+       screens parts of the typical process.
+     - low
+     - tpin_screen_mismatch at tt, ss, ff and fs at the tester's condition (ss_hot is the same part there
+       as ss_cold), with that reason.
+     - project row tpin_screen_mismatch, 50 samples at tt, ss_cold, ff_cold and fs_hot
+   * - R13
+     - The model drops the loop levels within 0.2 V of mid-supply and so does not see the input pairs'
+       hand-over, whose centre lies within 0.13 V of mid-supply.
+     - low
+     - Open: left for the model's next change (a loop level at the hand-over's centre, or the reason
+       written where the sweeps are reported).
+     - not yet shown
+   * - R14
+     - doc/failures.md and S5 still described output fingers of 24 um by 0.5 um and MN of 1200 um.
+     - low
+     - Text corrected: each entry gives the sizes of its time and the later changes.
+     - reading of doc/failures.md and S5 above
+   * - P3
+     - Degenerating the summing mirror enough for 40 nV/rtHz at fs_hot alone (3.55 kOhm) puts the mirror in
+       triode at 0.3 V input and leaves a0 at 62.1 dB, because the fold node cannot rise there.
+     - medium
+     - P3_FIX
+     - P3_SHOWN
+   * - P4
+     - A current-limit reference inside aod_output would land in I(VSSO), the test mode's reference
+       current, and add a 7 to 13 % error at ss_cold.
+     - medium
+     - The limit's copy and its 5 uA in aod_bias on VSS; only the clamp in aod_output, at VGS = 0 in normal
+       use.
+     - test_mode and test_mode_mismatch (ss_cold, fs_hot) with the clamp in place

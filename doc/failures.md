@@ -300,3 +300,42 @@ Fix: the excess mirror in standard-VT PMOS. The sink limit is 11.1 to 14.2 mA ov
 the source side is unchanged, and the quiescent current and every earlier row are as before; the
 power-down supply current rises by 2 to 7 pA (operating point with PD high), the off-state leakage of
 the new 5 uA branch.
+
+## Replica at the end of its diffusion (design review R8, rows of signoff/stress.toml)
+
+Symptom: the review found the drawn replica finger ending its diffusion (sa 36.7 um, sb 0.45 um) while MN's
+fingers sat inside about 38 um of it; with those extents in the schematic, test_mode read 15.6 % at tt
+and 18.7 % at ss_cold against 15 %, and the tester screen 85.5 uA instead of 99.1 uA. Every extracted
+run had read 0.04 to 0.20 %, since Magic's extraction writes no sa or sb and the kit's models then give
+every finger the reference surroundings.
+
+Cause: the kit's MOS models take length-of-diffusion stress from sa and sb. Single nfet_01v8_lvt fingers
+of 6 um by 1 um at 1 uA, tt, 27 C, drain at 0.9 V, against one with sa = sb = 75 um: 30 % less current
+at sa = sb = 0.45 um, 13 % less at 1.9 um, 5.5 % less at 5 um, 1.2 % less at 20 um (a throwaway deck of
+single devices).
+
+Fix: MN re-drawn as 100 fingers of 6 um with the replica as two fingers about one NREP drain
+(VSSO-NREP-VSSO) in the middle of the same diffusion, two shorted dummies at each end; MP as 32 fingers
+of 4 um, so that the PMOS stack's diode copies a pair of them about one drain. Every drawn finger carries
+its sa, sb and sd in the schematic (`layout/draw_core.py --diffusion` reports them, and
+tests/test_stress.py holds the two equal), and signoff/stress.toml simulates the schematics. test_mode
+with the drawn extents is now 0.28 to 0.48 % over the five corners, against 0.03 to 0.22 % on the
+extracted netlists; the planted fault replica_own_diffusion, the replica on a diffusion of its own
+again, reads 19.4 to 25.9 %.
+
+## Quiescent current 80 % high with the drawn stack source (signoff/stress.toml, core_iq_stress)
+
+Symptom: the first stress run of the re-drawn core gave an output quiescent current of 181 uA at tt
+against 100 uA on the extracted netlist, with test_mode at 0.35 %.
+
+Cause: the NMOS stack's current source msc (pfet_01v8, 26.6 um by 2 um) was a single finger on a
+diffusion of its own (sa = sb = 0.45 um), while the bias diode it copies, in the undrawn aod_bias, has
+the models' reference surroundings (sa = sb = 3 um). The short diffusion raised msc's current by about a
+third, and both stacks take their current from it, so Iq rose with its square. Removing the extents of
+msc alone, or of the whole of aod_classab, brought Iq back to 100 uA; removing those of the floating
+pair and the stacks' floating fingers moved nothing.
+
+Fix: msc as two fingers of 13.3 um about one drain with a dummy at each end (sa 2.9 um, sb 5.35 um), the
+nearest a drawn pair comes to the reference; the stack rows with dummies enough to give the stack fingers
+the mean stress of the MN and MP arrays they copy. core_iq_stress is now 98.6 uA at tt (100.4 uA
+extracted) and 54.1 to 120.4 uA over the corners. The bias diode is to be drawn with msc's surroundings.
