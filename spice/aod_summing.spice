@@ -25,9 +25,16 @@ xmfn2 AL VABN BL VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=
 xmkl BL VCN DPM VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
 xmkr GN VCN DPP VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
 
-* nmos mirror, wide and long for a low vgs and for matching; its vgs sets the floating source's level
-xmml DPM BL VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xmmr DPP BL VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* nmos mirror, wide and long for a low vgs and for matching; its vgs sets the floating source's level.
+* lvt: the kit gives nfet_01v8_lvt about a third of nfet_01v8's flicker noise at this size and current,
+* and the mirror was most of the input noise (43.5 nV/rtHz a side at tt as nfet_01v8)
+xmml DPM BL SML VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmmr DPP BL SMR VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* degeneration, 1 kOhm a side (221 ohm of heads, 230 ohm/um of body at w 1.41): gm r about 0.4 cuts the
+* mirror's noise current by a third; 30 uA at 0.3 V input drops 30 mV, which leaves the mirror about
+* 45 mV above vdsat at fs and 85 C, where the fold node cannot rise. 2 kOhm would leave 13 mV
+xrml SML VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.1
+xrmr SMR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.1
 
 * estimated wire loads, dropped once drawn; aod_inpair carries the other half of each fold net
 cwdnm DNM VDD 20f
@@ -36,4 +43,6 @@ cwdpm DPM VSS 20f
 cwdpp DPP VSS 20f
 cwal AL VSS 10f
 cwbl BL VSS 20f
+cwsml SML VSS 10f
+cwsmr SMR VSS 10f
 .ends aod_summing
