@@ -199,3 +199,75 @@ def test_thd_post_reads_a_planted_third(tmp_path):
     assert figures["thd_dbc"] == pytest.approx(-60, abs=0.1)
     assert figures["h3_dbc"] == pytest.approx(-60, abs=0.1)
     assert figures["h2_dbc"] < -100
+
+
+NOISE_CELLS = """.subckt aod_summing DNP DNM DPP DPM GP GN
+xmml DPM BL SML VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmmr DPP BL SMR VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+.ends aod_summing
+"""
+
+
+def noise_case(folder, hr_mv=(46.7, 44.1), density=30e-9, low_level=0.3, vout_low=None, probe_vds_off=0.0):
+    write_raw(folder / "noise_op.raw", {"v(inp)": [0.8], "v(out)": [0.8001], "i(vsso)": [100e-6], "i(vddo)": [-100e-6]},
+              plotname="Operating Point")
+    f = np.logspace(2, 6, 81)
+    write_raw(folder / "noise.raw", {"frequency": f, "inoise_spectrum": density * np.sqrt(10e3 / f),
+                                     "onoise_spectrum": density * np.sqrt(10e3 / f)}, plotname="Noise Spectral Density Curves")
+    vds = (0.141, 0.138)
+    write_raw(folder / "noise_lo_op.raw", {
+        "v(inp)": [low_level], "v(out)": [low_level if vout_low is None else vout_low], "i(vsso)": [560e-6], "i(vddo)": [-67e-6],
+        "vds_l": [vds[0]], "vds_r": [vds[1]], "vdsat_l": [vds[0] - 1e-3 * hr_mv[0]], "vdsat_r": [vds[1] - 1e-3 * hr_mv[1]],
+        "vds_pl": [vds[0] + probe_vds_off], "vds_pr": [vds[1]]}, plotname="Operating Point")
+    # one pole at 1 kHz from 70 dB, a second at 20 MHz
+    fr = np.logspace(0, 9, 361)
+    s = 1j * fr
+    loop = 10 ** (70 / 20) / (1 + s / 1e3) / (1 + s / 20e6)
+    v_inn = np.ones_like(fr, dtype=complex)
+    write_raw(folder / "noise_lo_ac.raw", {"frequency": fr + 0j, "v(out)": -loop * v_inn, "v(inn)": v_inn}, plotname="AC Analysis")
+    deck = (ROOT / "bench" / "noise.sp").read_text()
+    (folder / "run.sp").write_text(deck)
+    (folder / "cells.spice").write_text(NOISE_CELLS)
+
+
+def test_noise_reads_the_spot_loop_gain_and_the_worse_mirror_side(tmp_path):
+    noise_case(tmp_path)
+    code, figures, text = post("noise.py", tmp_path)
+    assert code == 0, text
+    assert figures["en_nv"] == pytest.approx(30, rel=1e-3)
+    assert figures["a0_lo_db"] == pytest.approx(70, abs=0.01)
+    assert figures["mirror_hr_l_mv"] == pytest.approx(46.7, abs=1e-3)
+    assert figures["mirror_hr_lo_mv"] == pytest.approx(44.1, abs=1e-3)
+    noise_case(tmp_path, hr_mv=(12.0, 44.1))
+    code, figures, text = post("noise.py", tmp_path)
+    assert code == 0, text
+    assert figures["mirror_hr_lo_mv"] == pytest.approx(12.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("case", [{"low_level": 0.4}, {"vout_low": 0.35}, {"probe_vds_off": 5e-3}])
+def test_noise_gives_no_low_figures_from_a_wrong_point(tmp_path, case):
+    noise_case(tmp_path, **case)
+    code, figures, text = post("noise.py", tmp_path)
+    assert code != 0 and "refused" in text
+    assert "mirror_hr_lo_mv" not in figures and "a0_lo_db" not in figures
+
+
+def test_noise_refuses_probes_unlike_the_mirror(tmp_path):
+    noise_case(tmp_path)
+    (tmp_path / "cells.spice").write_text(NOISE_CELLS.replace("w=80 l=2 ad", "w=80 l=3 ad"))
+    code, figures, text = post("noise.py", tmp_path)
+    assert code != 0 and "l=3" in text and "mirror_hr_lo_mv" not in figures
+    (tmp_path / "cells.spice").unlink()
+    code, figures, text = post("noise.py", tmp_path)
+    assert code != 0 and "cells.spice" in text and "mirror_hr_lo_mv" not in figures
+
+
+def test_noise_fails_on_a_missing_or_garbled_low_run(tmp_path):
+    noise_case(tmp_path)
+    (tmp_path / "noise_lo_ac.raw").unlink()
+    code, figures, _ = post("noise.py", tmp_path)
+    assert code != 0 and "a0_lo_db" not in figures
+    noise_case(tmp_path)
+    (tmp_path / "noise_lo_op.raw").write_text("Title: garbled\nNo. Variables: x\n")
+    code, figures, _ = post("noise.py", tmp_path)
+    assert code != 0 and "mirror_hr_lo_mv" not in figures
