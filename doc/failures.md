@@ -84,8 +84,9 @@ Cause: flicker noise of the summing stage's NMOS mirror (nfet_01v8, 40 um by 2 u
 noise from each side at tt, next to 15 nV/rtHz from each PMOS source and 5 to 7 nV/rtHz from each input
 device. The mirror runs in moderate inversion, so its gm is larger than the input pair's.
 
-Not fixed yet: degeneration of the mirror costs the headroom that the ss_cold budget leaves to the
+Not fixed then: degeneration of the mirror costs the headroom that the ss_cold budget leaves to the
 floating current source, and a longer mirror raises its VGS. The row is a stretch row and gates nothing.
+Fixed later with an LVT mirror and 1 kOhm of degeneration: see "Input noise at every corner" below.
 
 ## Test pin leaking when isolated (design review R6, project row tpin_leak)
 
@@ -226,3 +227,43 @@ to converge from its neighbour.
 Fix: the output stage and the offset are taken from a slow transient ramp (1.7 V/ms) down and up again,
 6 s for both; the offset is the mean of the two directions, so the loop's lag of about 0.1 mV cancels.
 The output stage from the ramp agrees with the DC sweep within 0.1 uA.
+
+## Input noise at every corner (project row noise_all)
+
+Symptom: 65.4 nV/rtHz at 10 kHz at tt and 84.6 at fs_hot against 40, 85 % flicker. At fs_hot the summing
+mirror (nfet_01v8, 80 um by 2 um) gave 56.6 nV/rtHz a side, the PMOS sources 15.2, the input devices 7 to 8
+each. With the input at 0.3 V the mirror had 70 mV above its VDSAT, and the fold node cannot rise, because
+the PMOS pair then has 72 mV against a VDSAT of 60 mV (`signoff sim ... --schematic` operating points).
+
+First attempt: 2 kOhm of res_high_po (w 1.41, l 7.5) under each mirror device. Noise at fs_hot fell to
+47.7 nV/rtHz, and at 0.3 V input the mirror was left 6 mV above VDSAT; the loop gain there held at 65 dB.
+Cause: gm R of the mirror is only about 0.7 at 2 kOhm, and the resistor adds 7.8 nV/rtHz of its own a side
+(the kit's poly resistor makes thermal noise in .noise, and no flicker).
+
+Second attempt: mirror area as well, at the same W/L. At 113 um by 2.83 um (twice the area) fs_hot read
+40.9 nV/rtHz and the worst phase margin fell from 58.5 to 52.6 deg (ff_cold, input at 1.2 V); at four times
+the area 36.9 nV/rtHz and 45.1 deg. The PMOS sources at four times their area (268.8 um by 4 um) saved
+3 nV/rtHz more but cost another 4 deg at the same level. Cause: the mirror's gate capacitance is the pole
+at BL in the half of the signal that passes through the mirror, and the sources' drain junctions load the
+fold node; degeneration moves that pole little, area moves it in proportion.
+
+Fix, third attempt: the mirror as nfet_01v8_lvt at the same 80 um by 2 um, with 1 kOhm (w 1.41, l 3.1) a
+side. In the kit the LVT device has about a third of the standard device's flicker noise at this size and
+current: the LVT mirror alone, without degeneration, read 39.9 nV/rtHz at fs_hot with the phase margin
+unchanged. With 1 kOhm the input noise is 21.8 to 35.0 nV/rtHz over the five corners (fs_hot worst), the
+mirror keeps 44 to 47 mV above VDSAT at 0.3 V input at every corner, the lowest loop gain is 66.4 dB (fs_hot,
+0.3 V) and the worst phase margin 57.3 deg (ff_cold, schematic). 2 kOhm would have read 32.9 nV/rtHz at
+fs_hot but left the mirror 13 mV above VDSAT; the PMOS sources keep their size.
+
+## Headroom probes on a port net
+
+Symptom: the noise bench's first run with its headroom probes failed at the operating point, with
+"singular matrix: check node xdut.xsum.dpp" and then a failed transient operating point.
+
+Cause: the sensing sources named the mirror's drains as xdut.xsum.dpm and xdut.xsum.dpp. DPM and DPP are
+ports of aod_summing, so their nets are xdut.dpm and xdut.dpp; the names made two new nodes that only the
+sensing sources touched.
+
+Fix: the drains are sensed as xdut.dpm and xdut.dpp, and BL, SML and SMR, which are inside aod_summing,
+as xdut.xsum.bl and so on. The probes leave the noise figure as it was (34.955 nV/rtHz at fs_hot with and
+without them), and the post script checks that each probe reads its mirror device's VDS within 1 mV.
