@@ -30,11 +30,13 @@ xmkr GN VCN DPP VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60
 * and the mirror was most of the input noise (43.5 nV/rtHz a side at tt as nfet_01v8)
 xmml DPM BL SML VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xmmr DPP BL SMR VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* degeneration, 1 kOhm a side (221 ohm of heads, 230 ohm/um of body at w 1.41): gm r about 0.4 cuts the
+* degeneration, 1 kOhm a side (59 ohm of heads, 56.7 ohm/um of body at w 5.73): gm r about 0.4 cuts the
 * mirror's noise current by a third; 30 uA at 0.3 V input drops 30 mV, which leaves the mirror about
-* 45 mV above vdsat at fs and 85 C, where the fold node cannot rise. 2 kOhm would leave 13 mV
-xrml SML VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.1
-xrmr SMR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.1
+* 45 mV above vdsat at fs and 85 C, where the fold node cannot rise (2 kOhm would leave 13 mV).
+* 94 um2 of poly a side: the resistors' mismatch reaches the offset step at the hand-over, and at
+* 4.4 um2 (w 1.41) it cost 2.6 dB of thd on the worst mismatch sample at ff_cold
+xrml SML VSS VSS sky130_fd_pr__res_high_po w=5.73 l=16.35
+xrmr SMR VSS VSS sky130_fd_pr__res_high_po w=5.73 l=16.35
 
 * estimated wire loads, dropped once drawn; aod_inpair carries the other half of each fold net
 cwdnm DNM VDD 20f
@@ -43,6 +45,6 @@ cwdpm DPM VSS 20f
 cwdpp DPP VSS 20f
 cwal AL VSS 10f
 cwbl BL VSS 20f
-cwsml SML VSS 10f
-cwsmr SMR VSS 10f
+cwsml SML VSS 15f
+cwsmr SMR VSS 15f
 .ends aod_summing
