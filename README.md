@@ -114,6 +114,29 @@ such point (output within 20 mV of the input, both output devices conducting) be
 and func settles for 4 us before its first pixel. CI took 29 minutes 51 seconds, of which the driver's
 spec check was 1639 s.
 
+### Input noise after the run: the summing mirror
+
+After that run the summing stage's NMOS mirror became nfet_01v8_lvt (same 80 um by 2 um) with 1 kOhm of
+res_high_po under each device, and the noise row became binding as the project's own row noise_all (at
+most 40 nV/rtHz at 10 kHz at every corner). The figures below come from `signoff sim signoff/driver.toml
+BENCH --schematic` runs on that circuit, with every block as a schematic; aod_classab and aod_output are
+unchanged, so their drawing still matches.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | fs_hot |
+|---|---|---|---|---|---|
+| input noise at 10 kHz (nV/rtHz, rows noise and noise_all) | 27.4 | 23.5 | 33.1 | 21.8 | 34.9 |
+| loop gain at 0.3 V input (dB, noise bench) | 79.3 | 83.3 | 75.9 | 82.3 | 66.4 |
+| summing mirror's VDS - VDSAT at 0.3 V input (mV, noise bench) | 44.4 | 46.8 | 44.4 | 44.4 | 46.3 |
+| worst phase margin over five levels (deg) | 62.6 | 63.8 | 66.2 | 57.3 | 64.0 |
+| lowest loop gain over five levels (dB) | 75.8 | 76.9 | 69.6 | 81.4 | 66.4 |
+| thd_mismatch (dBc, worst of 50 samples) | -66.0 | -65.5 | -67.5 | -61.4 | -62.6 |
+| mismatch_yield (share of 50 samples) | | 1.00 | | | |
+
+The noise bench takes its second operating point at 0.3 V input, the loop bench's lowest level, where the
+fold node is lowest. It reads the mirror's VDSAT from two probe copies outside the driver, held at each
+mirror device's terminal voltages, and gives no figure unless the netlist's mirror has the probes' model
+and size and each probe reads its device's VDS.
+
 `make crossed` runs every bench once, outside CI, at the 37 crossings of the specification's ranges that
 the lock leaves out (`bench/crossed.toml`: process, 1.6 or 1.98 V, -40 or 85 C, passives low or high). On
 commit c287007 every binding row and every row of the project's own was met at each of them, with the
@@ -243,7 +266,7 @@ at the crossed corners (about 11 minutes). While designing, `signoff sim signoff
 |---|---|
 | `spice/` | one subcircuit a file: `aod_bias`, `aod_inpair`, `aod_summing`, `aod_classab`, `aod_output`, `aod_test`, and the top level `ale_output_driver` |
 | `bench/` | plain ngspice decks, one a bench, the post scripts that read their raw files, and `crossed.toml`, the crossed corners |
-| `measure/` | raw-file reader, THD, settling, loop margins, efficiency and worst-case picker |
+| `measure/` | raw-file reader, THD, settling, loop margins, efficiency, worst-case picker and the check of probe copies |
 | `model/` | the Python model of the driver, its command bench (`bench.py`, `blocks.sp`) and the sweeps (`sweeps.py`, `thd_point.sp`) |
 | `tests/` | pytest cases with known answers; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | `driver.toml`, the locked `driver.limits.toml`, `core.toml` for the drawn core, and `pending` |

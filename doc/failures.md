@@ -247,13 +247,31 @@ the area 36.9 nV/rtHz and 45.1 deg. The PMOS sources at four times their area (2
 at BL in the half of the signal that passes through the mirror, and the sources' drain junctions load the
 fold node; degeneration moves that pole little, area moves it in proportion.
 
-Fix, third attempt: the mirror as nfet_01v8_lvt at the same 80 um by 2 um, with 1 kOhm (w 1.41, l 3.1) a
-side. In the kit the LVT device has about a third of the standard device's flicker noise at this size and
+Fix, third attempt: the mirror as nfet_01v8_lvt at the same 80 um by 2 um, with 1 kOhm a side (first
+w 1.41 by l 3.1, then w 5.73 by l 16.35, see the next entry). In the kit the LVT device has about a third of the standard device's flicker noise at this size and
 current: the LVT mirror alone, without degeneration, read 39.9 nV/rtHz at fs_hot with the phase margin
-unchanged. With 1 kOhm the input noise is 21.8 to 35.0 nV/rtHz over the five corners (fs_hot worst), the
+unchanged. With 1 kOhm the input noise is 21.8 to 34.9 nV/rtHz over the five corners (fs_hot worst), the
 mirror keeps 44 to 47 mV above VDSAT at 0.3 V input at every corner, the lowest loop gain is 66.4 dB (fs_hot,
 0.3 V) and the worst phase margin 57.3 deg (ff_cold, schematic). 2 kOhm would have read 32.9 nV/rtHz at
 fs_hot but left the mirror 13 mV above VDSAT; the PMOS sources keep their size.
+
+## THD on mismatch samples after the noise fix (project row thd_mismatch)
+
+Symptom: with the LVT mirror and 1 kOhm of res_high_po at w 1.41 by l 3.1, the worst of 50 samples at
+ff_cold (sample 29, the draw with the largest offset step between the pairs) read -59.0 dBc against -60;
+the same samples read -61.6 dBc with the old mirror (schematic runs). At fs_hot the worst went from -63.9
+to -61.7 dBc.
+
+Cause: the mirror's current error is referred to the input through the pairs' gm, and it changes with the
+input level, since the PMOS pair's current passes through the mirror and the NMOS pair's does not: a
+mismatch of the mirror adds to the offset step at the hand-over. The two resistors were 4.4 um2 each, and
+degeneration passes their mismatch to the mirror's current in the ratio gm R / (1 + gm R). With the same
+resistors under the old nfet_01v8 mirror the sample read -60.3 dBc; 2 kOhm at w 2.85 read -59.8 dBc, worse
+than 1 kOhm at the same width (-60.6 dBc).
+
+Fix: 1 kOhm of 94 um2 a side, w 5.73 by l 16.35. Sample 29 at ff_cold reads -61.4 dBc; the worst of 50
+samples is -66.0, -65.5, -67.5, -61.4 and -62.6 dBc at tt, ss_cold, ss_hot, ff_cold and fs_hot. The resistor's
+capacitance to the substrate sits on the mirror's sources, where it moves neither noise nor margin.
 
 ## Headroom probes on a port net
 
