@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: sim test signoff staircase layout layout-png sweeps crossed datasheet clean
+.PHONY: sim test signoff staircase layout merged layout-png sweeps crossed datasheet clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -16,35 +16,42 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # the driver's benches at the typical corner, nominal devices
-sim: $(VENV)/installed layout
+sim: $(VENV)/installed merged
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 test: $(VENV)/installed
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, whole, as CI runs it
-signoff: $(VENV)/installed layout
+signoff: $(VENV)/installed merged
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# the drawn core: aod_output and aod_classab
+# the drawn core: aod_output and aod_classab, Magic's extraction of each, and that netlist with its
+# parallel fingers merged, which the driver's rows simulate
+DRAWN := aod_output aod_classab
+
 layout: $(VENV)/installed
 	$(PYTHON_EXE) layout/draw_core.py
+
+merged: layout
+	signoff extract signoff/core.toml $(DRAWN)
+	@for cell in $(DRAWN); do python3 layout/merge_parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # doc/core_layout.png, both cells side by side
 layout-png: layout
 	klayout -zz -r layout/plot_core.py
 
 # thd against amplitude and frequency at every corner, model and a few transistor points
-sweeps: $(VENV)/installed layout
+sweeps: $(VENV)/installed merged
 	PYTHONPATH=. python3 -m model.sweeps
 
 # every bench once at the crossings of bench/crossed.toml, nominal devices, outside CI
 CROSSED := $(shell grep -o 'name = "[a-z0-9_]*"' bench/crossed.toml | cut -d '"' -f 2 | paste -sd ,)
 
-crossed: $(VENV)/installed layout
+crossed: $(VENV)/installed merged
 	signoff sim bench/crossed.toml $(BENCHES) model --corner $(CROSSED) --samples 0 -j 8 --out build/signoff/crossed
 
 # doc/datasheet.md and its plots, from the driver's sign-off and three short runs at tt
@@ -52,7 +59,7 @@ DRIVER_RUN := build/signoff/driver
 SHEET_RUNS := build/signoff
 SHEET_TEMPS := -40,-20,0,27,50,70,85
 
-datasheet: $(VENV)/installed layout $(DRIVER_RUN)/spec/values.csv
+datasheet: $(VENV)/installed merged $(DRIVER_RUN)/spec/values.csv
 	signoff sim $(CONFIG) step --corner tt --samples 0 -j 2 --out $(SHEET_RUNS)/datasheet-step
 	signoff sim $(CONFIG) loop --corner tt --samples 0 -j 2 --out $(SHEET_RUNS)/datasheet-loop
 	signoff sim $(CONFIG) idd --corner tt --samples 0 -j 2 --at temp=$(SHEET_TEMPS) --out $(SHEET_RUNS)/datasheet-idd

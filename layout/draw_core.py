@@ -35,11 +35,12 @@ DEVICES = {
     },
 }
 
-# rows from the bottom: (shorted dummies at each end, fingers in order); "name:k" takes k of the
-# device's fingers, "name" the rest. Every finger that a row depends on matching sits in continuous
-# diffusion with the surroundings of what it copies (see MATCHED): the replica pair in the middle
-# of mn, the stacks' copies of mn and mp with as many dummies as bring their mean stress to the
-# array's; the nmos stack's source msc, which copies the undrawn bias diode, a dummy at each end for
+# rows from the bottom: (shorted dummies at each end, fingers in order[, width of the two outermost
+# strips, SD unless given]); "name:k" takes k of the device's fingers, "name" the rest. Every finger
+# that a row depends on matching sits in continuous diffusion with the surroundings of what it copies
+# (see MATCHED): the replica pair in the middle of mn, the stacks' copies of mn and mp with their
+# diffusion carried on past two dummies as far as brings their mean stress to the array's (as many
+# dummies would, at a transistor each in every simulation of the extracted netlist); the nmos stack's source msc, which copies the undrawn bias diode, a dummy at each end for
 # the models' reference surroundings (sa = sb = 3 um) that the diode's schematic has. Each pmos well
 # holds one body
 ROWS = {
@@ -51,11 +52,11 @@ ROWS = {
     ],
     "aod_classab": [
         (0, ["offn"]),
-        (20, ["msk:2", "msn:2", "msn:2", "msk:2", "msk:2", "msn:2"]),
+        (2, ["msk:2", "msn:2", "msn:2", "msk:2", "msk:2", "msn:2"], 26.55),
         (1, ["man1", "msn4", "man2", "swn"]),
         (1, ["msc"]),
         (0, ["offp"]),
-        (10, ["msp1"]),
+        (2, ["msp1"], 12.05),
         (3, ["msp2", "msp3"]),
         (2, ["map1", "map2", "map3", "map4"]),
         (0, ["swp"]),
@@ -154,9 +155,10 @@ def fingers(cell, tokens, left):
     return out, bodies.pop()
 
 
-def finger_row(c, y0, row_fingers, body, dummies, extents=None):
+def finger_row(c, y0, row_fingers, body, dummies, extents=None, extend=SD):
     # islands of shared diffusion, a break where the next finger shares no strip; extents, when
-    # given, gets each finger's (device, sa, sb), the distances from its gate to its diffusion's ends
+    # given, gets each finger's (device, sa, sb), the distances from its gate to its diffusion's ends.
+    # extend is the width of the row's two outermost strips, the body's diffusion beyond its dummies
     kind = row_fingers[0][1]
     first, last = row_fingers[0], row_fingers[-1]
     row_fingers = [("dummy", kind, first[2], first[3], body, body, body)] * dummies + row_fingers + \
@@ -175,11 +177,13 @@ def finger_row(c, y0, row_fingers, body, dummies, extents=None):
         isl["strips"].append(nxt)
     # place
     x, strips, gates, wmax = 0.0, [], [], max(i["w"] for i in islands)
-    for isl in islands:
+    for n, isl in enumerate(islands):
         w, l, x0, placed = isl["w"], isl["l"], x, []
         for k, net in enumerate(isl["strips"]):
-            strips.append((x + SD / 2, net, w))
-            x += SD
+            outer = (n, k) in ((0, 0), (len(islands) - 1, len(isl["strips"]) - 1))
+            width = extend if outer else SD
+            strips.append((x + width / 2, net, w))
+            x += width
             if k < len(isl["gates"]):
                 gates.append((x + l / 2, isl["gates"][k], w, l))
                 placed.append((isl["names"][k], x))
@@ -268,13 +272,14 @@ def draw(name, extents=None):
     left = {dev: spec[3] for dev, spec in DEVICES[name].items()}
     # tracks: net -> [(y0, y1, x end of its met2 or None)]
     tracks, y = {}, 0.0
-    for dummies, tokens in ROWS[name]:
+    for dummies, tokens, *extend in ROWS[name]:
+        extend = extend[0] if extend else SD
         rf, body = fingers(name, tokens, left)
         kind = rf[0][1]
         # lay out once to learn the depth under the diffusion
-        _, bottom, _, _, _ = finger_row(Cell(db.Layout(), "probe"), 0.0, rf, body, dummies)
+        _, bottom, _, _, _ = finger_row(Cell(db.Layout(), "probe"), 0.0, rf, body, dummies, None, extend)
         row_y = y - bottom
-        x1, bottom, top, row_tracks, ring = finger_row(c, row_y, rf, body, dummies, extents)
+        x1, bottom, top, row_tracks, ring = finger_row(c, row_y, rf, body, dummies, extents, extend)
         guard_ring(c, *ring, kind.startswith("p"), bottom, top)
         for net, ts in row_tracks.items():
             tracks.setdefault(net, []).extend((t0, t1, x1 + 0.3) for t0, t1 in ts)

@@ -1,0 +1,72 @@
+"""The merge of Magic's parallel fingers: known answers on a small netlist, and refusals."""
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "layout"))
+import merge_parallel  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "extracted_fingers.spice"
+
+
+def instances(text):
+    # merged lines carry m and mult, which parse_mos refuses in Magic's netlist: read them without
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and merge_parallel.MOS.match(words[5]):
+            params = dict(word.split("=") for word in words[6:])
+            found.append((*words[:6], {key: float(value) for key, value in params.items()}))
+    return found
+
+
+def test_three_fingers_become_one_instance_with_the_same_sums():
+    text, fingers, count = merge_parallel.merge(CASE.read_text())
+    assert (fingers, count) == (5, 3)
+    by_width = {(p["w"], d, s): p for _, d, g, s, b, model, p in instances(text)}
+    merged = by_width[(6.0, "Y", "VSS")]
+    assert merged["m"] == 3 and merged["mult"] == 3
+    # X2 is written the other way round: its source area (1.35) is a drain area of the group's orientation.
+    # drain areas 1.35 + 1.35 + 1.35, source areas 2.7 + 0 + 0, each sum over 3
+    assert merged["ad"] == pytest.approx(1.35) and merged["as"] == pytest.approx(0.9)
+    assert merged["pd"] == pytest.approx((6.45 + 6.45 + 6.45) / 3)
+    assert merged["ps"] == pytest.approx((12.9 + 0 + 0) / 3)
+
+
+def test_other_widths_and_nets_stay_apart():
+    text, _, _ = merge_parallel.merge(CASE.read_text())
+    found = instances(text)
+    assert sorted((p["w"], p.get("m", 1)) for *_, p in found) == [(6.0, 1), (6.0, 3), (12.0, 1)]
+    dummy = [p for name, d, g, s, b, model, p in found if d == g == s == b == "VSS"]
+    assert len(dummy) == 1 and dummy[0]["as"] == 50
+
+
+def test_other_lines_are_kept():
+    text, _, _ = merge_parallel.merge(CASE.read_text())
+    assert "X0 A Y sky130_fd_pr__cap_mim_m3_1 l=20 w=20" in text
+    assert "C0 A VSS 1.5f" in text
+    assert text.index("C0 A VSS") < text.index(".ends cell")
+    assert all(line in text for line in (".subckt cell A Y VSS", ".ends cell"))
+
+
+def test_a_garbled_transistor_line_fails():
+    garbled = CASE.read_text().replace("ad=1.35 pd=6.45 as=0 ps=0 w=12", "ad=1.35 pd=6.45 as=O ps=0 w=12")
+    with pytest.raises(merge_parallel.NetlistError, match="not a number"):
+        merge_parallel.merge(garbled)
+
+
+def test_a_transistor_without_width_fails():
+    with pytest.raises(merge_parallel.NetlistError, match="no w"):
+        merge_parallel.merge(".subckt c A\nX1 A A 0 0 sky130_fd_pr__nfet_01v8 l=1\n.ends c\n")
+
+
+def test_a_netlist_without_transistors_fails():
+    with pytest.raises(merge_parallel.NetlistError, match="no transistor"):
+        merge_parallel.merge(".subckt c A\nC0 A 0 1f\n.ends c\n")
+
+
+def test_a_missing_file_fails(tmp_path, capsys):
+    assert merge_parallel.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
+    assert "no extracted netlist" in capsys.readouterr().err

@@ -5,14 +5,18 @@ buffers the sensor's video off chip into an external ADC (1 kOhm to mid-supply i
 from a 1.6 V to 1.98 V supply between -40 C and 85 C. A complementary LVT input stage with a
 constant-gm tail switch feeds a folded-cascode summing stage, a Monticelli floating class-AB control sets
 the output quiescent current, and a common-source push-pull stage with Miller capacitors drives the pin.
-In test mode a 1:50 replica finger inside the output NMOS array carries its share of the quiescent
-current to a test pin, so a production tester can read it directly. The datasheet,
+In test mode a 1:50 replica pair inside the output NMOS array's diffusion carries its share of the
+quiescent current to a test pin, so a production tester can read it directly. A clamp on the NMOS gate
+limits the current into a shorted output to 20 mA, and in power-down the driver draws under 1 uA at
+every corner. The datasheet,
 [doc/datasheet.md](doc/datasheet.md), gives the pins, the operating conditions, the electrical
 characteristics over the corners and typical curves.
 
 Every block is a hand-written SPICE subcircuit in `spice/`. The core, aod_classab and aod_output, is drawn
 by a klayout.db script, checked in Magic and netgen, and every row of the driver runs on its extracted
-netlist; the other four blocks are simulated as schematics with estimated wire loads and junction areas.
+netlist; the drawn cells' schematics also carry each finger's drawn diffusion extents, which the
+extraction cannot, for a configuration of their own (`signoff/stress.toml`). The other four blocks are
+simulated as schematics with estimated wire loads and junction areas.
 
 ```
             VDD/VSS (core)                                        VDDO/VSSO (output)
@@ -21,8 +25,8 @@ netlist; the other four blocks are simulated as schematics with estimated wire l
  INP ----> aod_inpair    DNP DNM --> aod_summing --GP--+--> aod_output  MP ---+
  INN ----> NMOS + PMOS   DPP DPM -->  folded cascode   |    push-pull         +--> OUT
            LVT pairs,                 floating source  |    Miller C to GP,GN |
-           tail switch                  ^     ^        +--GN--> MN (50 fingers)+
-                              VABP VABN |     |                 MN_rep (1 finger) --> NREP
+           tail switch                  ^     ^        +--GN--> MN (100 fingers)
+                              VABP VABN |     |                 MN_rep (2 fingers) --> NREP
                              aod_classab: floating pair between GP and GN, two-VGS stacks
  TEST ---> aod_test: inverter and transmission gate, NREP <--> TPIN
 ```
@@ -32,9 +36,9 @@ netlist; the other four blocks are simulated as schematics with estimated wire l
 | Pin | Direction | Function |
 |---|---|---|
 | INP, INN | input | op-amp inputs; in use OUT is wired to INN (unity gain) |
-| OUT | output | to the load; high impedance in power-down |
+| OUT | output | to the load; high impedance in power-down; into a short to either rail at most 20 mA |
 | TPIN | analog | test pin; with TEST high it carries I(MN)/50 into the chip when held at mid-supply, with TEST low it is isolated |
-| IBIAS | input | 10 uA into the chip; must be present whenever PD is low, since without it leakage drives the output gates to a rail when hot; keeps its path to VSS in power-down |
+| IBIAS | input | 10 uA into the chip; must be present whenever PD is low, since without it leakage drives the output gates to a rail when hot; keeps its path to VSS through its own diode in power-down, a current that is the bias source's and is not counted in the supply current |
 | PD | input | power-down, active high, static |
 | TEST | input | test mode, active high, static |
 | VDD, VSS | supply | core |
@@ -166,20 +170,42 @@ gain only at the loop bench's levels, which stop 0.3 V from the rails.
 
 `layout/draw_core.py` draws aod_output and aod_classab from layers with klayout.db (`make layout` writes
 `build/layout/CELL.gds`; no GDS is committed). Every device is unit fingers in rows, one kind of device on
-one body a row, each row in its own tap ring. MN is 50 fingers of 12 um by 1 um with the replica finger in
-the middle of the array on its own diffusion and shorted dummies at both ends; MP is 16 fingers of 8 um by
-1 um with dummies likewise. In aod_classab the PMOS stack's sink (three MN fingers) and the NMOS stack's
-three MN fingers are interleaved in one row, the floating NMOS finger of the stack sits between the two
-floating-pair NMOS fingers, and the floating PMOS fingers, whose wells are tied to their sources (GP for the
-floating pair, SP for the stack), have a row and a well each; every finger is vertical as MP's and MN's
-are. Strips and gates go to met2 tracks, tracks to one met3 spine a net, and the spines of the ports carry
-the labels. The Miller capacitors are four MIM units of 20 x 20 um each (the schematic says m=4), their
-bottom plates on OUT's spine. One ground a cell: VSSO in aod_output, VSS in aod_classab.
+one body a row, each row in its own tap ring, every finger vertical. Every finger that a row depends on
+matching sits in continuous diffusion with the surroundings of what it copies:
+
+- MN is 100 fingers of 6 um by 1 um on one diffusion, two shorted dummies at each end, with the replica
+  as two more such fingers about one NREP drain (VSSO-NREP-VSSO) in the middle of the same diffusion:
+  12 um2 of replica for matching, ratio 1:50.
+- MP is 32 fingers of 4 um by 1 um with two dummies at each end, so that the PMOS stack's diode in
+  aod_classab is a pair of MP's fingers about one drain, with ten dummies at each end.
+- In aod_classab the PMOS stack's sink and the NMOS stack, six fingers of MN's size each, share one row in
+  pairs about a drain, sink and stack as A B B A A B, with twenty dummies at each end: enough to give
+  them the mean length-of-diffusion stress of the MN array. The stack's floating PMOS pair has three
+  dummies at each end for the floating pair's mean stress (four fingers, two dummies a side); the floating
+  NMOS fingers and the stack's floating NMOS finger each sit on a diffusion of their own, alike. The stack's
+  source msc, a copy of the undrawn bias diode, is two fingers with a dummy at each end (sa 2.9 um,
+  sb 5.35 um), the nearest a drawn pair comes to the models' reference surroundings of 3 um that the
+  diode's schematic has.
+- The floating PMOS fingers, whose wells are tied to their sources (GP for the floating pair, SP for the
+  stack), have a row and a well each; the power-down switch of the floating pair's drains (R10) has its
+  NMOS beside the floating NMOS fingers and its PMOS in a GP well of its own. The short-circuit clamp of
+  GN (R9) sits on the power-down clamp's row in aod_output.
+
+Strips and gates go to met2 tracks, tracks to one met3 spine a net, and the spines of the ports carry the
+labels. OUT, VSSO and VDDO carry the short-circuit limit of 20 mA within the DC current density of the
+kit's tech LEF (sky130_fd_sc_hd's, stated at Tj = 90 C, which covers 85 C): 7.5 um tracks of met2 (2.8
+mA/um, 21 mA), 3.5 um spines of met3 (6.8 mA/um, 23.8 mA), and strips of 0.6 um met1 (1.68 mA, against
+the 1.25 mA that one of MP's 16 drain strips takes at 20 mA). The Miller capacitors are four MIM units of
+20 x 20 um each (the schematic says m=4), their bottom plates on OUT's spine. One ground a cell: VSSO in
+aod_output, VSS in aod_classab.
 
 | Cell | KLayout DRC | Magic DRC | LVS | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|
-| aod_output | 0 | 0 | match | 12474 | 656 |
-| aod_classab | 0 | 0 | match | 5548 | 214 |
+| aod_output | 0 | 0 | match | 22995 | 1141 |
+| aod_classab | 0 | 0 | match | 12590 | 301 |
+
+The re-drawing for diffusion stress and the 20 mA metal took aod_output from 12474 to 22995 um2 and
+aod_classab from 5548 to 12590 um2 (most of it the dummies of the stack rows and the wide tracks).
 
 `signoff/core.toml` checks both cells (KLayout's deck and Magic's full rules, netgen LVS, C-only
 extraction) and runs core_iq on the whole driver with the extracted core (`bench/core.sp`).
@@ -188,13 +214,30 @@ extraction) and runs core_iq on the whole driver with the extracted core (`bench
 seconds, for use while drawing. The planted layout fault `tests/faults/replica_on_out.patch` straps the
 replica's drain to OUT's track; LVS catches it.
 
+### Diffusion stress
+
+Magic's extraction writes no sa, sb or sd, so every extracted netlist, and with it every row of
+`signoff/driver.toml` and `signoff/core.toml`, gives each finger the kit models' reference surroundings:
+a finger at the end of a diffusion looks like one in its middle. The drawn cells' schematics therefore
+carry each finger's drawn sa and sb (gate to the ends of its diffusion) and sd (the strip between gates);
+netgen's sky130 setup ignores them, so LVS still matches. `layout/draw_core.py --diffusion` reports the
+extents of every drawn finger and the mean stress of each matched group; `tests/test_stress.py` holds
+the schematics equal to the drawing, finger by finger, and each copy's mean stress within 0.04 per um of
+what it copies. `signoff/stress.toml` stands in for the extraction there: it simulates the schematics
+with their drawn extents at the five corners, with limits of its own equal to those of the rows it
+copies (test_mode_stress, tpin_screen_stress, core_iq_stress). Its planted fault
+`tests/faults/replica_own_diffusion.patch` moves the replica into a row of its own, in the drawing and in
+the schematic's extents alike; LVS still matches and the extracted test_mode reads as before, but
+test_mode_stress fails.
+
 `doc/core_layout.png` (aod_output left, aod_classab right) is drawn by `make layout-png`, which runs
 `klayout -zz -r layout/plot_core.py`.
 
-Sizes live in the tables at the top of `layout/draw_core.py`: `DEVICES` holds each schematic instance as
-(kind, w, l, fingers, d, g, s, b), `ROWS` the rows of each cell from the bottom (dummies or not, device
-names in order; `mn<` and `mn>` split MN's fingers around the replica), `MIMS` the capacitor units and
-`PORTS` the .subckt lines. A change of the schematic is a change of these tables.
+Sizes live in the tables at the top of `layout/draw_core.py`: `DEVICES` holds each schematic device as
+(kind, w, l, fingers, d, g, s, b), `ROWS` the rows of each cell from the bottom (the shorted dummies at
+each end, then the fingers in order; `name:k` takes k of a device's fingers), `MATCHED` the copies and
+what they copy, `MIMS` the capacitor units and `PORTS` the .subckt lines. A change of the schematic is a
+change of these tables, and of the extents that tests/test_stress.py compares.
 
 ## Model
 
