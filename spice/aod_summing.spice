@@ -30,13 +30,14 @@ xmkr GN VCN DPP VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60
 * and the mirror was most of the input noise (43.5 nV/rtHz a side at tt as nfet_01v8)
 xmml DPM BL SML VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xmmr DPP BL SMR VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* degeneration, 1 kOhm a side (59 ohm of heads, 56.7 ohm/um of body at w 5.73): gm r about 0.4 cuts the
-* mirror's noise current by a third; 30 uA at 0.3 V input drops 30 mV, which leaves the mirror about
-* 45 mV above vdsat at fs and 85 C, where the fold node cannot rise (2 kOhm would leave 13 mV).
-* 94 um2 of poly a side: the resistors' mismatch reaches the offset step at the hand-over, and at
-* 4.4 um2 (w 1.41) it cost 2.6 dB of thd on the worst mismatch sample at ff_cold
-xrml SML VSS VSS sky130_fd_pr__res_high_po w=5.73 l=16.35
-xrmr SMR VSS VSS sky130_fd_pr__res_high_po w=5.73 l=16.35
+* degeneration, 0.7 kOhm a side (59 ohm of heads, 56.7 ohm/um of body at w 5.73): gm r about 0.3 cuts
+* the mirror's noise current by a quarter; 30 uA at 0.3 V input drops 21 mV, which leaves the mirror
+* about 55 mV above vdsat at fs and 85 C, where the fold node cannot rise. 1 kOhm read 1.1 nV/rtHz
+* less but left one mismatch sample at ff_cold at -59.98 dBc of thd, and more was worse
+* (doc/failures.md). 65 um2 of poly a side: at 4.4 um2 (w 1.41) the resistors' mismatch cost 2.6 dB
+* of thd on the worst mismatch sample at ff_cold
+xrml SML VSS VSS sky130_fd_pr__res_high_po w=5.73 l=11.3
+xrmr SMR VSS VSS sky130_fd_pr__res_high_po w=5.73 l=11.3
 
 * estimated wire loads, dropped once drawn; aod_inpair carries the other half of each fold net
 cwdnm DNM VDD 20f

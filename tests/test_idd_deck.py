@@ -4,6 +4,8 @@ import shutil
 
 import pytest
 
+from printed import figures
+
 from conftest import ROOT
 
 DECK = ROOT / "bench" / "idd.sp"
@@ -19,13 +21,6 @@ rdiode IBIAS VSS 50k
 """
 
 
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^(\w+)\s*=\s*(\S+)\s*$", line.strip())
-        if match:
-            found[match[1]] = float(match[2])
-    return found
 
 
 def run_bench(tmp_path, ngspice, ipd_core="20n", ipd_out="30n", tran=None):

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from printed import figures
+
 DECK = Path(__file__).resolve().parent.parent / "bench" / "short.sp"
 
 # a stand-in with the driver's ports: it sinks SINK with the input low and sources SOURCE with it high,
@@ -19,13 +21,6 @@ bout OUT VSSO i = v(INP) < 0.9 ? {sink} : -{source}
 """
 
 
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^(\w+)\s+=\s+(\S+)$", line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
 
 
 @pytest.fixture

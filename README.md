@@ -149,22 +149,19 @@ The output quiescent current there rises by 34 to 62 % from 1.6 V to 1.98 V, wit
 
 ## Open items
 
-The output's short-circuit current is limited (row short_circuit, at most 20 mA into a short to either
-rail, `bench/short.sp`). A 0.42 um copy of an MN finger in aod_bias senses GN against a fixed 5 uA, and
-only the excess, mirrored by 20, reaches an NMOS clamp from GN to VSSO in aod_output; with no excess the
-clamp's VGS is 0, so it neither loads GN nor adds to I(VSSO). On the schematics the sink current into a
-short is 11.1 to 14.2 mA over the five corners (158 mA before), and the source side, 4.2 to 11.9 mA, needs
-no limit. The drawn aod_output does not hold the clamp and its VLIM port yet: until it is re-drawn the
-driver's rows run with `--schematic`, and `signoff/pending` says so.
-
-`signoff/pending` is the one list of what is not met yet. The design failures met so far,
-with their causes and fixes, are in `doc/failures.md`; the design reviews' cases are in
+`signoff/pending` is the one list of what is not met yet, and it is empty. The design failures met so
+far, with their causes and fixes, are in `doc/failures.md`; the design reviews' cases are in
 `doc/design_review.rst`, and `doc/review.md` gives the run that shows each finding of the plan's review.
+R13 of the third review stays open there: the model drops the loop levels within 0.2 V of mid-supply and
+so does not see the input pairs' hand-over; it is left for the model's next change.
+
 The model's THD sweeps (`doc/sweeps.md`) record where it parts from the transistors by more than 6 dB. At
 0.2 Vpp it reads 6 to 15 dB more distortion than they show, because its pulses cut off more sharply than
 the real devices. At 1.4 Vpp on a 1.6 V supply, where the output comes within 0.1 V of a rail, it reads
 12 to 13 dB less at ss_cold and ss_hot and 9 dB more at fs_hot, because its tracking term takes the loop
-gain only at the loop bench's levels, which stop 0.3 V from the rails.
+gain only at the loop bench's levels, which stop 0.3 V from the rails. The sweeps and the crossed corners
+(`doc/crossed_corners.md`) were made on the core before the repairs of the third review, and were not
+run again on this one.
 
 ## Layout
 
@@ -209,7 +206,15 @@ aod_classab from 5548 to 12590 um2 (most of it the dummies of the stack rows and
 
 `signoff/core.toml` checks both cells (KLayout's deck and Magic's full rules, netgen LVS, C-only
 extraction) and runs core_iq on the whole driver with the extracted core (`bench/core.sp`).
-`signoff/driver.toml` gives both cells their layout, so every driver row runs on the extracted core too.
+`signoff/driver.toml` gives both cells their layout, so every driver row runs on the extracted core too,
+through the `extracted` key of each cell: Magic's netlist with every group of parallel fingers (same
+model, size, gate, body, and drain and source in either order) written as one instance with m and mult
+equal to the group's size, its junction areas the mean of its fingers' (`layout/merge_parallel.py`,
+tests/test_merge_parallel.py). The sign-off matches that netlist against the schematic as it does its
+own. Magic writes MN's 100 fingers, MP's 32 and the dummies as 145 transistors in aod_output, and the
+merged netlist holds 8 instances; unmerged, a THD run of the whole driver took 2.4 times as long as the
+drawing of 50 wider fingers had. At tt and ff_cold the merged and the unmerged netlists gave the same
+phase margin, loop gain, THD, test-pin error and screen current to every printed digit.
 `signoff extract signoff/core.toml CELL` matches one cell and writes `build/extracted/CELL.spice` in
 seconds, for use while drawing. The planted layout fault `tests/faults/replica_on_out.patch` straps the
 replica's drain to OUT's track; LVS catches it.
@@ -294,8 +299,10 @@ The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python
 `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to
 the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. The drawn core needs
 Magic, netgen and KLayout. `make layout` runs `$PYTHON_EXE` (else the `python3` of `build/venv`, which
-`requirements.txt` gives KLayout's module); `make sim` and `make signoff` run it first, since the driver's
-rows simulate the extracted core.
+`requirements.txt` gives KLayout's module); `make merged` draws, runs `signoff extract signoff/core.toml`
+on both cells and merges each extracted netlist's parallel fingers into `build/merged/CELL.spice`
+(`layout/merge_parallel.py`); `make sim` and `make signoff` run it first, since the driver's rows
+simulate the extracted core.
 
 On a fresh machine these two commands do all the set-up (each makes the Python environment in `build/venv`
 from `requirements.txt` when it is missing):
@@ -320,6 +327,6 @@ at the crossed corners (about 11 minutes). While designing, `signoff sim signoff
 | `measure/` | raw-file reader, THD, settling, loop margins, efficiency, worst-case picker and the check of probe copies |
 | `model/` | the Python model of the driver, its command bench (`bench.py`, `blocks.sp`) and the sweeps (`sweeps.py`, `thd_point.sp`) |
 | `tests/` | pytest cases with known answers; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| `signoff/` | `driver.toml`, the locked `driver.limits.toml`, `core.toml` for the drawn core, and `pending` |
-| `layout/` | `draw_core.py`, the drawing of the core, and `plot_core.py`, its picture |
+| `signoff/` | `driver.toml`, the locked `driver.limits.toml`, `core.toml` for the drawn core, `stress.toml` for the drawn core's diffusion stress, and `pending` |
+| `layout/` | `draw_core.py`, the drawing of the core, `merge_parallel.py`, the merge of the extracted netlist's parallel fingers, and `plot_core.py`, the picture |
 | `doc/` | datasheet with its generator `datasheet.py` and plots, crossed corners, sweeps, failures, design review, picture of the layout |

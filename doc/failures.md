@@ -398,3 +398,22 @@ sensing sources touched.
 Fix: the drains are sensed as xdut.dpm and xdut.dpp, and BL, SML and SMR, which are inside aod_summing,
 as xdut.xsum.bl and so on. The probes leave the noise figure as it was (34.955 nV/rtHz at fs_hot with and
 without them), and the post script checks that each probe reads its mirror device's VDS within 1 mV.
+
+## THD on mismatch samples after the re-drawn core (project row thd_mismatch)
+
+Symptom: the first whole sign-off of the re-drawn core with the noise fix read -59.98 dBc on one of the
+250 samples (ff_cold, sample 13) against -60; every other sample and corner passed. Adding or removing
+devices changes which random draw each device gets, so the samples of this netlist are other parts than
+those of the noise fix's runs, whose worst at ff_cold was -61.4 dBc.
+
+Attempts, each the 50 samples at ff_cold on the extracted core (`signoff sim signoff/driver.toml thd
+--corner ff_cold`): 1.5 kOhm of degeneration at w 5.73 read -59.71 dBc; 1 kOhm with twice the resistors'
+area (w 11.46, l 32.7) -59.62 dBc; the LVT mirror at 1.5 and 2 times its area at the same W/L -59.85 and
+-59.77 dBc, with the phase margin at ff_cold down to 55.6 and 53.6 deg. Cause: neither the resistors'
+nor the mirror's own mismatch sets this sample; more degeneration makes it worse, as the noise fix's own
+notes found for 2 kOhm.
+
+Fix: 0.7 kOhm a side (w 5.73, l 11.3). The worst of the 250 samples is -60.16 dBc (ff_cold, sample 13),
+the input noise 22.2 to 35.9 nV/rtHz (fs_hot worst) against 21.8 to 34.9 with 1 kOhm, and the summing
+mirror keeps 52 to 56 mV above its VDSAT at 0.3 V input. The margin of thd_mismatch at ff_cold is
+0.16 dB.
