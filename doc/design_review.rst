@@ -192,8 +192,10 @@ binding row fails, medium where yield or a later step is at risk, low where only
      - Input noise was 65.4 nV/rtHz at tt and 84.6 at fs_hot, 85 % flicker of the summing stage's NMOS
        mirror.
      - medium
-     - NOISE_FIX
-     - NOISE_SHOWN
+     - The summing mirror as nfet_01v8_lvt (about a third of the standard device's flicker noise in the kit)
+       at the same 80 um by 2 um, with 0.7 kOhm of res_high_po under each device.
+     - project row noise_all (at most 40 nV/rtHz at every corner, binding); the noise bench prints the loop
+       gain and the mirror's VDS - VDSAT at 0.3 V input
    * - R12
      - The tester screen on mismatch ran at the typical process alone, with the reason that the tester
        screens parts of the typical process.
@@ -217,8 +219,10 @@ binding row fails, medium where yield or a later step is at risk, low where only
      - Degenerating the summing mirror enough for 40 nV/rtHz at fs_hot alone (3.55 kOhm) puts the mirror in
        triode at 0.3 V input and leaves a0 at 62.1 dB, because the fold node cannot rise there.
      - medium
-     - P3_FIX
-     - P3_SHOWN
+     - At most 0.7 kOhm of degeneration, the rest from the LVT mirror's lower flicker noise; more area cost
+       phase margin at the BL pole, more degeneration headroom and THD on mismatch.
+     - noise bench at every corner: mirror 52 to 56 mV above VDSAT at 0.3 V input, loop gain there at least
+       66.4 dB (fs_hot)
    * - P4
      - A current-limit reference inside aod_output would land in I(VSSO), the test mode's reference
        current, and add a 7 to 13 % error at ss_cold.

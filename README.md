@@ -46,106 +46,109 @@ simulated as schematics with estimated wire loads and junction areas.
 
 ## Results
 
-Figures from `signoff run signoff/driver.toml`, the whole run of `bash .ci/run` in a fresh clone of this
-commit's circuits. aod_classab and aod_output are Magic's extracted netlists (capacitance only); aod_bias,
-aod_inpair, aod_summing and aod_test are schematics with estimated wire loads. The load, bias and stimulus
-are the specification's, through 1 kOhm with 1 ns edges. Every limit is the specification's; rows marked
-as the project's own come from the design reviews.
+Figures from `make signoff` (`signoff run` on `signoff/driver.toml`, `signoff/core.toml` and
+`signoff/stress.toml`, as `bash .ci/run` runs them) on the circuits of commit 5b6485c; later commits change
+only text. In the driver's rows aod_classab and aod_output are Magic's extracted netlists (capacitance
+only, parallel fingers merged, see Layout); aod_bias, aod_inpair, aod_summing and aod_test are schematics
+with estimated wire loads. The load, bias and stimulus are the specification's, through 1 kOhm with 1 ns
+edges. Every limit is the specification's; rows marked as the project's own come from the design reviews.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| swing_low (mV above VSS, 1.6 V) | at most 150 | 5.6 | 4.1 | 7.6 | 3.8 | 28.6 | met |
-| swing_high (mV below VDD, 1.6 V) | at most 150 | 71.1 | 67.5 | 86.6 | 54.3 | 71.2 | met |
-| thd (dBc, 1.0 Vpp, 10 kHz) | at most -60 | -76.0 | -72.8 | -70.7 | -81.6 | -72.3 | met |
-| phase_margin (deg, worst of five levels) | at least 50 | 64.3 | 65.4 | 67.3 | 59.8 | 65.3 | met |
-| settle_rise (us, 0.1 %) | at most 1.0 | 0.57 | 0.63 | 0.68 | 0.49 | 0.61 | met |
-| settle_fall (us, 0.1 %) | at most 1.0 | 0.61 | 0.68 | 0.74 | 0.51 | 0.71 | met |
-| supply_current (uA, 1.8 V, 27 C) | at most 450 | 209.2 | | | | | met |
+| swing_low (mV above VSS, 1.6 V) | at most 150 | 15.5 | 10.8 | 17.1 | 13.2 | 36.0 | met |
+| swing_high (mV below VDD, 1.6 V) | at most 150 | 72.9 | 70.6 | 88.6 | 55.9 | 72.8 | met |
+| thd (dBc, 1.0 Vpp, 10 kHz) | at most -60 | -76.6 | -73.1 | -71.1 | -82.5 | -73.3 | met |
+| phase_margin (deg, worst of five levels) | at least 50 | 63.5 | 64.4 | 66.9 | 58.2 | 65.1 | met |
+| settle_rise (us, 0.1 %) | at most 1.0 | 0.59 | 0.63 | 0.69 | 0.50 | 0.62 | met |
+| settle_fall (us, 0.1 %) | at most 1.0 | 0.61 | 0.69 | 0.74 | 0.51 | 0.72 | met |
+| supply_current (uA, 1.8 V, 27 C) | at most 450 | 215.4 | | | | | met |
 | mismatch_yield (share of 50 samples) | at least 0.96 | | 1.00 | | | | met |
-| test_mode (%) | at most 15 | 0.04 | 0.20 | 0.08 | 0.03 | 0.11 | met |
-| function_tt (mV) | at most 10 | 0.06 | | | | | met |
-| function (mV) | at most 10 | 0.06 | 0.05 | 0.09 | 0.06 | 0.14 | met |
-| startup (us, worst of three events) | at most 10 | 0.52 | 0.56 | 0.54 | 0.54 | 1.06 | met |
-| model_agreement (dB, model against transistors at the thd row's condition) | at most 6 | 0.44 | | | | | met |
-| noise (nV/rtHz, stretch) | at most 40 | 65.4 | 65.0 | 78.0 | 53.0 | 84.6 | missed, gates nothing |
-| efficiency (%, stretch, model, 1.4 Vpp, 1 kHz) | at least 25 | 33.9 | | | | | met |
-| thd_mismatch (dBc, worst of 50 samples, project's own) | at most -60 | -66.5 | -65.8 | -67.5 | -61.6 | -63.9 | met |
-| test_mode_mismatch (%, worst of 50 samples, project's own) | at most 15 | | 13.3 | | | 9.6 | met |
+| test_mode (%) | at most 15 | 0.05 | 0.23 | 0.09 | 0.03 | 0.13 | met |
+| function_tt (mV) | at most 10 | 0.03 | | | | | met |
+| function (mV) | at most 10 | 0.03 | 0.03 | 0.06 | 0.02 | 0.09 | met |
+| startup (us, worst of three events) | at most 10 | 0.68 | 1.01 | 0.59 | 0.86 | 0.56 | met |
+| model_agreement (dB, model against transistors at the thd row's condition) | at most 6 | 0.16 | | | | | met |
+| noise (nV/rtHz, stretch) | at most 40 | 28.0 | 24.1 | 34.0 | 22.2 | 35.9 | met |
+| efficiency (%, stretch, model, 1.4 Vpp, 1 kHz) | at least 25 | 33.5 | | | | | met |
+| thd_mismatch (dBc, worst of 50 samples, project's own) | at most -60 | -64.9 | -64.1 | -66.4 | -60.2 | -62.6 | met |
+| test_mode_mismatch (%, worst of 50 samples, project's own) | at most 15 | | 11.4 | | | 8.3 | met |
 | tpin_leak (nA, TEST low, pin at VSS, mid-supply, VDD, project's own) | at most 10 | 0.004 | 0.002 | 0.049 | 0.011 | 0.040 | met |
-| loop_gain (dB, lowest of five levels, project's own) | at least 60 | 75.6 | 76.7 | 69.4 | 81.3 | 66.4 | met |
-| tpin_screen (uA, 50 x I(TPIN) at 1.8 V, 27 C, project's own) | 50 to 200 | 99.1 | 85.5 | 85.5 | 115.0 | 111.7 | met |
-| tpin_screen_mismatch (uA, 50 samples at tt, project's own) | 50 to 200 | 86.0 to 109.2 | | | | | met |
-| model_agreement_all (dB, project's own) | at most 6 | 0.44 | 4.60 | 3.00 | 3.52 | 2.95 | met |
+| loop_gain (dB, lowest of five levels, project's own) | at least 60 | 76.0 | 77.1 | 69.9 | 81.1 | 66.4 | met |
+| tpin_screen (uA, 50 x I(TPIN) at 1.8 V, 27 C, project's own) | 50 to 200 | 104.9 | 90.2 | 90.2 | 122.0 | 118.8 | met |
+| tpin_screen_mismatch (uA, 50 samples at 1.8 V, 27 C, project's own) | 50 to 200 | 88.2 to 119.2 | 75.4 to 103.2 | | 103.4 to 137.9 | 101.1 to 134.2 | met |
+| model_agreement_all (dB, project's own) | at most 6 | 0.16 | 4.42 | 2.26 | 3.89 | 2.01 | met |
+| pd_current (uA, VDD plus VDDO with PD high, project's own) | at most 1 | 0.002 | 0.0004 | 0.007 | 0.0007 | 0.61 | met |
+| noise_all (nV/rtHz, project's own, binding) | at most 40 | 28.0 | 24.1 | 34.0 | 22.2 | 35.9 | met |
+| short_circuit (mA, larger of sink and source, project's own) | at most 20 | 11.8 | 13.9 | 12.9 | 11.5 | 12.0 | met |
 
 The tpin_screen columns name the lock's corners, whose process is taken at the tester's condition (1.8 V,
-27 C), so ss_cold and ss_hot are the same part. The two planted faults of a class-AB loop off by three
-(`tests/faults/classab_stack_one_finger.patch`, `classab_stack_nine_fingers.patch`, each a slip in the
-NMOS stack's finger count, in the schematic and the drawing alike) read 309.6 to 389.2 uA and 22.8 to
-31.2 uA there, outside the window at every process corner; the upward one also takes the supply current
-at tt to 466.6 uA, over 450 uA. The third planted circuit fault, `tests/faults/miller_gn_one_unit.patch`,
-leaves the multiplier off the GN Miller capacitor in the schematic and the drawing (one MIM unit of four);
-phase_margin catches it at ff_cold (45.7 deg), and it moves the model's THD at tt from -76.5 to -79.0 dBc
-as the crossover at mid-supply rises from 3.56 to 5.22 MHz.
+27 C), so ss_cold and ss_hot are the same part; tpin_screen_mismatch runs its 50 samples at tt, ss, ff and
+fs there, since the tester screens every part whatever process it landed at. The two planted faults of a
+class-AB loop off by three (`tests/faults/classab_stack_one_finger.patch`, `classab_stack_nine_fingers.patch`,
+each a slip in the NMOS stack's finger count, in the schematic and the drawing alike) read 318 to 402 uA
+(358 uA at tt) and 24.4 to 33.9 uA (28.6 uA at tt) there, outside the window at every process corner. The
+third planted circuit fault, `tests/faults/miller_gn_one_unit.patch`, leaves the multiplier off the GN
+Miller capacitor in the schematic and the drawing (one MIM unit of four); phase_margin catches it at
+ff_cold (44.0 deg against 58.2).
 
-`signoff run signoff/core.toml` on the same commit: zero DRC errors in KLayout's deck and in Magic's full
-rules, LVS match for both cells, and the one row on the core:
+`signoff run signoff/core.toml` in the same run: zero DRC errors in KLayout's deck and in Magic's full
+rules, LVS match for both cells, the planted layout fault caught by LVS, and the one row on the core
+(Magic's netlists as extracted, unmerged):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| core_iq (uA, output quiescent current, extracted core) | 40 to 250 | 99.1 | 55.4 | 80.6 | 121.7 | 102.4 | met |
+| core_iq (uA, output quiescent current, extracted core) | 40 to 250 | 104.9 | 59.1 | 84.9 | 129.4 | 109.2 | met |
+
+`signoff run signoff/stress.toml` in the same run: the drawn cells' schematics with each finger's drawn
+sa, sb and sd, the other blocks as schematics, limits of its own equal to the rows it copies (see Layout,
+Diffusion stress):
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Status |
+|---|---|---|---|---|---|---|---|
+| test_mode_stress (%) | at most 15 | 0.41 | 0.34 | 0.32 | 0.48 | 0.28 | met |
+| tpin_screen_stress (uA, 1.8 V, 27 C) | 50 to 200 | 98.9 | 84.8 | 84.8 | 115.4 | 112.4 | met |
+| core_iq_stress (uA) | 40 to 250 | 98.5 | 54.1 | 80.0 | 120.4 | 103.4 | met |
+
+So test_mode reads 0.28 to 0.48 % with the drawn diffusion lengths and 0.03 to 0.23 % without them (the
+driver's row, extracted); the first drawing's replica read 15.6 % at tt and 18.7 % at ss_cold with its
+drawn lengths. The stress lowers the quiescent current by about 6 %, mostly through msc, the stacks'
+source, whose drawn surroundings stand about 3 % of its current from the bias diode it copies. The
+planted fault `tests/faults/replica_own_diffusion.patch` (the replica on a diffusion of its own again)
+reads 19.4 to 25.9 % there and is caught by test_mode_stress; LVS and every extracted row pass it.
 
 Other figures of the same driver run, nominal devices:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | fs_hot |
 |---|---|---|---|---|---|
-| output quiescent current (uA) | 99 | 55 | 81 | 122 | 102 |
-| lowest unity-gain frequency over five levels (MHz) | 3.56 | 3.20 | 2.48 | 5.19 | 2.82 |
-| slew rate, rising step (V/us) | 1.82 | 1.57 | 1.57 | 2.10 | 1.72 |
-| start-up after IBIAS arrives last (us) | 0.50 | 0.56 | 0.54 | 0.33 | 1.06 |
-| supply current in power-down (nA) | 4.1 | | | | |
+| output quiescent current (uA) | 105 | 59 | 85 | 129 | 109 |
+| lowest unity-gain frequency over five levels (MHz) | 3.56 | 3.19 | 2.48 | 5.17 | 2.74 |
+| slew rate, rising step (V/us) | 1.80 | 1.56 | 1.55 | 2.10 | 1.69 |
+| start-up after IBIAS arrives last (us) | 0.68 | 1.01 | 0.59 | 0.86 | 0.56 |
+| sink current into a short to VDD (mA) | 11.8 | 13.9 | 12.9 | 11.1 | 12.0 |
+| source current into a short to VSS (mA) | 7.0 | 4.3 | 4.1 | 11.5 | 6.1 |
+| loop gain at 0.3 V input (dB, noise bench) | 79.6 | 83.6 | 76.2 | 82.5 | 66.4 |
+| summing mirror's VDS - VDSAT at 0.3 V input (mV, noise bench) | 53.3 | 56.2 | 54.8 | 51.7 | 55.4 |
+| IBIAS's own current in power-down, through its diode (uA) | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 |
 
-Extraction's effect, against `signoff sim signoff/driver.toml loop thd step --schematic` at the same
-corners (the drawn cells' schematics carry no wire loads): phase margin rose by 0.7 to 1.3 deg, THD rose
-by 0.4 to 0.5 dB (-76.5 to -76.0 dBc at tt, -71.1 to -70.7 dBc at ss_hot), and settling grew by 0.02 to
-0.04 us (ss_hot fall 0.70 to 0.74 us).
+Against the run before the third review's repairs (the previous version of this table), the quiescent
+current rose by 6 to 7 % (99 to 105 uA at tt, 55 to 59 uA at ss_cold), from the re-drawn fingers and
+the later changes together, as the runs between them did not separate; the worst phase
+margin fell from 59.8 to 58.2 deg (ff_cold); swing_low rose by 6 to 10 mV, because the short-circuit
+clamp's copy holds GN at the limit's gate voltage, far inside its 150 mV; the start-up after IBIAS arrives
+last grew at ss_cold and ff_cold (0.56 to 1.01 us, 0.33 to 0.86 us) and stays well under 10 us.
 
-The verdict of the driver run is SIGNOFF PASS, and so is that of the core: every binding row and every
-row of the project's own is met, the three planted circuit faults are caught, and `signoff/pending` is
-empty. The stretch row noise is missed at every corner (53 to 85 nV/rtHz against 40) and gates nothing.
-The sign-off notes that some operating points come from ngspice's transient fallback: the loop bench at
-ff_cold, 4 of the 50 mismatch samples and the func bench at ff_cold. The loop and mc benches check each
-such point (output within 20 mV of the input, both output devices conducting) before they give a figure,
-and func settles for 4 us before its first pixel. CI took 29 minutes 51 seconds, of which the driver's
-spec check was 1639 s.
-
-### Input noise after the run: the summing mirror
-
-After that run the summing stage's NMOS mirror became nfet_01v8_lvt (same 80 um by 2 um) with 1 kOhm of
-res_high_po under each device, and the noise row became binding as the project's own row noise_all (at
-most 40 nV/rtHz at 10 kHz at every corner). The figures below come from `signoff sim signoff/driver.toml
-BENCH --schematic` runs on that circuit, with every block as a schematic; aod_classab and aod_output are
-unchanged, so their drawing still matches.
-
-| Figure | tt | ss_cold | ss_hot | ff_cold | fs_hot |
-|---|---|---|---|---|---|
-| input noise at 10 kHz (nV/rtHz, rows noise and noise_all) | 27.4 | 23.5 | 33.1 | 21.8 | 34.9 |
-| loop gain at 0.3 V input (dB, noise bench) | 79.3 | 83.3 | 75.9 | 82.3 | 66.4 |
-| summing mirror's VDS - VDSAT at 0.3 V input (mV, noise bench) | 44.4 | 46.8 | 44.4 | 44.4 | 46.3 |
-| worst phase margin over five levels (deg) | 62.6 | 63.8 | 66.2 | 57.3 | 64.0 |
-| lowest loop gain over five levels (dB) | 75.8 | 76.9 | 69.6 | 81.4 | 66.4 |
-| thd_mismatch (dBc, worst of 50 samples) | -66.0 | -65.5 | -67.5 | -61.4 | -62.6 |
-| mismatch_yield (share of 50 samples) | | 1.00 | | | |
-
-The noise bench takes its second operating point at 0.3 V input, the loop bench's lowest level, where the
-fold node is lowest. It reads the mirror's VDSAT from two probe copies outside the driver, held at each
-mirror device's terminal voltages, and gives no figure unless the netlist's mirror has the probes' model
-and size and each probe reads its device's VDS.
+The verdicts of the driver, core and stress runs are SIGNOFF PASS: every binding row and every row of the
+project's own is met, the four planted circuit faults and the layout fault are caught, and
+`signoff/pending` is empty. The sign-off notes that some operating points come from ngspice's transient
+fallback; the loop, noise and mc benches check each such point (output within 20 mV of the input, both
+output devices conducting) before they give a figure, and func settles for 4 us before its first pixel.
+`make signoff` took 16 minutes of wall time on 8 cores.
 
 `make crossed` runs every bench once, outside CI, at the 37 crossings of the specification's ranges that
 the lock leaves out (`bench/crossed.toml`: process, 1.6 or 1.98 V, -40 or 85 C, passives low or high). On
-commit c287007 every binding row and every row of the project's own was met at each of them, with the
-extracted core and nominal devices. `doc/crossed_corners.md` gives the worst figures and where they fall.
-The output quiescent current there rises by 34 to 62 % from 1.6 V to 1.98 V, within 54 to 144 uA.
+commit c287007, before the third review's repairs, every binding row and every row of the project's own
+was met at each of them, with the extracted core and nominal devices; `doc/crossed_corners.md` gives the
+worst figures and where they fall. It was not run again on this core.
 
 ## Open items
 
@@ -278,15 +281,15 @@ blocks as schematics):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | fs_hot |
 |---|---|---|---|---|---|
-| THD, model (dBc, 1.0 Vpp, 10 kHz) | -76.5 | -77.4 | -73.7 | -78.1 | -69.4 |
-| THD, transistors in the same bench (dBc) | -76.0 | -72.8 | -70.7 | -81.6 | -72.3 |
-| crossover term alone (dBc) | -77.9 | -79.5 | -75.0 | -81.1 | -75.6 |
-| input-stage terms alone (dBc) | -84.2 | -84.5 | -81.8 | -81.9 | -71.1 |
-| conduction angle, MP and MN (deg) | 191, 187 | 188, 181 | 189, 185 | 194, 190 | 189, 189 |
-| efficiency (%, 1.4 Vpp, 1 kHz) | 33.9 | 44.0 | 41.8 | 29.6 | 39.6 |
-| offset at mid-supply (mV) | -0.05 | -0.04 | -0.08 | -0.03 | -0.13 |
-| gain error (%) | 0.017 | 0.015 | 0.034 | 0.009 | 0.045 |
-| input noise at 10 kHz (nV/rtHz) | 65.4 | 65.0 | 78.0 | 53.0 | 84.6 |
+| THD, model (dBc, 1.0 Vpp, 10 kHz) | -76.7 | -77.5 | -73.4 | -78.6 | -71.3 |
+| THD, transistors in the same bench (dBc) | -76.5 | -73.1 | -71.1 | -82.5 | -73.3 |
+| crossover term alone (dBc) | -77.9 | -79.2 | -74.9 | -81.1 | -75.5 |
+| input-stage terms alone (dBc) | -86.2 | -86.4 | -80.6 | -83.5 | -74.6 |
+| conduction angle, MP and MN (deg) | 192, 187 | 189, 181 | 190, 185 | 195, 190 | 189, 190 |
+| efficiency (%, 1.4 Vpp, 1 kHz) | 33.5 | 43.8 | 41.5 | 29.0 | 39.2 |
+| offset at mid-supply (mV) | -0.02 | -0.02 | -0.05 | -0.01 | -0.07 |
+| gain error (%) | 0.016 | 0.014 | 0.032 | 0.008 | 0.043 |
+| input noise at 10 kHz (nV/rtHz) | 28.0 | 24.1 | 34.0 | 22.2 | 35.9 |
 
 `make sweeps` runs the model bench at every corner and takes the model's THD against amplitude (0.1 to
 1.4 Vpp at 10 kHz) and frequency (1 to 100 kHz at 1.0 Vpp), with transistor runs at the ends of each
