@@ -15,7 +15,8 @@ xmap4 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=2.35 sb=5.2 sd=0.45
 xman1 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 sd=0.45 ad=2.18 as=2.18 pd=15.6 ps=15.6
 xman2 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 sd=0.45 ad=2.18 as=2.18 pd=15.6 ps=15.6
 
-* pmos stack: a pair of mp's fingers about one drain, ten dummies at each end for mp's mean stress,
+* pmos stack: a pair of mp's fingers about one drain, two dummies and 12.05 um of the body's diffusion
+* beyond them at each end for mp's mean stress,
 * over two floating fingers in a well of their own, three dummies at each end for the floating pair's
 xmsp1 SP SP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=14.95 sb=16.4 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsp2 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -23,8 +24,8 @@ xmsp3 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.
 
 * pmos stack sink: six mn fingers copying the nmos stack, so one source sets both stacks.
 * in weak inversion they stay saturated with vabp at 0.15 V, slow and cold.
-* one row with the nmos stack, in pairs about a drain, sink and stack as a b b a a b, twenty dummies
-* at each end for mn's mean stress
+* one row with the nmos stack, in pairs about a drain, sink and stack as a b b a a b, two dummies and
+* 26.55 um of the body's diffusion beyond them at each end for mn's mean stress
 xmsk_1 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=29.45 sb=45.4 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsk_2 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=30.9 sb=43.95 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsk_3 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=36.7 sb=38.15 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58

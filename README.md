@@ -177,10 +177,13 @@ matching sits in continuous diffusion with the surroundings of what it copies:
   as two more such fingers about one NREP drain (VSSO-NREP-VSSO) in the middle of the same diffusion:
   12 um2 of replica for matching, ratio 1:50.
 - MP is 32 fingers of 4 um by 1 um with two dummies at each end, so that the PMOS stack's diode in
-  aod_classab is a pair of MP's fingers about one drain, with ten dummies at each end.
+  aod_classab is a pair of MP's fingers about one drain, with two dummies at each end and the body's
+  diffusion carried on 12.05 um beyond them, as far as ten more dummies would reach.
 - In aod_classab the PMOS stack's sink and the NMOS stack, six fingers of MN's size each, share one row in
-  pairs about a drain, sink and stack as A B B A A B, with twenty dummies at each end: enough to give
-  them the mean length-of-diffusion stress of the MN array. The stack's floating PMOS pair has three
+  pairs about a drain, sink and stack as A B B A A B, with two dummies at each end and the body's
+  diffusion carried on 26.55 um beyond them: enough to give them the mean length-of-diffusion stress of
+  the MN array. A longer end strip stands where eighteen more dummies would, since every drawn dummy is
+  a transistor in each simulation of the extracted netlist. The stack's floating PMOS pair has three
   dummies at each end for the floating pair's mean stress (four fingers, two dummies a side); the floating
   NMOS fingers and the stack's floating NMOS finger each sit on a diffusion of their own, alike. The stack's
   source msc, a copy of the undrawn bias diode, is two fingers with a dummy at each end (sa 2.9 um,

@@ -338,7 +338,8 @@ pair and the stacks' floating fingers moved nothing.
 
 Fix: msc as two fingers of 13.3 um about one drain with a dummy at each end (sa 2.9 um, sb 5.35 um), the
 nearest a drawn pair comes to the reference; the stack rows with dummies enough to give the stack fingers
-the mean stress of the MN and MP arrays they copy. core_iq_stress is now 98.6 uA at tt (100.4 uA
+the mean stress of the MN and MP arrays they copy (later two dummies a side and the body's diffusion
+carried on beyond them, which gives the same extents with 52 fewer transistors in the extracted netlist). core_iq_stress is now 98.6 uA at tt (100.4 uA
 extracted) and 54.1 to 120.4 uA over the corners. The bias diode is to be drawn with msc's surroundings.
 
 ## Input noise at every corner (project row noise_all)
