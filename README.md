@@ -111,8 +111,10 @@ Diffusion stress):
 
 So test_mode reads 0.28 to 0.48 % with the drawn diffusion lengths and 0.03 to 0.23 % without them (the
 driver's row, extracted); the first drawing's replica read 15.6 % at tt and 18.7 % at ss_cold with its
-drawn lengths. The stress lowers the quiescent current by about 6 %, mostly through msc, the stacks'
-source, whose drawn surroundings stand about 3 % of its current from the bias diode it copies. The
+drawn lengths. The stress lowers the quiescent current by about 6 %. On the first re-drawing, removing
+the extents of msc, the stacks' source, alone brought the stressed Iq at tt to within 0.3 % of the
+extracted one: its drawn surroundings (sa 2.9 um, sb 5.35 um) are not quite the reference surroundings
+of the undrawn bias diode it copies. The
 planted fault `tests/faults/replica_own_diffusion.patch` (the replica on a diffusion of its own again)
 reads 19.4 to 25.9 % there and is caught by test_mode_stress; LVS and every extracted row pass it.
 
@@ -208,7 +210,7 @@ aod_output, VSS in aod_classab.
 | aod_classab | 0 | 0 | match | 12590 | 301 |
 
 The re-drawing for diffusion stress and the 20 mA metal took aod_output from 12474 to 22995 um2 and
-aod_classab from 5548 to 12590 um2 (most of it the dummies of the stack rows and the wide tracks).
+aod_classab from 5548 to 12590 um2 (most of it the long stack rows and the wide tracks).
 
 `signoff/core.toml` checks both cells (KLayout's deck and Magic's full rules, netgen LVS, C-only
 extraction) and runs core_iq on the whole driver with the extracted core (`bench/core.sp`).
@@ -218,9 +220,10 @@ model, size, gate, body, and drain and source in either order) written as one in
 equal to the group's size, its junction areas the mean of its fingers' (`layout/merge_parallel.py`,
 tests/test_merge_parallel.py). The sign-off matches that netlist against the schematic as it does its
 own. Magic writes MN's 100 fingers, MP's 32 and the dummies as 145 transistors in aod_output, and the
-merged netlist holds 8 instances; unmerged, a THD run of the whole driver took 2.4 times as long as the
-drawing of 50 wider fingers had. At tt and ff_cold the merged and the unmerged netlists gave the same
-phase margin, loop gain, THD, test-pin error and screen current to every printed digit.
+merged netlist holds 8 instances; unmerged, a THD run of the whole driver on the first re-drawing (then
+with twenty dummies at each end of the stack row) took 2.4 times as long as on the drawing of 50 wider
+fingers before it. The merged and the unmerged netlists gave the same THD, test-pin error and screen
+current at tt, and the same phase margin and loop gain at tt and ff_cold, to every printed digit.
 `signoff extract signoff/core.toml CELL` matches one cell and writes `build/extracted/CELL.spice` in
 seconds, for use while drawing. The planted layout fault `tests/faults/replica_on_out.patch` straps the
 replica's drain to OUT's track; LVS catches it.
@@ -238,7 +241,8 @@ what it copies. `signoff/stress.toml` stands in for the extraction there: it sim
 with their drawn extents at the five corners, with limits of its own equal to those of the rows it
 copies (test_mode_stress, tpin_screen_stress, core_iq_stress). Its planted fault
 `tests/faults/replica_own_diffusion.patch` moves the replica into a row of its own, in the drawing and in
-the schematic's extents alike; LVS still matches and the extracted test_mode reads as before, but
+the schematic's extents alike. On a patched copy LVS still matched and the extracted test_mode read as
+before (0.05 % at tt and 0.23 % at ss_cold, `signoff sim signoff/driver.toml testmode`), but
 test_mode_stress fails.
 
 `doc/core_layout.png` (aod_output left, aod_classab right) is drawn by `make layout-png`, which runs
