@@ -5,10 +5,16 @@ IGNORED = frozenset({"ad", "as", "pd", "ps"})
 
 
 def instances(text, subckt=None):
-    """{name: (model, {parameter: value})} of the x-instances of a netlist's subcircuit, or of its top level.
+    """{name: (model, {parameter: value})} of the x-instances of a netlist's subcircuit, or of its top level."""
+    return {name: (nodes[-1], values) for name, (nodes, values) in wired(text, subckt).items()}
+
+
+def wired(text, subckt=None):
+    """{name: (nodes, {parameter: value})} of the x-instances of a netlist's subcircuit, or of its top level;
+    the last node is the subcircuit or model instantiated.
 
     Continuation lines (+) are joined first; comments and parameters without a value are dropped.
-    Values are kept as written, lower case.
+    Names, nodes and values are kept as written, lower case.
     """
     lines = []
     for raw in text.splitlines():
@@ -39,7 +45,7 @@ def instances(text, subckt=None):
             key, equals, value = word.partition("=")
             if equals:
                 values[key.lower()] = value.lower()
-        found[head] = (nodes[-1].lower(), values)
+        found[head] = ([node.lower() for node in nodes], values)
     return found
 
 

@@ -14,6 +14,7 @@ from conftest import ROOT
 
 sys.path.insert(0, str(ROOT / "layout"))
 import draw_core  # noqa: E402
+from measure.probes import wired  # noqa: E402
 
 CELLS = ["aod_output", "aod_classab"]
 MODELS = {
@@ -30,21 +31,20 @@ def schematic_fingers(text, cell):
     An instance xNAME or xNAME_K is a finger group of the drawing's device NAME. A transistor with no
     sa, sb or sd, or a subcircuit that is not there, is an error.
     """
-    body = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S)
-    if not body:
+    if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text):
         raise ValueError(f"no subcircuit {cell}")
     out = []
-    for line in body.group(0).splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x") or len(words) < 6 or words[5] not in MODELS:
+    for name, (nodes, params) in wired(text, cell).items():
+        model = nodes[-1] if len(nodes) == 5 else None
+        if model not in MODELS:
             continue
-        params = dict(word.split("=", 1) for word in words[6:])
         missing = [key for key in ("w", "l", "sa", "sb", "sd") if key not in params]
         if missing:
-            raise ValueError(f"{cell}: {words[0]} has no {', '.join(missing)}")
-        device = re.sub(r"_\d+$", "", words[0][1:].lower())
-        finger = (device, MODELS[words[5]], float(params["w"]), float(params["l"]),
-                  float(params["sa"]), float(params["sb"]), float(params["sd"]), tuple(words[1:5]))
+            raise ValueError(f"{cell}: {name} has no {', '.join(missing)}")
+        device = re.sub(r"_\d+$", "", name[1:])
+        nets = tuple(node.upper() for node in nodes[:4])
+        finger = (device, MODELS[model], float(params["w"]), float(params["l"]),
+                  float(params["sa"]), float(params["sb"]), float(params["sd"]), nets)
         out += [finger] * int(params.get("mult", 1))
     if not out:
         raise ValueError(f"{cell}: no transistors")

@@ -90,7 +90,7 @@ device. The mirror runs in moderate inversion, so its gm is larger than the inpu
 
 Not fixed then: degeneration of the mirror costs the headroom that the ss_cold budget leaves to the
 floating current source, and a longer mirror raises its VGS. The row is a stretch row and gates nothing.
-Fixed later with an LVT mirror and 1 kOhm of degeneration: see "Input noise at every corner" below.
+Fixed later with an LVT mirror and degeneration (0.7 kOhm in the end): see "Input noise at every corner" below.
 
 ## Test pin leaking when isolated (design review R6, project row tpin_leak)
 
