@@ -11,7 +11,7 @@ rpd pdx pd 1k
 vtest testx 0 0
 rtest testx test 1k
 
-xdut inp out out tpin ibias pd test vdd vss vddo vsso ale_output_driver
+xdut inp out out tpin ibias pd test lp vdd vss vddo vsso ale_output_driver
 
 .tran 5n 36u 0 5n
 

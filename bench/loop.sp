@@ -13,7 +13,7 @@ rtest testx test 1k
 * injection in the feedback wire: the dc loop stays closed
 vinject inn out dc 0 ac 1
 
-xdut inp inn out tpin ibias pd test vdd vss vddo vsso ale_output_driver
+xdut inp inn out tpin ibias pd test lp vdd vss vddo vsso ale_output_driver
 
 .control
 set num_threads=1

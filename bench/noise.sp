@@ -13,7 +13,7 @@ rtest testx test 1k
 * injection in the feedback wire, as in the loop bench: zero at dc, and off (ac 0) for .noise
 vinject inn out dc 0 ac 0
 
-xdut inp inn out tpin ibias pd test vdd vss vddo vsso ale_output_driver
+xdut inp inn out tpin ibias pd test lp vdd vss vddo vsso ale_output_driver
 
 * headroom probes: one copy of each summing-mirror device, outside the driver, held at that device's
 * vgs, vds and vbs by sensing sources, so its vdsat is the mirror's. the post script checks that the

@@ -12,6 +12,10 @@ vsso vsso 0 0
 iib 0 ibx dc 10u
 rib ibx ibias 1k
 vtpin tpin 0 {vdd/2}
+* load-range pin through 1 kOhm, low unless a row sets lp
+.param lp=0
+vlp lpx 0 {lp * vdd}
+rlp lpx lp 1k
 
 * mid-supply, then the input's own rail at 1 us with a 1 ns edge
 vin inx 0 pwl(0 {vdd/2} 1u {vdd/2} 1.001u 0)
@@ -25,7 +29,7 @@ rtest testx test 1k
 rshort out sh 1
 vshort sh 0 {vdd}
 
-xdut inp out out tpin ibias pd test vdd vss vddo vsso ale_output_driver
+xdut inp out out tpin ibias pd test lp vdd vss vddo vsso ale_output_driver
 
 .tran 10n 20u
 

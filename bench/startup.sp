@@ -2,7 +2,10 @@ start-up of the driver: release of power-down, a supply ramp, and the bias arriv
 
 .include ../spice/ale_output_driver.spice
 
-* both copies: input at 0.5 V, 10 uA bias, load to mid-supply, tester pin at mid-supply
+* every copy: input at 0.5 V, 10 uA bias, load to mid-supply, tester pin at mid-supply, the load
+* range through 1 kOhm. the specification's row takes these defaults, the lp row sets lp, 10 kOhm
+* and 10 pF through its 'at'
+.param lp=0 rload=1k cload=30p
 vmid mid 0 {vdd/2}
 vtpin tpin 0 {vdd/2}
 vin inx 0 0.5
@@ -19,9 +22,11 @@ vpd_a pdx_a 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
 rpd_a pdx_a pd_a 1k
 vtest_a testx_a 0 0
 rtest_a testx_a test_a 1k
-rload_a out_a mid 1k
-cload_a out_a mid 30p
-xpd inp_a out_a out_a tpin ibias_a pd_a test_a vdd_a vss_a vddo_a vsso_a ale_output_driver
+rload_a out_a mid {rload}
+cload_a out_a mid {cload}
+vlp_a lpx_a 0 {lp * vdd}
+rlp_a lpx_a lp_a 1k
+xpd inp_a out_a out_a tpin ibias_a pd_a test_a lp_a vdd_a vss_a vddo_a vsso_a ale_output_driver
 
 * supplies ramped from 0 to vdd over 10 us, power-down low
 vdd_b vdd_b 0 pwl(0 0 10u {vdd})
@@ -35,9 +40,12 @@ vpd_b pdx_b 0 0
 rpd_b pdx_b pd_b 1k
 vtest_b testx_b 0 0
 rtest_b testx_b test_b 1k
-rload_b out_b mid 1k
-cload_b out_b mid 30p
-xramp inp_b out_b out_b tpin ibias_b pd_b test_b vdd_b vss_b vddo_b vsso_b ale_output_driver
+rload_b out_b mid {rload}
+cload_b out_b mid {cload}
+* the load-range pin follows the ramped supply
+vlp_b lpx_b 0 pwl(0 0 10u {lp * vdd})
+rlp_b lpx_b lp_b 1k
+xramp inp_b out_b out_b tpin ibias_b pd_b test_b lp_b vdd_b vss_b vddo_b vsso_b ale_output_driver
 
 * supplies steady, power-down low, the bias arriving at 10 us.
 * the driver needs ibias whenever pd is low; until it comes leakage drives the gates
@@ -53,9 +61,11 @@ vpd_c pdx_c 0 0
 rpd_c pdx_c pd_c 1k
 vtest_c testx_c 0 0
 rtest_c testx_c test_c 1k
-rload_c out_c mid 1k
-cload_c out_c mid 30p
-xbias inp_c out_c out_c tpin ibias_c pd_c test_c vdd_c vss_c vddo_c vsso_c ale_output_driver
+rload_c out_c mid {rload}
+cload_c out_c mid {cload}
+vlp_c lpx_c 0 {lp * vdd}
+rlp_c lpx_c lp_c 1k
+xbias inp_c out_c out_c tpin ibias_c pd_c test_c lp_c vdd_c vss_c vddo_c vsso_c ale_output_driver
 
 .tran 5n 40u 0 5n
 

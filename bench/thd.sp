@@ -10,7 +10,7 @@ rpd pdx pd 1k
 vtest testx 0 0
 rtest testx test 1k
 
-xdut inp out out tpin ibias pd test vdd vss vddo vsso ale_output_driver
+xdut inp out out tpin ibias pd test lp vdd vss vddo vsso ale_output_driver
 
 * tolerances proven by tests/test_thd_floor.py on a linear network
 .options reltol=1e-5

@@ -2,7 +2,7 @@
 * every finger carries its drawn diffusion extents (sa, sb, sd in um), as in aod_output: the stack
 * fingers copy mp's and mn's fingers, so their rows have dummies enough to give them the mean
 * length-of-diffusion stress of the arrays they copy
-.subckt aod_classab GP GN VABP VABN PD PDB VBP VDD VSS
+.subckt aod_classab GP GN VABP VABN PD PDB LPB VBP VDD VSS
 
 * floating pair. the pmos fingers sit in a well tied to gp, so they have no body effect, and run
 * at half the density of the stack's floating finger to leave vsg to mp at -40 C.
@@ -45,6 +45,12 @@ xmsn4 VABN VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 s
 * the stack's source, a copy of the bias diode: two fingers about one drain with a dummy at each end,
 * near the models' reference surroundings (sa = sb = 3 um) that the undrawn diode's schematic has
 xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.3 l=2 mult=2 m=2 sa=2.9 sb=5.35 sd=0.45 ad=3.86 as=3.86 pd=27.18 ps=27.18
+
+* lp: the bias falls to a third but the stacks' current only to about a half, since the output stage
+* keeps a third of its fingers and iq should fall to a third with it (the stacks' own ratio). the
+* switch sits in the drain, off outside lp, where the source's drain rises to vdd and carries nothing
+xmsc2 SC2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 mult=1 m=1 sa=2.9 sb=5.35 sd=0.45 ad=3.86 as=3.86 pd=27.18 ps=27.18
+xlpsc VABN LPB SC2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * power-down switch in the floating pmos fingers' drains, a transmission gate between dp and gn.
 * in power-down gp is clamped to vddo and gn to vsso, and the lvt fingers at vsg = 0 would leak

@@ -3,21 +3,21 @@
 * sd the strip between gates, um), which the kit's models take as length-of-diffusion stress; magic's
 * extraction writes none of them, so only the schematic shows the stress (signoff/stress.toml).
 * fingers the drawing places mirror-symmetrically share one line with mult=2
-.subckt aod_output GP GN OUT NREP PD PDB VLIM VDDO VSSO
+.subckt aod_output GP GN OUT NREP PD PDB LP LPB VLIM VDDO VSSO
 
 * mp: 32 fingers of 4 um by 1 um, 128 um in all. the long, dense finger keeps vsg near 0.4 V at fs and
 * 85 C, which is the headroom of the summing source and cascode above gp. 4 um fingers in pairs about a
 * drain let the pmos stack's diode copy a pair of them (aod_classab's msp1)
-xmp_1 OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=3.35 sb=48.3 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_2 OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=4.8 sb=46.85 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_3 OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=6.25 sb=45.4 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_4 OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=7.7 sb=43.95 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_5 OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=9.15 sb=42.5 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_6 OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=10.6 sb=41.05 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_7 OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=12.05 sb=39.6 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_8 OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=13.5 sb=38.15 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_9 OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=14.95 sb=36.7 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_10 OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=16.4 sb=35.25 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_1 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=3.35 sb=48.3 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_2 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=4.8 sb=46.85 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_3 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=6.25 sb=45.4 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_4 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=7.7 sb=43.95 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_5 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=9.15 sb=42.5 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_6 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=10.6 sb=41.05 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_7 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=12.05 sb=39.6 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_8 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=13.5 sb=38.15 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_9 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=14.95 sb=36.7 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_10 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=16.4 sb=35.25 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_11 OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=17.85 sb=33.8 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_12 OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=19.3 sb=32.35 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_13 OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=20.75 sb=30.9 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -27,39 +27,39 @@ xmp_16 OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=25.1 s
 
 * mn: 100 fingers of 6 um by 1 um, 600 um in all, on one diffusion with two shorted dummies at each end.
 * the replica pair sits in the middle of the same diffusion, so it has the surroundings of the array
-xmn_1 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=3.35 sb=149.8 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_2 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=4.8 sb=148.35 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_3 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=6.25 sb=146.9 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_4 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=7.7 sb=145.45 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_5 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=9.15 sb=144 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_6 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=10.6 sb=142.55 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_7 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=12.05 sb=141.1 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_8 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=13.5 sb=139.65 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_9 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=14.95 sb=138.2 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_10 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=16.4 sb=136.75 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_11 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=17.85 sb=135.3 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_12 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=19.3 sb=133.85 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_13 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=20.75 sb=132.4 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_14 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=22.2 sb=130.95 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_15 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=23.65 sb=129.5 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_16 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=25.1 sb=128.05 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_17 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=26.55 sb=126.6 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_18 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=28 sb=125.15 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_19 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=29.45 sb=123.7 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_20 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=30.9 sb=122.25 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_21 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=32.35 sb=120.8 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_22 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=33.8 sb=119.35 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_23 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=35.25 sb=117.9 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_24 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=36.7 sb=116.45 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_25 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=38.15 sb=115 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_26 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=39.6 sb=113.55 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_27 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=41.05 sb=112.1 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_28 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=42.5 sb=110.65 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_29 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=43.95 sb=109.2 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_30 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=45.4 sb=107.75 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_31 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=46.85 sb=106.3 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_32 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=48.3 sb=104.85 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_33 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=49.75 sb=103.4 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_1 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=3.35 sb=149.8 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_2 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=4.8 sb=148.35 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_3 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=6.25 sb=146.9 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_4 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=7.7 sb=145.45 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_5 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=9.15 sb=144 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_6 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=10.6 sb=142.55 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_7 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=12.05 sb=141.1 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_8 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=13.5 sb=139.65 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_9 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=14.95 sb=138.2 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_10 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=16.4 sb=136.75 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_11 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=17.85 sb=135.3 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_12 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=19.3 sb=133.85 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_13 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=20.75 sb=132.4 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_14 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=22.2 sb=130.95 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_15 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=23.65 sb=129.5 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_16 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=25.1 sb=128.05 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_17 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=26.55 sb=126.6 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_18 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=28 sb=125.15 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_19 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=29.45 sb=123.7 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_20 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=30.9 sb=122.25 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_21 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=32.35 sb=120.8 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_22 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=33.8 sb=119.35 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_23 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=35.25 sb=117.9 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_24 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=36.7 sb=116.45 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_25 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=38.15 sb=115 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_26 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=39.6 sb=113.55 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_27 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=41.05 sb=112.1 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_28 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=42.5 sb=110.65 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_29 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=43.95 sb=109.2 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_30 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=45.4 sb=107.75 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_31 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=46.85 sb=106.3 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_32 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=48.3 sb=104.85 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn_33 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=49.75 sb=103.4 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn_34 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=51.2 sb=101.95 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn_35 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=52.65 sb=100.5 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn_36 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=54.1 sb=99.05 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -82,9 +82,38 @@ xmn_50 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=74.4 s
 * 12 um2 in all keeps it within 15 % of the array on every mismatch sample at -40 C
 xmnr NREP GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=75.85 sb=77.3 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* miller capacitors, 3.2 pF each: four 20 um units, since magic's mim unit stops at 30 um
-xccp GP OUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4
-xccn GN OUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4
+* miller capacitors, 3.2 pF a side outside lp: four 20 um units, since magic's mim unit stops at 30 um.
+* in lp two units a side stay, in series with 12.9 kOhm: at a third of the output stage's current the
+* summing stage's and the output's poles sit near 10 MHz, and the zero of that resistor with 1.6 pF
+* gives back the phase (55 deg at 10 pF, ff and -40 C, against 46 without it)
+xccp GP ZP sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2
+xccn GN ZN sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2
+xrzp ZP OUT VSSO sky130_fd_pr__res_high_po w=0.35 l=12
+xrzn ZN OUT VSSO sky130_fd_pr__res_high_po w=0.35 l=12
+* outside lp transmission gates short the resistors
+xzpn ZP LPB OUT VSSO sky130_fd_pr__nfet_01v8 w=5 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xzpp ZP LP OUT VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xznn ZN LPB OUT VSSO sky130_fd_pr__nfet_01v8 w=5 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xznp ZN LP OUT VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* the other two units a side: outside lp transmission gates join them to out; in lp the gates open
+* and a switch ties each to its own gate line, so they hold no charge and load neither out nor the gate
+xccps GP KP sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2
+xccns GN KN sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2
+xkpn KP LPB OUT VSSO sky130_fd_pr__nfet_01v8 w=5 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkpp KP LP OUT VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkpt KP LPB GP VDDO sky130_fd_pr__pfet_01v8 w=2 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xknn KN LPB OUT VSSO sky130_fd_pr__nfet_01v8 w=5 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xknp KN LP OUT VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xknt KN LP GN VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* lp segment switches: outside lp the segments' gates follow gp and gn through transmission gates;
+* in lp the gates open and the segments' gates go to their own rails
+xsgpp GP LP GPS VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsgpn GP LPB GPS VSSO sky130_fd_pr__nfet_01v8 w=5 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsgpu GPS LPB VDDO VDDO sky130_fd_pr__pfet_01v8 w=2 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsgnn GN LPB GNS VSSO sky130_fd_pr__nfet_01v8 w=5 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsgnp GN LP GNS VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsgnd GNS LP VSSO VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down clamps, each a diffusion of its own
 xclp GP PDB VDDO VDDO sky130_fd_pr__pfet_01v8 w=2 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
