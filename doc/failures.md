@@ -418,3 +418,31 @@ Fix: 0.7 kOhm a side (w 5.73, l 11.3). The worst of the 250 samples is -60.16 dB
 the input noise 22.2 to 35.9 nV/rtHz (fs_hot worst) against 21.8 to 34.9 with 1 kOhm, and the summing
 mirror keeps 52 to 56 mV above its VDSAT at 0.3 V input. The margin of thd_mismatch at ff_cold is
 0.16 dB.
+
+## Phase margin in LP at a third of the current (project row lp_phase_margin)
+
+Symptom: the first LP circuit (bias to a third, 34 of 100 MN and 12 of 32 MP fingers active, half of
+the Miller capacitance, the switched-out units left between their segment's gate line and OUT) read
+44.6 deg at tt with 10 pF, and 1.02 us of rising settling (schematic, `signoff sim signoff/driver.toml
+loop --corner tt --schematic --at lp=1 --at rload=10000 --at cload=10p`).
+
+Attempts (schematic, tt unless stated, 10 kOhm and 10 pF):
+- the summing sources and the stacks' source at half their current, the tail at a third: 45.2 deg,
+  settling 0.91 / 0.72 us, the output Iq 21.8 uA;
+- the tail at half as well, the switched-out Miller units tied to their own gate line instead of
+  loading OUT: 33.2 deg, since the crossover rose to 4.4 MHz;
+- three of the four Miller units in LP: 52.0 deg at tt, 45.8 deg at ff_cold, 0.95 us at ss_hot;
+- the summing mirror at half its width, as a stand-in for segmenting it: 53.5 deg at tt, 45.0 deg at
+  ff_cold, no better.
+
+Cause: at a half or a third of their current the summing stage's nodes (the mirror's gate, about
+9 MHz in LP) and the output stage's second pole sit within a factor of two to three of a crossover
+that settling needs at 3 to 5 MHz; a node-by-node AC run at ff_cold (level 1.2 V) showed the mirror
+gate 17 deg and the output stage most of the rest behind at 3 MHz. The crossover cannot fall much, since
+the input pairs are in weak inversion and the slew time then grows with it.
+
+Fix: in LP two Miller units a side stay, each pair in series with 12.9 kOhm of res_high_po (shorted by
+a transmission gate outside LP). The zero of that resistor with 1.6 pF gives the phase back: 57.4 deg
+at ff_cold with 10 pF, the worst of the five corners (schematic), with 4.3 to 6.5 MHz of crossover and
+0.48 to 0.73 us of settling. 8.5 kOhm read 52.5 deg at ff_cold, 5 kOhm (with three units) 61.6 deg but
+0.97 us of falling settling at ss_hot.
