@@ -7,12 +7,34 @@ import klayout.db as db
 # device: (kind, w, l, fingers, d, g, s, b), as the schematic's instances; w is one finger's
 DEVICES = {
     "aod_output": {
-        "mp": ("pfet_lvt", 4, 1, 32, "OUT", "GP", "VDDO", "VDDO"),
-        "mn": ("nfet_lvt", 6, 1, 100, "OUT", "GN", "VSSO", "VSSO"),
+        # mp and mn in two segments on one diffusion each: the lp-active one about the middle (and the
+        # replica), the switched one at the outer ends, whose gates lp takes to their rails
+        "mp": ("pfet_lvt", 4, 1, 12, "OUT", "GP", "VDDO", "VDDO"),
+        "mps": ("pfet_lvt", 4, 1, 20, "OUT", "GPS", "VDDO", "VDDO"),
+        "mn": ("nfet_lvt", 6, 1, 34, "OUT", "GN", "VSSO", "VSSO"),
+        "mns": ("nfet_lvt", 6, 1, 66, "OUT", "GNS", "VSSO", "VSSO"),
         "mnr": ("nfet_lvt", 6, 1, 2, "NREP", "GN", "VSSO", "VSSO"),
         "clp": ("pfet", 2, 0.15, 1, "GP", "PDB", "VDDO", "VDDO"),
         "cln": ("nfet", 1, 0.15, 1, "GN", "PD", "VSSO", "VSSO"),
         "lim": ("nfet", 5, 1, 1, "GN", "VLIM", "VSSO", "VSSO"),
+        # lp switches: transmission gates that short the zero resistors and join the switched miller
+        # units to out, their ties to the gate lines, and the segments' gate switches and pulls
+        "zpn": ("nfet", 5, 0.15, 1, "ZP", "LPB", "OUT", "VSSO"),
+        "znn": ("nfet", 5, 0.15, 1, "ZN", "LPB", "OUT", "VSSO"),
+        "kpn": ("nfet", 5, 0.15, 1, "KP", "LPB", "OUT", "VSSO"),
+        "knn": ("nfet", 5, 0.15, 1, "KN", "LPB", "OUT", "VSSO"),
+        "knt": ("nfet", 1, 0.15, 1, "KN", "LP", "GN", "VSSO"),
+        "sgpn": ("nfet", 5, 0.15, 1, "GP", "LPB", "GPS", "VSSO"),
+        "sgnn": ("nfet", 5, 0.15, 1, "GN", "LPB", "GNS", "VSSO"),
+        "sgnd": ("nfet", 1, 0.15, 1, "GNS", "LP", "VSSO", "VSSO"),
+        "zpp": ("pfet", 10, 0.15, 1, "ZP", "LP", "OUT", "VDDO"),
+        "znp": ("pfet", 10, 0.15, 1, "ZN", "LP", "OUT", "VDDO"),
+        "kpp": ("pfet", 10, 0.15, 1, "KP", "LP", "OUT", "VDDO"),
+        "knp": ("pfet", 10, 0.15, 1, "KN", "LP", "OUT", "VDDO"),
+        "kpt": ("pfet", 2, 0.15, 1, "KP", "LPB", "GP", "VDDO"),
+        "sgpp": ("pfet", 10, 0.15, 1, "GP", "LP", "GPS", "VDDO"),
+        "sgnp": ("pfet", 10, 0.15, 1, "GN", "LP", "GNS", "VDDO"),
+        "sgpu": ("pfet", 2, 0.15, 1, "GPS", "LPB", "VDDO", "VDDO"),
     },
     "aod_classab": {
         "map1": ("pfet_lvt", 8, 0.5, 1, "DP", "VABP", "GP", "GP"),
@@ -28,6 +50,8 @@ DEVICES = {
         "msn": ("nfet_lvt", 6, 1, 6, "SN", "SN", "VSS", "VSS"),
         "msn4": ("nfet_lvt", 7.5, 0.5, 1, "VABN", "VABN", "SN", "VSS"),
         "msc": ("pfet", 13.3, 2, 2, "VABN", "VBP", "VDD", "VDD"),
+        "msc2": ("pfet", 8, 2, 1, "SC2", "VBP", "VDD", "VDD"),
+        "lpsc": ("pfet", 2, 0.15, 1, "VABN", "LPB", "SC2", "VDD"),
         "offp": ("pfet", 1, 0.15, 1, "VABP", "PDB", "VDD", "VDD"),
         "offn": ("nfet", 1, 0.15, 1, "VABN", "PD", "VSS", "VSS"),
         "swn": ("nfet_lvt", 4, 0.35, 1, "DP", "PDB", "GN", "VSS"),
@@ -45,18 +69,19 @@ DEVICES = {
 # holds one body
 ROWS = {
     "aod_output": [
-        (2, ["mn:50", "mnr", "mn:50"]),
-        (0, ["cln", "lim"]),
-        (0, ["clp"]),
-        (2, ["mp"]),
+        (2, ["mns:33", "mn:17", "mnr", "mn:17", "mns:33"]),
+        (0, ["cln", "lim", "zpn", "znn", "kpn", "knn", "sgpn", "sgnn", "knt", "sgnd"]),
+        (0, ["clp", "zpp", "znp", "kpt", "kpp", "knp", "sgpu", "sgpp", "sgnp"]),
+        (2, ["mps:10", "mp:12", "mps:10"]),
     ],
     "aod_classab": [
         (0, ["offn"]),
         (2, ["msk:2", "msn:2", "msn:2", "msk:2", "msk:2", "msn:2"], 26.55),
         (1, ["man1", "msn4", "man2", "swn"]),
         (1, ["msc"]),
-        (0, ["offp"]),
-        (2, ["msp1"], 12.05),
+        (0, ["msc2"], 3.0),
+        (0, ["offp", "lpsc"]),
+        (2, ["msp1"], 16.05),
         (3, ["msp2", "msp3"]),
         (2, ["map1", "map2", "map3", "map4"]),
         (0, ["swp"]),
@@ -68,27 +93,39 @@ ROWS = {
 # term, 1/(sa + l/2) + 1/(sb + l/2), must agree within STRESS_TOLERANCE
 SAREF = 3.0
 MATCHED = [
-    (("aod_output", ["mnr"]), ("aod_output", ["mn"])),
-    (("aod_classab", ["msn"]), ("aod_output", ["mn"])),
+    (("aod_output", ["mnr"]), ("aod_output", ["mn", "mns"])),
+    (("aod_classab", ["msn"]), ("aod_output", ["mn", "mns"])),
     (("aod_classab", ["msk"]), ("aod_classab", ["msn"])),
-    (("aod_classab", ["msp1"]), ("aod_output", ["mp"])),
+    (("aod_classab", ["msp1"]), ("aod_output", ["mp", "mps"])),
     (("aod_classab", ["msp2", "msp3"]), ("aod_classab", ["map1", "map2", "map3", "map4"])),
     (("aod_classab", ["msn4"]), ("aod_classab", ["man1", "man2"])),
+    # lp: the replica (2 of 34 fingers, 1:17) and the stacks against the lp-active segments alone
+    (("aod_output", ["mnr"]), ("aod_output", ["mn"])),
+    (("aod_classab", ["msn"]), ("aod_output", ["mn"])),
+    (("aod_classab", ["msp1"]), ("aod_output", ["mp"])),
 ]
 # msc, the nmos stack's source, against the bias diode it copies; two fingers with a dummy each side
 # come nearest (0.41 against 0.50 per um), about 3 % of its current
-MATCHED_REFERENCE = [(("aod_classab", ["msc"]), 0.1)]
+MATCHED_REFERENCE = [(("aod_classab", ["msc"]), 0.1), (("aod_classab", ["msc2"]), 0.1)]
 STRESS_TOLERANCE = 0.04  # 1/um: about 0.5 % of drain current in weak inversion
 
 # mim: (top, bottom, side um, units), units of at most 30 um a side
 MIMS = {
-    "aod_output": {"ccp": ("GP", "OUT", 20, 4), "ccn": ("GN", "OUT", 20, 4)},
+    "aod_output": {"ccp": ("GP", "ZP", 20, 2), "ccn": ("GN", "ZN", 20, 2),
+                   "ccps": ("GP", "KP", 20, 2), "ccns": ("GN", "KN", 20, 2)},
+    "aod_classab": {},
+}
+
+# res_high_po: (bottom end, top end, w, l um), drawn straight and upright over the mims; l is the
+# length of its poly under the resistor marker, which Magic extracts as the device's l
+RESISTORS = {
+    "aod_output": {"rzp": ("ZP", "OUT", 0.35, 12), "rzn": ("ZN", "OUT", 0.35, 12)},
     "aod_classab": {},
 }
 
 PORTS = {
-    "aod_output": "GP GN OUT NREP PD PDB VLIM VDDO VSSO",
-    "aod_classab": "GP GN VABP VABN PD PDB VBP VDD VSS",
+    "aod_output": "GP GN OUT NREP PD PDB LP LPB VLIM VDDO VSSO",
+    "aod_classab": "GP GN VABP VABN PD PDB LPB VBP VDD VSS",
 }
 
 # wide tracks and spines for the short-circuit limit of 20 mA: the kit's tech LEF allows 2.8 mA/um
@@ -103,7 +140,7 @@ L = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
-    "met3_label": (70, 5), "met3_pin": (70, 16),
+    "met3_label": (70, 5), "met3_pin": (70, 16), "polyres": (66, 13), "rpm": (86, 20),
 }
 SD = 0.45  # source/drain strip between gates
 GRID = 0.005
@@ -257,6 +294,34 @@ def guard_ring(c, x0, y0, x1, y1, nwell, m0, m1):
         c.box("nwell", x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3)
 
 
+def resistor(c, x0, y0, w, l):
+    """A straight res_high_po from (x0, y0) upwards; the y spans of its two heads.
+
+    Magic reads poly under the resistor marker (66/13), in rpm, psdm and npc, as the body, and the
+    poly beyond it with 0.08 um of the body as the contacts, 2.16 um long with a 0.19 by 2.0 um licon
+    slot (licon.1b, licon.1c); it writes l as the marker's length.
+    """
+    if w != 0.35:
+        raise ValueError("one licon slot a head: res_high_po of w 0.35 only")
+    head = 2.08  # poly outside the marker: the 2.0 um slot and its 0.08 um end enclosure
+    y1 = y0 + 2 * head + l
+    c.box("poly", x0, y0, x0 + w, y1)
+    c.box("polyres", x0, y0 + head, x0 + w, y1 - head)
+    # each head: the slot from the marker's edge to 0.08 um short of the poly's end, li over the
+    # 2.16 um contact, and mcon and met1 on it
+    for slot, h0, h1 in (((y0 + 0.08, y0 + head), y0, y0 + head + 0.08),
+                         ((y1 - head, y1 - 0.08), y1 - head - 0.08, y1)):
+        c.box("licon", x0 + 0.08, slot[0], x0 + w - 0.08, slot[1])
+        c.box("li", x0, h0, x0 + w, h1)
+        c.cuts("mcon", x0, h0 + 0.1, x0 + w, h1 - 0.1, 0.17, 0.19)
+        c.box("met1", x0, h0 + 0.03, x0 + w, h1 - 0.03)
+    c.box("psdm", x0 - 0.11, y0 - 0.11, x0 + w + 0.11, y1 + 0.11)
+    c.box("npc", x0 - 0.095, y0 - 0.095, x0 + w + 0.095, y1 + 0.095)
+    xm = x0 + w / 2
+    c.box("rpm", min(x0 - 0.2, xm - 0.635), y0 - 0.2, max(x0 + w + 0.2, xm + 0.635), y1 + 0.2)
+    return (y0, y0 + head), (y1 - head, y1)
+
+
 def mim_unit(c, x0, y0, side):
     # capm with its top contacts; the caller draws the plates
     if side > 30:
@@ -298,8 +363,11 @@ def draw(name, extents=None):
         sw = SPINE.get(net, 0.6)
         spine_x[net] = (sx - sw, sx)
         sx -= sw + 1.5
-    # mims: left of the spines, stacked
-    my, cx1 = 0.0, sx + 1.5 - 1.0
+    # mims: left of the spines, stacked. each group's top plate (met4) runs to its net's spine at its
+    # middle, and its bottom plate (met3) through a met4 strap below the units, both over the spines
+    # between them
+    # 2.5 um from the spines and 1.5 um between the plates of two groups (capm.11, capm.2b)
+    my, cx1 = 0.0, sx + 1.5 - 2.5
     for cap, (topnet, botnet, side, units) in MIMS[name].items():
         cols = 2 if units > 1 else 1
         rows, gap = (units + cols - 1) // cols, 1.2
@@ -307,15 +375,32 @@ def draw(name, extents=None):
         cx0 = cx1 - wcap
         for k in range(units):
             mim_unit(c, cx0 + (k % cols) * (side + gap), my + (k // cols) * (side + gap), side)
-        c.box("met3", cx0 - 0.5, my - 0.5, spine_x[botnet][1], my + hcap + 0.5)
+        c.box("met3", cx0 - 0.5, my - 3.0, cx1 + 0.5, my + hcap + 0.5)
         c.box("met4", cx0, my, cx1, my + hcap)
-        ymid = my + hcap / 2
-        s0, s1 = spine_x[topnet]
-        c.box("met4", cx1, ymid - 1.0, s1, ymid + 1.0)
-        c.cuts("via3", s0 + 0.1, ymid - 0.9, s1 - 0.1, ymid + 0.9, 0.2, 0.2)
-        tracks.setdefault(topnet, []).append((ymid - 1.0, ymid + 1.0, None))
-        tracks.setdefault(botnet, []).append((my - 0.5, my + hcap + 0.5, None))
-        my += hcap + 3.0
+        c.cuts("via3", cx0, my - 2.7, cx1, my - 1.1, 0.2, 0.2)
+        for net, y0, y1 in ((topnet, my + hcap / 2 - 1.0, my + hcap / 2 + 1.0), (botnet, my - 2.8, my - 1.0)):
+            s0, s1 = spine_x[net]
+            c.box("met4", cx1 if net == topnet else cx0, y0, s1, y1)
+            c.cuts("via3", s0 + 0.1, y0 + 0.1, s1 - 0.1, y1 - 0.1, 0.2, 0.2)
+            tracks.setdefault(net, []).append((y0, y1, None))
+        my += hcap + 5.0
+    # resistors: upright, one above the other over the mims, 2 um clear of the last unit (capm.11). a
+    # met4 strap from each head to its net's spine, over the spines between, as the mims' plates have
+    rx = cx0 if MIMS[name] else cx1 - 2.0
+    for bottom_net, top_net, w, l in RESISTORS[name].values():
+        heads = resistor(c, rx, my - 3.0, w, l)
+        for net, (h0, h1) in zip((bottom_net, top_net), heads):
+            # met1 to met2 at the head's lower end, met2 to met3 at its upper end, met3 to met4 beside it
+            c.cuts("via", rx, h0 + 0.1, rx + w, h0 + 0.6, 0.15, 0.17)
+            c.box("met2", rx - 0.1, h0 + 0.05, rx + w + 0.1, h1 - 0.05)
+            c.cuts("via2", rx - 0.1, h1 - 0.85, rx + w + 0.1, h1 - 0.15, 0.2, 0.2)
+            c.box("met3", rx - 0.2, h1 - 0.95, rx + w + 1.6, h1 - 0.05)
+            c.cuts("via3", rx + w + 0.6, h1 - 0.9, rx + w + 1.5, h1 - 0.1, 0.2, 0.2)
+            s0, s1 = spine_x[net]
+            c.box("met4", rx + w + 0.5, h1 - 0.95, s1, h1 - 0.05)
+            c.cuts("via3", s0 + 0.1, h1 - 0.9, s1 - 0.1, h1 - 0.1, 0.2, 0.2)
+            tracks[net].append((h1 - 0.95, h1 - 0.05, None))
+        my += 2 * 2.08 + l + 2.0
     for net, (s0, s1) in spine_x.items():
         ts = tracks[net]
         lo, hi = min(t[0] for t in ts), max(t[1] for t in ts)

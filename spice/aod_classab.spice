@@ -15,10 +15,10 @@ xmap4 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=2.35 sb=5.2 sd=0.45
 xman1 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 sd=0.45 ad=2.18 as=2.18 pd=15.6 ps=15.6
 xman2 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 sd=0.45 ad=2.18 as=2.18 pd=15.6 ps=15.6
 
-* pmos stack: a pair of mp's fingers about one drain, two dummies and 12.05 um of the body's diffusion
-* beyond them at each end for mp's mean stress,
+* pmos stack: a pair of mp's fingers about one drain, two dummies and 16.05 um of the body's diffusion
+* beyond them at each end, halfway between mp's mean stress over all its fingers and over lp's 12,
 * over two floating fingers in a well of their own, three dummies at each end for the floating pair's
-xmsp1 SP SP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=14.95 sb=16.4 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsp1 SP SP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=18.95 sb=20.4 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsp2 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmsp3 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
@@ -48,8 +48,9 @@ xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.3 l=2 mult=2 m=2 sa=2.9 sb=5.
 
 * lp: the bias falls to a third but the stacks' current only to about a half, since the output stage
 * keeps a third of its fingers and iq should fall to a third with it (the stacks' own ratio). the
-* switch sits in the drain, off outside lp, where the source's drain rises to vdd and carries nothing
-xmsc2 SC2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 mult=1 m=1 sa=2.9 sb=5.35 sd=0.45 ad=3.86 as=3.86 pd=27.18 ps=27.18
+* switch sits in the drain, off outside lp, where the source's drain rises to vdd and carries nothing.
+* one finger on a diffusion of its own, both strips carried on to 3 um: the models' reference surroundings
+xmsc2 SC2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 mult=1 m=1 sa=3 sb=3 sd=0.45 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlpsc VABN LPB SC2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * power-down switch in the floating pmos fingers' drains, a transmission gate between dp and gn.

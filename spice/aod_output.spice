@@ -7,17 +7,19 @@
 
 * mp: 32 fingers of 4 um by 1 um, 128 um in all. the long, dense finger keeps vsg near 0.4 V at fs and
 * 85 C, which is the headroom of the summing source and cascode above gp. 4 um fingers in pairs about a
-* drain let the pmos stack's diode copy a pair of them (aod_classab's msp1)
-xmp_1 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=3.35 sb=48.3 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_2 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=4.8 sb=46.85 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_3 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=6.25 sb=45.4 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_4 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=7.7 sb=43.95 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_5 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=9.15 sb=42.5 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_6 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=10.6 sb=41.05 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_7 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=12.05 sb=39.6 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_8 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=13.5 sb=38.15 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_9 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=14.95 sb=36.7 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_10 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=16.4 sb=35.25 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* drain let the pmos stack's diode copy a pair of them (aod_classab's msp1).
+* two segments on the one diffusion: mps, the ten outer fingers at each end on gps, which lp takes to
+* vddo, and mp, the twelve in the middle on gp, which stay in lp
+xmps_1 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=3.35 sb=48.3 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmps_2 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=4.8 sb=46.85 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmps_3 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=6.25 sb=45.4 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmps_4 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=7.7 sb=43.95 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmps_5 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=9.15 sb=42.5 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmps_6 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=10.6 sb=41.05 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmps_7 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=12.05 sb=39.6 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmps_8 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=13.5 sb=38.15 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmps_9 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=14.95 sb=36.7 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmps_10 OUT GPS VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=16.4 sb=35.25 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_11 OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=17.85 sb=33.8 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_12 OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=19.3 sb=32.35 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_13 OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=20.75 sb=30.9 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -26,40 +28,42 @@ xmp_15 OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=23.65 
 xmp_16 OUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=25.1 sb=26.55 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mn: 100 fingers of 6 um by 1 um, 600 um in all, on one diffusion with two shorted dummies at each end.
-* the replica pair sits in the middle of the same diffusion, so it has the surroundings of the array
-xmn_1 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=3.35 sb=149.8 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_2 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=4.8 sb=148.35 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_3 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=6.25 sb=146.9 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_4 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=7.7 sb=145.45 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_5 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=9.15 sb=144 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_6 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=10.6 sb=142.55 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_7 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=12.05 sb=141.1 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_8 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=13.5 sb=139.65 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_9 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=14.95 sb=138.2 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_10 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=16.4 sb=136.75 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_11 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=17.85 sb=135.3 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_12 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=19.3 sb=133.85 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_13 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=20.75 sb=132.4 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_14 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=22.2 sb=130.95 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_15 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=23.65 sb=129.5 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_16 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=25.1 sb=128.05 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_17 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=26.55 sb=126.6 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_18 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=28 sb=125.15 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_19 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=29.45 sb=123.7 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_20 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=30.9 sb=122.25 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_21 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=32.35 sb=120.8 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_22 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=33.8 sb=119.35 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_23 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=35.25 sb=117.9 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_24 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=36.7 sb=116.45 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_25 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=38.15 sb=115 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_26 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=39.6 sb=113.55 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_27 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=41.05 sb=112.1 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_28 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=42.5 sb=110.65 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_29 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=43.95 sb=109.2 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_30 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=45.4 sb=107.75 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_31 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=46.85 sb=106.3 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_32 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=48.3 sb=104.85 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_33 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=49.75 sb=103.4 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* the replica pair sits in the middle of the same diffusion, so it has the surroundings of the array.
+* two segments: mns, 33 fingers at each outer end on gns, which lp takes to vsso, and mn, the 17 on each
+* side of the replica on gn, which stay in lp: common-centroid about the replica, 2 of 34 fingers (1:17)
+xmns_1 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=3.35 sb=149.8 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_2 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=4.8 sb=148.35 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_3 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=6.25 sb=146.9 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_4 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=7.7 sb=145.45 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_5 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=9.15 sb=144 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_6 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=10.6 sb=142.55 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_7 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=12.05 sb=141.1 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_8 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=13.5 sb=139.65 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_9 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=14.95 sb=138.2 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_10 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=16.4 sb=136.75 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_11 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=17.85 sb=135.3 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_12 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=19.3 sb=133.85 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_13 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=20.75 sb=132.4 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_14 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=22.2 sb=130.95 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_15 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=23.65 sb=129.5 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_16 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=25.1 sb=128.05 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_17 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=26.55 sb=126.6 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_18 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=28 sb=125.15 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_19 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=29.45 sb=123.7 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_20 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=30.9 sb=122.25 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_21 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=32.35 sb=120.8 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_22 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=33.8 sb=119.35 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_23 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=35.25 sb=117.9 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_24 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=36.7 sb=116.45 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_25 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=38.15 sb=115 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_26 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=39.6 sb=113.55 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_27 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=41.05 sb=112.1 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_28 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=42.5 sb=110.65 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_29 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=43.95 sb=109.2 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_30 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=45.4 sb=107.75 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_31 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=46.85 sb=106.3 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_32 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=48.3 sb=104.85 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmns_33 OUT GNS VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=49.75 sb=103.4 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn_34 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=51.2 sb=101.95 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn_35 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=52.65 sb=100.5 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn_36 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=54.1 sb=99.05 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58

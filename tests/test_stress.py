@@ -92,12 +92,22 @@ def test_one_finger_moved_is_found():
 
 
 def test_a_finger_count_slip_is_found():
-    # one mult=2 line of mn written as mult=1: one finger short
+    # one mult=2 line of mn's switched segment written as mult=1: one finger short
     text = (ROOT / "spice" / "aod_output.spice").read_text()
-    slipped = re.sub(r"^(xmn_1 .*?) mult=2 m=2", r"\1 mult=1 m=1", text, count=1, flags=re.M)
+    slipped = re.sub(r"^(xmns_1 .*?) mult=2 m=2", r"\1 mult=1 m=1", text, count=1, flags=re.M)
     assert slipped != text
     extra, missing = differences(schematic_fingers(slipped, "aod_output"), drawn_fingers("aod_output"))
-    assert not extra and len(missing) == 1 and missing[0][0] == "mn"
+    assert not extra and len(missing) == 1 and missing[0][0] == "mns"
+
+
+def test_a_finger_on_the_wrong_segment_is_found():
+    # the pair of mn's lp-active fingers next to the switched segment written on the switched gate gns
+    text = (ROOT / "spice" / "aod_output.spice").read_text()
+    slipped = re.sub(r"^xmn_34 OUT GN ", "xmn_34 OUT GNS ", text, count=1, flags=re.M)
+    assert slipped != text
+    extra, missing = differences(schematic_fingers(slipped, "aod_output"), drawn_fingers("aod_output"))
+    assert [(f[0], f[7]) for f in extra] == [("mn", ("OUT", "GNS", "VSSO", "VSSO"))] * 2
+    assert [(f[0], f[7]) for f in missing] == [("mn", ("OUT", "GN", "VSSO", "VSSO"))] * 2
 
 
 def test_a_transistor_without_extents_fails():
