@@ -177,10 +177,14 @@ matching sits in continuous diffusion with the surroundings of what it copies:
 
 - MN is 100 fingers of 6 um by 1 um on one diffusion, two shorted dummies at each end, with the replica
   as two more such fingers about one NREP drain (VSSO-NREP-VSSO) in the middle of the same diffusion:
-  12 um2 of replica for matching, ratio 1:50.
+  12 um2 of replica for matching, ratio 1:50. Its two segments differ only in their gate nets: mn, the
+  17 fingers on each side of the replica on GN, which stay in LP (ratio 2 of 34, 1:17, common-centroid
+  about the replica), and mns, the 33 outer fingers at each end on GNS, which LP takes to VSSO.
 - MP is 32 fingers of 4 um by 1 um with two dummies at each end, so that the PMOS stack's diode in
   aod_classab is a pair of MP's fingers about one drain, with two dummies at each end and the body's
-  diffusion carried on 12.05 um beyond them, as far as ten more dummies would reach.
+  diffusion carried on 16.05 um beyond them. Its segments: mp, the 12 middle fingers on GP, and mps, the
+  10 outer ones at each end on GPS. The extension puts the diode's stress halfway between MP's mean over
+  all 32 fingers (outside LP) and over the middle 12 (in LP), 0.02 per um from each.
 - In aod_classab the PMOS stack's sink and the NMOS stack, six fingers of MN's size each, share one row in
   pairs about a drain, sink and stack as A B B A A B, with two dummies at each end and the body's
   diffusion carried on 26.55 um beyond them: enough to give them the mean length-of-diffusion stress of
@@ -190,27 +194,46 @@ matching sits in continuous diffusion with the surroundings of what it copies:
   NMOS fingers and the stack's floating NMOS finger each sit on a diffusion of their own, alike. The stack's
   source msc, a copy of the undrawn bias diode, is two fingers with a dummy at each end (sa 2.9 um,
   sb 5.35 um), the nearest a drawn pair comes to the models' reference surroundings of 3 um that the
-  diode's schematic has.
+  diode's schematic has. Its LP copy msc2 (one finger of 8 um by 2 um) sits on a diffusion of its own
+  with both strips carried on to 3 um, the reference surroundings themselves; its drain switch lpsc
+  shares the row of offp, each on a diffusion of its own.
 - The floating PMOS fingers, whose wells are tied to their sources (GP for the floating pair, SP for the
   stack), have a row and a well each; the power-down switch of the floating pair's drains (R10) has its
   NMOS beside the floating NMOS fingers and its PMOS in a GP well of its own. The short-circuit clamp of
-  GN (R9) sits on the power-down clamp's row in aod_output.
+  GN (R9) sits on the power-down clamp's row in aod_output, and so do the LP switches: the NMOS ones
+  on that row, the PMOS ones on the row of the GP clamp, each on a diffusion of its own (sa = sb =
+  0.45 um, as the clamps).
 
 Strips and gates go to met2 tracks, tracks to one met3 spine a net, and the spines of the ports carry the
 labels. OUT, VSSO and VDDO carry the short-circuit limit of 20 mA within the DC current density of the
 kit's tech LEF (sky130_fd_sc_hd's, stated at Tj = 90 C, which covers 85 C): 7.5 um tracks of met2 (2.8
 mA/um, 21 mA), 3.5 um spines of met3 (6.8 mA/um, 23.8 mA), and strips of 0.6 um met1 (1.68 mA, against
-the 1.25 mA that one of MP's 16 drain strips takes at 20 mA). The Miller capacitors are four MIM units of
-20 x 20 um each (the schematic says m=4), their bottom plates on OUT's spine. One ground a cell: VSSO in
-aod_output, VSS in aod_classab.
+the 1.25 mA that one of MP's 16 drain strips takes at 20 mA). The Miller capacitors are four groups of two
+MIM units of 20 x 20 um each (the schematic says m=2): GP to ZP and to KP, GN to ZN and to KN, stacked left
+of the spines. Each group's top plate (met4) and bottom plate (met3, through a met4 strap below the
+units) run to their nets' spines over the spines between. The LP zero resistors, res_high_po of 0.35 by
+12 um from ZP and ZN to OUT, stand upright over the MIMs on the substrate, with met4 straps from their
+heads to the spines in the same way. One ground a cell: VSSO in aod_output, VSS in aod_classab.
+
+Magic reads poly under the resistor marker (66/13), inside rpm (86/20), psdm and npc, as the body of a
+res_high_po, and the poly beyond it as the contacts; the length of the marker is the l it writes.
+Magic extracts any such resistor 0.34 to 0.36 um wide as sky130_fd_pr__res_high_po_0p35, not
+sky130_fd_pr__res_high_po: the sign-off's LVS matches the two, but they are different model cards.
+With the kit's tt models at 27 C the schematic's sky130_fd_pr__res_high_po (w 0.35, l 12) reads
+12.62 kOhm and the extracted sky130_fd_pr__res_high_po_0p35 (l 12) 14.04 kOhm, 11 % more (12.34 against
+13.70 kOhm at -40 C, 13.03 against 14.44 kOhm at 85 C); so the LP zero of the extracted core sits 11 %
+lower than the schematic's.
 
 | Cell | KLayout DRC | Magic DRC | LVS | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|
-| aod_output | 0 | 0 | match | 22995 | 1141 |
-| aod_classab | 0 | 0 | match | 12590 | 301 |
+| aod_output | 0 | 0 | match | 35218 | 1568 |
+| aod_classab | 0 | 0 | match | 15043 | 366 |
 
 The re-drawing for diffusion stress and the 20 mA metal took aod_output from 12474 to 22995 um2 and
-aod_classab from 5548 to 12590 um2 (most of it the long stack rows and the wide tracks).
+aod_classab from 5548 to 12590 um2 (most of it the long stack rows and the wide tracks). The LP range's
+segments, switches, two more MIM groups and resistors then took aod_output to 35218 um2 (eight more nets
+and their tracks and spines, and two rows of small devices as tall as their 7.5 um OUT and rail tracks),
+and aod_classab to 15043 um2 (msc2's row and the longer PMOS stack row).
 
 `signoff/core.toml` checks both cells (KLayout's deck and Magic's full rules, netgen LVS, C-only
 extraction) and runs core_iq on the whole driver with the extracted core (`bench/core.sp`).
@@ -219,8 +242,8 @@ through the `extracted` key of each cell: Magic's netlist with every group of pa
 model, size, gate, body, and drain and source in either order) written as one instance with m and mult
 equal to the group's size, its junction areas the mean of its fingers' (`layout/merge_parallel.py`,
 tests/test_merge_parallel.py). The sign-off matches that netlist against the schematic as it does its
-own. Magic writes MN's 100 fingers, MP's 32 and the dummies as 145 transistors in aod_output, and the
-merged netlist holds 8 instances; unmerged, a THD run of the whole driver on the first re-drawing (then
+own. Magic writes MN's 100 fingers, MP's 32, the dummies and the switches as 161 transistors in
+aod_output, and the merged netlist holds 26 instances, the segments of MP and MN apart by their gates; unmerged, a THD run of the whole driver on the first re-drawing (then
 with twenty dummies at each end of the stack row) took 2.4 times as long as on the drawing of 50 wider
 fingers before it. The merged and the unmerged netlists gave the same THD, test-pin error and screen
 current at tt, and the same phase margin and loop gain at tt and ff_cold, to every printed digit.
@@ -237,7 +260,7 @@ carry each finger's drawn sa and sb (gate to the ends of its diffusion) and sd (
 netgen's sky130 setup ignores them, so LVS still matches. `layout/draw_core.py --diffusion` reports the
 extents of every drawn finger and the mean stress of each matched group; `tests/test_stress.py` holds
 the schematics equal to the drawing, finger by finger, and each copy's mean stress within 0.04 per um of
-what it copies. `signoff/stress.toml` stands in for the extraction there: it simulates the schematics
+what it copies: outside LP against the whole arrays, in LP against their LP segments. `signoff/stress.toml` stands in for the extraction there: it simulates the schematics
 with their drawn extents at the five corners, with limits of its own equal to those of the rows it
 copies (test_mode_stress, tpin_screen_stress, core_iq_stress). Its planted fault
 `tests/faults/replica_own_diffusion.patch` moves the replica into a row of its own, in the drawing and in
@@ -251,7 +274,7 @@ test_mode_stress fails.
 Sizes live in the tables at the top of `layout/draw_core.py`: `DEVICES` holds each schematic device as
 (kind, w, l, fingers, d, g, s, b), `ROWS` the rows of each cell from the bottom (the shorted dummies at
 each end, then the fingers in order; `name:k` takes k of a device's fingers), `MATCHED` the copies and
-what they copy, `MIMS` the capacitor units and `PORTS` the .subckt lines. A change of the schematic is a
+what they copy, `MIMS` the capacitor units, `RESISTORS` the poly resistors and `PORTS` the .subckt lines. A change of the schematic is a
 change of these tables, and of the extents that tests/test_stress.py compares.
 
 ## Model

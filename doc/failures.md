@@ -418,3 +418,52 @@ Fix: 0.7 kOhm a side (w 5.73, l 11.3). The worst of the 250 samples is -60.16 dB
 the input noise 22.2 to 35.9 nV/rtHz (fs_hot worst) against 21.8 to 34.9 with 1 kOhm, and the summing
 mirror keeps 52 to 56 mV above its VDSAT at 0.3 V input. The margin of thd_mismatch at ff_cold is
 0.16 dB.
+
+## The LP zero resistors extracted under another model's name
+
+Symptom: the first extraction of aod_output with the LP range's resistors wrote them as
+`sky130_fd_pr__res_high_po_0p35 l=12`, where the schematic has `sky130_fd_pr__res_high_po w=0.35 l=12`;
+`signoff extract signoff/core.toml aod_output` still matched.
+
+Cause: Magic's sky130A extraction has a device name for each of the kit's fixed resistor widths and
+takes the one whose width range (0.34 to 0.36 um here) holds the drawn width before the generic one. The
+two are different model cards: at tt and 27 C the generic one reads 12.62 kOhm and the fixed-width one
+14.04 kOhm for the same 0.35 by 12 um.
+
+Fix: none in the drawing, which is the kit's res_high_po of 0.35 by 12 um either way; every extracted run
+of the driver simulates the fixed-width card, so its LP zero sits 11 % below the schematic's. The
+README's layout section gives the figures.
+
+## Miller plates too near the spines (capm.11, capm.2b)
+
+Symptom: the first DRC of aod_output with four Miller groups: KLayout, 2 of capm.2b_a (met3 bottom
+plate to met3, 1.2 um) and Magic, 19 of capm.11 (MIM to unrelated met3, 1.34 um), all between the plates
+and the leftmost spine.
+
+Cause: the plates had stood 0.5 um from the spines, which was legal while every bottom plate was OUT
+and ran onto OUT's spine; ZP, ZN, KP and KN are four nets, reached by met4 straps, so the nearest spine
+is unrelated metal.
+
+Fix: the MIMs 2.5 um clear of the spines and the groups' plates 1.5 um apart.
+
+## An LP switch on the GP clamp's diffusion
+
+Symptom: `layout/draw_core.py --diffusion` gave clp and kpt sb = 1.05 um where every small device has
+0.45 um.
+
+Cause: the row's drawing joins two fingers of one size that share a net into one diffusion; clp (drain
+GP) and kpt (source GP), both 2 um by 0.15 um, stood side by side.
+
+Fix: kpt placed between two 10 um switches, so each small device keeps a diffusion of its own.
+
+## PMOS stack diode against MP's LP segment (tests/test_stress.py)
+
+Symptom: with the stack diode msp1 drawn as before, its mean stress read 0.1239 per um against 0.1187 for
+all of MP, but 0.0789 for the 12 middle fingers that stay in LP: 0.045 per um apart, over the 0.04
+tolerance.
+
+Cause: the 12.05 um extension of msp1's row had been set for MP's mean over all its fingers, which the
+outer fingers' short ends raise; the LP segment has none of them.
+
+Fix: the extension at 16.05 um, halfway: 0.0993 per um, 0.019 from all of MP and 0.020 from its LP
+segment.
