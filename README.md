@@ -233,7 +233,9 @@ The re-drawing for diffusion stress and the 20 mA metal took aod_output from 124
 aod_classab from 5548 to 12590 um2 (most of it the long stack rows and the wide tracks). The LP range's
 segments, switches, two more MIM groups and resistors then took aod_output to 35218 um2 (eight more nets
 and their tracks and spines, and two rows of small devices as tall as their 7.5 um OUT and rail tracks),
-and aod_classab to 15043 um2 (msc2's row and the longer PMOS stack row).
+and aod_classab to 15043 um2 (msc2's row and the longer PMOS stack row). On this drawing `signoff run
+signoff/core.toml` passes: both DRC decks clean, LVS matched, replica_on_out caught, and core_iq 104.6,
+59.0, 84.6, 129.0 and 109.0 uA at tt, ss_cold, ss_hot, ff_cold and fs_hot.
 
 `signoff/core.toml` checks both cells (KLayout's deck and Magic's full rules, netgen LVS, C-only
 extraction) and runs core_iq on the whole driver with the extracted core (`bench/core.sp`).
