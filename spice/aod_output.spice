@@ -87,13 +87,14 @@ xmn_50 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=74.4 s
 xmnr NREP GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=75.85 sb=77.3 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * miller capacitors, 3.2 pF a side outside lp: four 20 um units, since magic's mim unit stops at 30 um.
-* in lp two units a side stay, in series with 12.9 kOhm: at a third of the output stage's current the
-* summing stage's and the output's poles sit near 10 MHz, and the zero of that resistor with 1.6 pF
-* gives back the phase (55 deg at 10 pF, ff and -40 C, against 46 without it)
+* in lp two units a side stay, in series with about 12.9 kOhm: at a third of the output stage's current
+* the summing stage's and the output's poles sit near 10 MHz, and the zero of that resistor with 1.6 pF
+* gives back the phase (57 deg at 10 pF, ff and -40 C, against 46 without it). the fixed-width card,
+* which is the one magic extracts for a 0.35 um res_high_po
 xccp GP ZP sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2
 xccn GN ZN sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2
-xrzp ZP OUT VSSO sky130_fd_pr__res_high_po w=0.35 l=12
-xrzn ZN OUT VSSO sky130_fd_pr__res_high_po w=0.35 l=12
+xrzp ZP OUT VSSO sky130_fd_pr__res_high_po_0p35 l=12
+xrzn ZN OUT VSSO sky130_fd_pr__res_high_po_0p35 l=12
 * outside lp transmission gates short the resistors
 xzpn ZP LPB OUT VSSO sky130_fd_pr__nfet_01v8 w=5 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xzpp ZP LP OUT VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58

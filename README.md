@@ -217,12 +217,10 @@ heads to the spines in the same way. One ground a cell: VSSO in aod_output, VSS 
 
 Magic reads poly under the resistor marker (66/13), inside rpm (86/20), psdm and npc, as the body of a
 res_high_po, and the poly beyond it as the contacts; the length of the marker is the l it writes.
-Magic extracts any such resistor 0.34 to 0.36 um wide as sky130_fd_pr__res_high_po_0p35, not
-sky130_fd_pr__res_high_po: the sign-off's LVS matches the two, but they are different model cards.
-With the kit's tt models at 27 C the schematic's sky130_fd_pr__res_high_po (w 0.35, l 12) reads
-12.62 kOhm and the extracted sky130_fd_pr__res_high_po_0p35 (l 12) 14.04 kOhm, 11 % more (12.34 against
-13.70 kOhm at -40 C, 13.03 against 14.44 kOhm at 85 C); so the LP zero of the extracted core sits 11 %
-lower than the schematic's.
+Magic extracts any such resistor 0.34 to 0.36 um wide as sky130_fd_pr__res_high_po_0p35, the kit's
+fixed-width card, so the schematic names that card as well. With the model header that the sign-off
+writes it reads the same as the generic res_high_po of 0.35 by 12 um: 12.90 kOhm at tt and 27 C, 14.66
+kOhm at ss_hot and 11.08 kOhm at ff_cold (one-resistor ngspice runs).
 
 | Cell | KLayout DRC | Magic DRC | LVS | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|

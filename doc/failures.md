@@ -446,20 +446,21 @@ a transmission gate outside LP). The zero of that resistor with 1.6 pF gives the
 at ff_cold with 10 pF, the worst of the five corners (schematic), with 4.3 to 6.5 MHz of crossover and
 0.48 to 0.73 us of settling. 8.5 kOhm read 52.5 deg at ff_cold, 5 kOhm (with three units) 61.6 deg but
 0.97 us of falling settling at ss_hot.
+
 ## The LP zero resistors extracted under another model's name
 
 Symptom: the first extraction of aod_output with the LP range's resistors wrote them as
-`sky130_fd_pr__res_high_po_0p35 l=12`, where the schematic has `sky130_fd_pr__res_high_po w=0.35 l=12`;
+`sky130_fd_pr__res_high_po_0p35 l=12`, where the schematic had `sky130_fd_pr__res_high_po w=0.35 l=12`;
 `signoff extract signoff/core.toml aod_output` still matched.
 
 Cause: Magic's sky130A extraction has a device name for each of the kit's fixed resistor widths and
-takes the one whose width range (0.34 to 0.36 um here) holds the drawn width before the generic one. The
-two are different model cards: at tt and 27 C the generic one reads 12.62 kOhm and the fixed-width one
-14.04 kOhm for the same 0.35 by 12 um.
+takes the one whose width range (0.34 to 0.36 um here) holds the drawn width before the generic one. A
+first comparison, made outside the sign-off's model set-up, read 12.62 against 14.04 kOhm; with the
+header that the sign-off writes for each corner both cards read the same for 0.35 by 12 um: 12.90 kOhm
+at tt and 27 C, 14.66 kOhm at ss_hot, 11.08 kOhm at ff_cold (one-resistor ngspice runs).
 
-Fix: none in the drawing, which is the kit's res_high_po of 0.35 by 12 um either way; every extracted run
-of the driver simulates the fixed-width card, so its LP zero sits 11 % below the schematic's. The
-README's layout section gives the figures.
+Fix: the schematic names the fixed-width card too (`sky130_fd_pr__res_high_po_0p35 l=12`), so the
+schematic and the extracted netlist carry the same device.
 
 ## Miller plates too near the spines (capm.11, capm.2b)
 
