@@ -1,5 +1,5 @@
 from figures import emit, refuse, run_folder, waves
-from measure import margins, point_faults, worst
+from measure import margins, point_faults, run_in_lp, worst
 
 LEVELS = 5
 MID = 2
@@ -10,11 +10,16 @@ for n in range(LEVELS):
     point = waves(folder, f"loop_op{n}.raw")
     v_out, v_in, i_sink, i_source = (float(point[name][0]) for name in ("v(out)", "v(inp)", "i(vsso)", "i(vddo)"))
     i_source = -i_source
+    # the load range from the run's own LP pin: the idle level's quiescent window follows it
+    try:
+        lp = run_in_lp(point, f"loop_op{n}.raw")
+    except ValueError as exc:
+        refuse([str(exc)])
     emit(f"level{n}_v", v_in)
     emit(f"vos{n}_mv", 1e3 * (v_out - v_in))
     emit(f"isink{n}_ua", 1e6 * i_sink)
     emit(f"isource{n}_ua", 1e6 * i_source)
-    faults += [f"level {v_in:.3f} V: {fault}" for fault in point_faults(v_out, v_in, i_sink, i_source, idle=n == MID)]
+    faults += [f"level {v_in:.3f} V: {fault}" for fault in point_faults(v_out, v_in, i_sink, i_source, idle=n == MID, lp=lp)]
     response = waves(folder, f"loop_ac{n}.raw")
     found = margins(response["frequency"], -response["v(out)"] / response["v(inn)"])
     emit(f"pm{n}_deg", found["pm_deg"])

@@ -26,7 +26,7 @@ foreach n 0 1 2 3 4
   let level = 0.3 + $n / 4 * ($supply - 0.6)
   alter vin dc = $&level
   op
-  write loop_op{$n}.raw v(inp) v(out) i(vsso) i(vddo)
+  write loop_op{$n}.raw v(inp) v(out) i(vsso) i(vddo) v(lp) v(vdd)
   ac dec 40 1 1g
   write loop_ac{$n}.raw v(out) v(inn)
 end

@@ -1,10 +1,9 @@
 import re
 
-from figures import emit, run_folder, waves
-from measure import margins, point_faults, worst
+from figures import emit, refuse, run_folder, waves
+from measure import iq_window, margins, point_faults, run_in_lp, worst
 
 VOS_LIMIT_MV = 8
-IQ_RANGE_UA = (40, 250)
 PM_LIMIT_DEG = 45
 NAMES = ("lo", "mid", "hi")
 
@@ -15,16 +14,27 @@ if len(found) != 1:
     raise SystemExit(f"run.log holds {len(found)} iq_ua lines, expected one")
 iq_ua = float(found[0])
 
-passed = IQ_RANGE_UA[0] <= iq_ua <= IQ_RANGE_UA[1]
+points = [waves(folder, f"mc_op{n}.raw") for n in range(len(NAMES))]
+# the load range from the run's own LP pin, the same at every level: the Iq window follows it
+try:
+    modes = {run_in_lp(point, f"mc_op{n}.raw") for n, point in enumerate(points)}
+except ValueError as exc:
+    refuse([str(exc)])
+if len(modes) != 1:
+    refuse(["the LP pin changes level between the operating points"])
+lp = modes.pop()
+low_a, high_a = iq_window(lp)
+
+passed = low_a <= 1e-6 * iq_ua <= high_a
 margins_deg = []
 for n, name in enumerate(NAMES):
-    point = waves(folder, f"mc_op{n}.raw")
+    point = points[n]
     v_out, v_in, i_sink, i_source = (float(point[key][0]) for key in ("v(out)", "v(inp)", "i(vsso)", "i(vddo)"))
     vos_mv = 1e3 * (v_out - v_in)
     emit(f"vos_{name}_mv", vos_mv)
     emit(f"isink_{name}_ua", 1e6 * i_sink)
     # a sample whose point is off is a failed sample, not a missing one
-    faults = point_faults(v_out, v_in, i_sink, -i_source, idle=False)
+    faults = point_faults(v_out, v_in, i_sink, -i_source, idle=False, lp=lp)
     for fault in faults:
         print(f"sample fault at {name}: {fault}")
     response = waves(folder, f"mc_ac{n}.raw")

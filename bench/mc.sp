@@ -33,7 +33,7 @@ foreach n 0 1 2
   let level = 0.2 + $n / 2 * ($supply - 0.4)
   alter vin dc = $&level
   op
-  write mc_op{$n}.raw v(inp) v(out) i(vsso) i(vddo)
+  write mc_op{$n}.raw v(inp) v(out) i(vsso) i(vddo) v(lp) v(vdd)
   ac dec 40 1 1g
   write mc_ac{$n}.raw v(out) v(inn)
 end

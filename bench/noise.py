@@ -1,7 +1,7 @@
 import numpy as np
 
 from figures import emit, refuse, run_folder, waves
-from measure import headroom, margins, point_faults, probe_faults, worst
+from measure import headroom, margins, point_faults, probe_faults, run_in_lp, worst
 
 SPOT_HZ = 10e3
 LOW_INPUT_V = 0.3
@@ -15,7 +15,12 @@ point = waves(folder, "noise_op.raw")
 v_out, v_in, i_sink, i_source = (float(point[name][0]) for name in ("v(out)", "v(inp)", "i(vsso)", "i(vddo)"))
 emit("vos_mv", 1e3 * (v_out - v_in))
 emit("iq_ua", 1e6 * i_sink)
-faults = point_faults(v_out, v_in, i_sink, -i_source, idle=True)
+# the load range from the run's own LP pin: the idle point's quiescent window follows it
+try:
+    lp = run_in_lp(point, "noise_op.raw")
+except ValueError as exc:
+    refuse([str(exc)])
+faults = point_faults(v_out, v_in, i_sink, -i_source, idle=True, lp=lp)
 if faults:
     refuse(faults)
 spectrum = waves(folder, "noise.raw")
@@ -29,7 +34,11 @@ emit("en_nv", 1e9 * density)
 # the lowest of five) and the summing mirror's vds - vdsat, the worse of its two devices
 low = waves(folder, "noise_lo_op.raw")
 v_out, v_in, i_sink, i_source = (float(low[name][0]) for name in ("v(out)", "v(inp)", "i(vsso)", "i(vddo)"))
-faults = [f"at {v_in:.3f} V: {fault}" for fault in point_faults(v_out, v_in, i_sink, -i_source, idle=False)]
+try:
+    lp = run_in_lp(low, "noise_lo_op.raw")
+except ValueError as exc:
+    refuse([str(exc)])
+faults = [f"at {v_in:.3f} V: {fault}" for fault in point_faults(v_out, v_in, i_sink, -i_source, idle=False, lp=lp)]
 if abs(v_in - LOW_INPUT_V) > 1e-6:
     faults.append(f"the second operating point is at {v_in:.4f} V, not {LOW_INPUT_V} V")
 for name in ("run.sp", "cells.spice"):

@@ -33,7 +33,7 @@ set num_threads=1
 * the sky130 body networks leave the default operating point short of kcl by tens of uA
 option reltol=1e-5 vntol=1e-10 abstol=1e-15 itl1=1000
 op
-write noise_op.raw v(inp) v(out) i(vsso) i(vddo)
+write noise_op.raw v(inp) v(out) i(vsso) i(vddo) v(lp) v(vdd)
 noise v(out) vin dec 20 100 1meg
 setplot noise1
 write noise.raw inoise_spectrum onoise_spectrum
@@ -51,7 +51,7 @@ let vdsat_l = @m.xpl.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let vdsat_r = @m.xpr.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let vds_pl = @m.xpl.msky130_fd_pr__nfet_01v8_lvt[vds]
 let vds_pr = @m.xpr.msky130_fd_pr__nfet_01v8_lvt[vds]
-write noise_lo_op.raw v(inp) v(out) i(vsso) i(vddo) vds_l vds_r vdsat_l vdsat_r vds_pl vds_pr
+write noise_lo_op.raw v(inp) v(out) i(vsso) i(vddo) v(lp) v(vdd) vds_l vds_r vdsat_l vdsat_r vds_pl vds_pr
 ac dec 40 1 1g
 write noise_lo_ac.raw v(out) v(inn)
 .endc

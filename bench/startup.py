@@ -1,7 +1,7 @@
 import numpy as np
 
 from figures import emit, refuse, run_folder, waves
-from measure import point_faults, settling_time, window_mean
+from measure import in_lp, point_faults, settling_time, window_mean
 
 OUT_BAND_V = 10e-3
 IQ_BAND = 0.10
@@ -24,15 +24,21 @@ def first_crossing(signal, level, rising=False):
     return float(t[k - 1] + share * (t[k] - t[k - 1]))
 
 
-def event_time(name, origin, out, i_sink, i_source, v_in):
+def event_time(name, origin, out, i_sink, i_source, v_in, v_lp, v_dd):
     final_out, final_iq, final_source, final_in = (window_mean(t, wave, end - FINAL_S, end) for wave in (out, i_sink, i_source, v_in))
+    # the load range from the copy's own LP pin at the end of the run
+    try:
+        lp = in_lp(window_mean(t, v_lp, end - FINAL_S, end), window_mean(t, v_dd, end - FINAL_S, end))
+    except ValueError as exc:
+        faults.append(f"{name}: {exc}")
+        return None
     emit(f"{name}_out_v", final_out)
     emit(f"{name}_isink_ua", 1e6 * final_iq)
     emit(f"{name}_isource_ua", 1e6 * final_source)
     # a driver that never started leaves the output where the load holds it, settled but wrong
     if abs(final_out - final_in) > INPUT_TOLERANCE_V:
         faults.append(f"{name}: output ends at {final_out:.4f} V, {1e3 * (final_out - final_in):.1f} mV from the input")
-    faults.extend(f"{name}: {fault}" for fault in point_faults(final_out, final_in, final_iq, final_source, idle=False))
+    faults.extend(f"{name}: {fault}" for fault in point_faults(final_out, final_in, final_iq, final_source, idle=False, lp=lp))
     if faults:
         return None
     t_out = settling_time(t, out, origin, OUT_BAND_V, final=final_out)
@@ -48,9 +54,9 @@ t_ramp = float(t[np.argmax(record["v(vdd_b)"] >= vdd)])
 bias = record["i(vib_c)"]
 t_bias = first_crossing(bias, np.max(bias) / 2, rising=True)
 times = [
-    event_time("pd", t_pd, record["v(out_a)"], record["i(vsso_a)"], -record["i(vddo_a)"], record["v(inp_a)"]),
-    event_time("ramp", t_ramp, record["v(out_b)"], record["i(vsso_b)"], -record["i(vddo_b)"], record["v(inp_b)"]),
-    event_time("bias", t_bias, record["v(out_c)"], record["i(vsso_c)"], -record["i(vddo_c)"], record["v(inp_c)"]),
+    event_time("pd", t_pd, record["v(out_a)"], record["i(vsso_a)"], -record["i(vddo_a)"], record["v(inp_a)"], record["v(lp_a)"], record["v(vdd_a)"]),
+    event_time("ramp", t_ramp, record["v(out_b)"], record["i(vsso_b)"], -record["i(vddo_b)"], record["v(inp_b)"], record["v(lp_b)"], record["v(vdd_b)"]),
+    event_time("bias", t_bias, record["v(out_c)"], record["i(vsso_c)"], -record["i(vddo_c)"], record["v(inp_c)"], record["v(lp_c)"], record["v(vdd_c)"]),
 ]
 if faults:
     refuse(faults)

@@ -72,7 +72,7 @@ xbias inp_c out_c out_c tpin ibias_c pd_c test_c lp_c vdd_c vss_c vddo_c vsso_c 
 .control
 set num_threads=1
 run
-write startup.raw v(pd_a) v(inp_a) v(out_a) i(vsso_a) i(vddo_a) v(vdd_b) v(inp_b) v(out_b) i(vsso_b) i(vddo_b) i(vib_c) v(inp_c) v(out_c) i(vsso_c) i(vddo_c)
+write startup.raw v(pd_a) v(inp_a) v(out_a) i(vsso_a) i(vddo_a) v(lp_a) v(vdd_a) v(vdd_b) v(inp_b) v(out_b) i(vsso_b) i(vddo_b) v(lp_b) i(vib_c) v(inp_c) v(out_c) i(vsso_c) i(vddo_c) v(lp_c) v(vdd_c)
 .endc
 
 .end

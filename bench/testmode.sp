@@ -37,16 +37,38 @@ meas tran itest_a avg itest from=18u to=20u
 meas tran imn_a avg imn from=18u to=20u
 meas tran nrep_a avg v(xdut.nrep) from=18u to=20u
 meas tran lmid_a avg itest from=38u to=40u
+* the replica's ratio follows the load range, taken from the run's own lp pin: 1:50 outside lp,
+* 1:17 in lp (2 replica fingers against the 34 active mn fingers). lp is the pin above half of vdd;
+* a pin between 20 % and 80 % of vdd is neither level and gives no test-mode figure
+let lpin_a = bad
+let rail_a = bad
+meas tran lpin_a avg v(lp) from=18u to=20u
+meas tran rail_a avg v(vdd) from=18u to=20u
+let ok_mode = (lpin_a lt bad) and (rail_a lt bad) and (rail_a gt 0)
+let ratio = 0
+if ok_mode
+  let share = lpin_a / rail_a
+  if share gt 0.8
+    let ratio = 17
+  end
+  if share lt 0.2
+    let ratio = 50
+  end
+end
+if ratio eq 0
+  echo "lp pin neither low nor high: the replica's ratio is unknown"
+end
 let done = tend gt 39.99u
-let ok_test = done and (itest_a lt bad) and (imn_a lt bad) and (nrep_a lt bad)
+let ok_test = done and (itest_a lt bad) and (imn_a lt bad) and (nrep_a lt bad) and (ratio gt 0)
 let ok_mid = done and (lmid_a lt bad)
 if ok_test
   let itest_ua = itest_a * 1e6
   let iq_ua = imn_a * 1e6
-  let err_pct = abs(50 * itest_a - imn_a) / imn_a * 100
-  let tpin_iq_ua = 50 * itest_a * 1e6
+  let err_pct = abs(ratio * itest_a - imn_a) / imn_a * 100
+  let tpin_iq_ua = ratio * itest_a * 1e6
   let nrep_v = nrep_a
-  print itest_ua iq_ua err_pct tpin_iq_ua nrep_v
+  let replica_ratio = ratio
+  print itest_ua iq_ua err_pct tpin_iq_ua nrep_v replica_ratio
 else
   echo "test-mode figures not measured"
 end

@@ -42,3 +42,43 @@ def settling_time(t, v, t_edge, band, final=None, final_window=None):
     fraction = (deviation[last] - level) / (deviation[last] - deviation[last + 1])
     crossing = times[last] + fraction * (times[last + 1] - times[last])
     return float(crossing - t_edge)
+
+
+def level_edges(t, v, level):
+    """Times (s) and senses (+1 rising, -1 falling) at which v crosses level, interpolated."""
+    t, v = record(t, v)
+    level = number(level, "level")
+    above = v > level
+    edges = []
+    for k in np.flatnonzero(above[1:] != above[:-1]):
+        share = (level - v[k]) / (v[k + 1] - v[k])
+        edges.append((float(t[k] + share * (t[k + 1] - t[k])), 1 if above[k + 1] else -1))
+    return edges
+
+
+def hold_settling(t, v, edges, band, final_s):
+    """Settling of v after each edge of a stimulus that is held between its edges.
+
+    The hold after edges[k] ends at edges[k + 1], the last one at the end of the record; its final
+    value is the mean of v over its last final_s. Returns one dict an edge: final (V) and time (s,
+    from the edge until v last enters band of final and stays there).
+    """
+    t, v = record(t, v)
+    final_s = number(final_s, "final_s")
+    if final_s <= 0:
+        raise ValueError(f"final_s must be positive, got {final_s}")
+    edges = [number(edge, "edge") for edge in edges]
+    if not edges:
+        raise ValueError("no edges")
+    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise ValueError(f"edges are not in increasing order: {edges}")
+    if not t[0] <= edges[0] or not edges[-1] < t[-1]:
+        raise ValueError(f"edges {edges} lie outside the record ({t[0]}, {t[-1]})")
+    found = []
+    for edge, stop in zip(edges, edges[1:] + [float(t[-1])]):
+        if stop - edge <= final_s:
+            raise ValueError(f"the hold after {edge:.6g} s lasts {stop - edge:.3g} s, not more than final_s")
+        final = window_mean(t, v, stop - final_s, stop)
+        hold = t <= stop
+        found.append({"final": final, "time": settling_time(t[hold], v[hold], edge, band, final=final)})
+    return found

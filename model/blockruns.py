@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import RawFileError, point_faults, read, window_mean
+from measure import RawFileError, in_lp, point_faults, read, window_mean
 
 LOOP_LEVELS = 5
 LOOP_MID = 2
@@ -68,8 +68,13 @@ def _increasing(path, values):
 
 
 def _point(path, idle):
-    v_in, v_out, sink, source = (float(np.real(x[0])) for x in _vectors(path, ["v(inp)", "v(out)", "i(vsso)", "i(vddo)"]))
-    faults = point_faults(v_out, v_in, sink, -source, idle=idle)
+    v_in, v_out, sink, source, v_lp, v_dd = (float(np.real(x[0])) for x in _vectors(path, ["v(inp)", "v(out)", "i(vsso)", "i(vddo)", "v(lp)", "v(vdd)"]))
+    # the load range from the run's own LP pin: the idle window follows it
+    try:
+        lp = in_lp(v_lp, v_dd)
+    except ValueError as exc:
+        raise BlockRunError(f"{path}: {exc}") from None
+    faults = point_faults(v_out, v_in, sink, -source, idle=idle, lp=lp)
     if faults:
         raise BlockRunError(f"{path}: not at the working point: {'; '.join(faults)}")
     return v_in

@@ -13,7 +13,7 @@ DECK = ROOT / "bench" / "idd.sp"
 # a stand-in with the driver's pins: fixed idle and power-down currents from VDD and VDDO,
 # a resistor for the reference diode, nothing on OUT but the bench's load
 STAND_IN = """* stand-in for the driver: known currents
-.subckt ale_output_driver INP INN OUT TPIN IBIAS PD TEST VDD VSS VDDO VSSO
+.subckt ale_output_driver INP INN OUT TPIN IBIAS PD TEST LP VDD VSS VDDO VSSO
 bcore VDD VSS i = v(PD) > 0.9 ? IPD_CORE : 110u
 bout VDDO VSSO i = v(PD) > 0.9 ? IPD_OUT : 100u
 rdiode IBIAS VSS 50k

@@ -22,13 +22,15 @@ def post(script, folder, *extra):
     return done.returncode, figures, done.stdout + done.stderr
 
 
-def loop_case(folder, margin_deg=60.0, bad_level=None):
+def loop_case(folder, margin_deg=60.0, bad_level=None, lp_v=0.0, idle_a=105e-6, mode=True):
     f = np.logspace(0, 9, 361)
     for n, level in enumerate((0.3, 0.6, 0.9, 1.2, 1.5)):
         v_out = level + (0.3 if n == bad_level else 0.0001)
-        sink, source = (105e-6, 105e-6) if n == 2 else (400e-6, 60e-6)
-        write_raw(folder / f"loop_op{n}.raw", {"v(inp)": [level], "v(out)": [v_out], "i(vsso)": [sink], "i(vddo)": [-source]},
-                  plotname="Operating Point")
+        sink, source = (idle_a, idle_a) if n == 2 else (400e-6, 60e-6)
+        columns = {"v(inp)": [level], "v(out)": [v_out], "i(vsso)": [sink], "i(vddo)": [-source]}
+        if mode:
+            columns.update({"v(lp)": [lp_v], "v(vdd)": [1.8]})
+        write_raw(folder / f"loop_op{n}.raw", columns, plotname="Operating Point")
         # two poles placed so that the margin is margin_deg, a worse one at the middle level
         wanted = margin_deg - (5 if n == 2 else 0)
         ugf = 4e6
@@ -56,6 +58,29 @@ def test_loop_refuses_a_broken_operating_point(tmp_path):
     code, figures, text = post("loop.py", tmp_path)
     assert code != 0
     assert "pm_deg" not in figures
+    assert "refused" in text
+
+
+@pytest.mark.parametrize("lp_v, idle_a, passed", [
+    (0.0, 105e-6, True), (0.0, 30e-6, False), (0.0, 260e-6, False),
+    (1.8, 30e-6, True), (1.8, 105e-6, False), (1.8, 8e-6, False),
+])
+def test_loop_idle_window_follows_the_lp_pin(tmp_path, lp_v, idle_a, passed):
+    # 40..250 uA with LP low, 10..80 uA with LP high
+    loop_case(tmp_path, lp_v=lp_v, idle_a=idle_a)
+    code, figures, text = post("loop.py", tmp_path)
+    assert (code == 0) == passed, text
+    assert ("pm_deg" in figures) == passed
+    if not passed:
+        assert "outside" in text
+
+
+@pytest.mark.parametrize("lp_v, mode", [(0.9, True), (0.0, False)])
+def test_loop_refuses_an_unknown_load_range(tmp_path, lp_v, mode):
+    # a pin at half the supply, or a run that did not record its pin and supply
+    loop_case(tmp_path, lp_v=lp_v, mode=mode)
+    code, figures, text = post("loop.py", tmp_path)
+    assert code != 0 and "pm_deg" not in figures
     assert "refused" in text
 
 
@@ -93,7 +118,7 @@ def test_step_refuses_a_clipped_output(tmp_path):
     assert "fall_us" not in figures and "final value" in text
 
 
-def startup_case(folder, started=True):
+def startup_case(folder, started=True, lp_v=0.0):
     t = np.arange(0, 40e-6 + 1e-12, 5e-9)
     vdd = 1.8
     pd = np.where(t < 10e-6, vdd, 0.0)
@@ -116,7 +141,8 @@ def startup_case(folder, started=True):
         "i(vddo_a)": -np.where(on_pd, source, 0.0) if started else np.zeros_like(t), "v(vdd_b)": ramp,
         "v(inp_b)": np.full_like(t, 0.5), "v(out_b)": out_ramp, "i(vsso_b)": i_ramp, "i(vddo_b)": -source,
         "i(vib_c)": bias, "v(inp_c)": np.full_like(t, 0.5), "v(out_c)": out_bias, "i(vsso_c)": i_bias,
-        "i(vddo_c)": -source})
+        "i(vddo_c)": -source, "v(lp_a)": np.full_like(t, lp_v), "v(vdd_a)": np.full_like(t, vdd),
+        "v(lp_b)": np.minimum(t / 10e-6, 1.0) * lp_v, "v(lp_c)": np.full_like(t, lp_v), "v(vdd_c)": np.full_like(t, vdd)})
 
 
 def test_startup_times_the_power_down_release(tmp_path):
@@ -126,6 +152,15 @@ def test_startup_times_the_power_down_release(tmp_path):
     assert figures["t_pd_us"] == pytest.approx(0.2 * math.log(400 / 10), rel=0.02)
     assert figures["t_bias_us"] == pytest.approx(0.3 * math.log(490 / 10), rel=0.02)
     assert figures["t_us"] == pytest.approx(figures["t_bias_us"])
+
+
+def test_startup_reads_the_load_range_of_each_copy(tmp_path):
+    startup_case(tmp_path, lp_v=1.8)
+    code, figures, text = post("startup.py", tmp_path)
+    assert code == 0, text
+    startup_case(tmp_path, lp_v=0.9)
+    code, figures, text = post("startup.py", tmp_path)
+    assert code != 0 and "t_us" not in figures and "neither low nor high" in text
 
 
 def test_startup_refuses_a_driver_that_never_started(tmp_path):
@@ -160,11 +195,12 @@ def test_post_without_a_run_folder_fails(tmp_path):
     assert done.returncode != 0
 
 
-def mc_case(folder, vos_mv=(1.0, -2.0, 3.0), iq_ua=60.0, margin_deg=70.0):
+def mc_case(folder, vos_mv=(1.0, -2.0, 3.0), iq_ua=60.0, margin_deg=70.0, lp_v=(0.0, 0.0, 0.0)):
     loop_case(folder, margin_deg=margin_deg)
     for n, level in enumerate((0.2, 0.8, 1.4)):
         write_raw(folder / f"mc_op{n}.raw", {"v(inp)": [level], "v(out)": [level + 1e-3 * vos_mv[n]],
-                                             "i(vsso)": [100e-6], "i(vddo)": [-100e-6]}, plotname="Operating Point")
+                                             "i(vsso)": [100e-6], "i(vddo)": [-100e-6], "v(lp)": [lp_v[n]], "v(vdd)": [1.8]},
+                  plotname="Operating Point")
         (folder / f"mc_ac{n}.raw").write_text((folder / f"loop_ac{n}.raw").read_text())
     (folder / "run.log").write_text(f"iq_ua = {iq_ua}\n" if iq_ua is not None else "no figure\n")
 
@@ -182,6 +218,32 @@ def test_mc_sample_verdict(tmp_path, case, passed):
     code, figures, text = post("mc.py", tmp_path)
     assert code == 0, text
     assert figures["pass"] == passed
+
+
+LP_HIGH = (1.8, 1.8, 1.8)
+
+
+@pytest.mark.parametrize("case, passed", [
+    ({"lp_v": LP_HIGH, "iq_ua": 30.0}, 1),
+    ({"lp_v": LP_HIGH, "iq_ua": 9.0}, 0),
+    ({"lp_v": LP_HIGH, "iq_ua": 85.0}, 0),
+    ({"lp_v": LP_HIGH, "iq_ua": 100.0}, 0),
+    ({"iq_ua": 30.0}, 0),
+    ({"lp_v": LP_HIGH, "iq_ua": 30.0, "vos_mv": (1.0, 8.5, 3.0)}, 0),
+])
+def test_mc_sample_verdict_in_lp(tmp_path, case, passed):
+    # the one pass figure takes the Iq window of the run's own load range
+    mc_case(tmp_path, **case)
+    code, figures, text = post("mc.py", tmp_path)
+    assert code == 0, text
+    assert figures["pass"] == passed
+
+
+@pytest.mark.parametrize("lp_v", [(0.9, 0.9, 0.9), (0.0, 1.8, 0.0)])
+def test_mc_refuses_an_unknown_load_range(tmp_path, lp_v):
+    mc_case(tmp_path, lp_v=lp_v)
+    code, figures, text = post("mc.py", tmp_path)
+    assert code != 0 and "pass" not in figures
 
 
 def test_mc_without_its_idle_current_fails(tmp_path):
@@ -208,9 +270,9 @@ xmmr DPP BL SMR VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.
 """
 
 
-def noise_case(folder, hr_mv=(46.7, 44.1), density=30e-9, low_level=0.3, vout_low=None, probe_vds_off=0.0):
-    write_raw(folder / "noise_op.raw", {"v(inp)": [0.8], "v(out)": [0.8001], "i(vsso)": [100e-6], "i(vddo)": [-100e-6]},
-              plotname="Operating Point")
+def noise_case(folder, hr_mv=(46.7, 44.1), density=30e-9, low_level=0.3, vout_low=None, probe_vds_off=0.0, lp_v=0.0, idle_a=100e-6):
+    write_raw(folder / "noise_op.raw", {"v(inp)": [0.8], "v(out)": [0.8001], "i(vsso)": [idle_a], "i(vddo)": [-idle_a],
+                                        "v(lp)": [lp_v], "v(vdd)": [1.6]}, plotname="Operating Point")
     f = np.logspace(2, 6, 81)
     write_raw(folder / "noise.raw", {"frequency": f, "inoise_spectrum": density * np.sqrt(10e3 / f),
                                      "onoise_spectrum": density * np.sqrt(10e3 / f)}, plotname="Noise Spectral Density Curves")
@@ -218,7 +280,7 @@ def noise_case(folder, hr_mv=(46.7, 44.1), density=30e-9, low_level=0.3, vout_lo
     write_raw(folder / "noise_lo_op.raw", {
         "v(inp)": [low_level], "v(out)": [low_level if vout_low is None else vout_low], "i(vsso)": [560e-6], "i(vddo)": [-67e-6],
         "vds_l": [vds[0]], "vds_r": [vds[1]], "vdsat_l": [vds[0] - 1e-3 * hr_mv[0]], "vdsat_r": [vds[1] - 1e-3 * hr_mv[1]],
-        "vds_pl": [vds[0] + probe_vds_off], "vds_pr": [vds[1]]}, plotname="Operating Point")
+        "vds_pl": [vds[0] + probe_vds_off], "vds_pr": [vds[1]], "v(lp)": [lp_v], "v(vdd)": [1.6]}, plotname="Operating Point")
     # one pole at 1 kHz from 70 dB, a second at 20 MHz
     fr = np.logspace(0, 9, 361)
     s = 1j * fr
@@ -250,6 +312,14 @@ def test_noise_gives_no_low_figures_from_a_wrong_point(tmp_path, case):
     code, figures, text = post("noise.py", tmp_path)
     assert code != 0 and "refused" in text
     assert "mirror_hr_lo_mv" not in figures and "a0_lo_db" not in figures
+
+
+@pytest.mark.parametrize("lp_v, idle_a, passed", [(1.6, 30e-6, True), (1.6, 100e-6, False), (0.0, 30e-6, False), (0.8, 30e-6, False)])
+def test_noise_idle_window_follows_the_lp_pin(tmp_path, lp_v, idle_a, passed):
+    noise_case(tmp_path, lp_v=lp_v, idle_a=idle_a)
+    code, figures, text = post("noise.py", tmp_path)
+    assert (code == 0) == passed, text
+    assert ("en_nv" in figures) == passed
 
 
 def test_noise_refuses_probes_unlike_the_mirror(tmp_path):

@@ -149,3 +149,51 @@ def test_bad_band_fails(band):
     t, v = exponential()
     with pytest.raises(ValueError, match="band"):
         settling_time(t, v, 1e-6, band, final=1.3)
+
+
+def test_level_edges_finds_both_senses():
+    from measure import level_edges
+
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    v = np.array([0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
+    assert level_edges(t, v, 0.9) == [(1.5, 1), (3.5, -1)]
+    assert level_edges(t, 1.8 - v, 0.9) == [(1.5, -1), (3.5, 1)]
+    assert level_edges(t, np.zeros(6), 0.9) == []
+    with pytest.raises(ValueError):
+        level_edges(t, v[:-1], 0.9)
+    with pytest.raises(ValueError):
+        level_edges(t, v, "half")
+
+
+def test_hold_settling_times_each_hold_against_its_own_final():
+    from measure import hold_settling
+
+    t = np.arange(0, 20e-6 + 1e-12, 1e-9)
+    v = np.full_like(t, 0.5)
+    first, second = (t > 5e-6) & (t <= 12e-6), t > 12e-6
+    v[first] = 0.52 - 0.02 * np.exp(-(t[first] - 5e-6) / TAU)
+    v[second] = 0.5 + 0.01 * np.exp(-(t[second] - 12e-6) / (2 * TAU))
+    found = hold_settling(t, v, [5e-6, 12e-6], BAND, 1e-6)
+    assert found[0]["final"] == pytest.approx(0.52, abs=1e-6)
+    assert found[1]["final"] == pytest.approx(0.5, abs=1e-6)
+    assert found[0]["time"] == pytest.approx(TAU * math.log(20), rel=1e-2)
+    assert found[1]["time"] == pytest.approx(2 * TAU * math.log(10), rel=1e-2)
+
+
+@pytest.mark.parametrize("edges", [[], [12e-6, 5e-6], [5e-6, 25e-6], [5e-6, 19.5e-6], ["x"]])
+def test_hold_settling_refuses_bad_edges(edges):
+    from measure import hold_settling
+
+    t = np.arange(0, 20e-6 + 1e-12, 1e-9)
+    with pytest.raises(ValueError):
+        hold_settling(t, np.zeros_like(t), edges, BAND, 1e-6)
+
+
+def test_hold_settling_refuses_a_hold_that_never_settles():
+    from measure import hold_settling
+
+    t = np.arange(0, 20e-6 + 1e-12, 1e-9)
+    # a ramp of 10 mV a microsecond: the last sample lies 5 mV from the mean of the last microsecond
+    v = 1e4 * t
+    with pytest.raises(ValueError, match="never settles"):
+        hold_settling(t, v, [5e-6], BAND, 1e-6)

@@ -13,7 +13,7 @@ DECK = Path(__file__).resolve().parent.parent / "bench" / "short.sp"
 # whatever OUT's level, so the current in the short is known
 STAND_IN = """* stand-in driver of known output currents
 .param vdd=1.8
-.subckt ale_output_driver INP INN OUT TPIN IBIAS PD TEST VDD VSS VDDO VSSO
+.subckt ale_output_driver INP INN OUT TPIN IBIAS PD TEST LP VDD VSS VDDO VSSO
 rin INP VSS 1meg
 rib IBIAS VSS 10k
 bout OUT VSSO i = v(INP) < 0.9 ? {sink} : -{source}
