@@ -418,3 +418,16 @@ Fix: 0.7 kOhm a side (w 5.73, l 11.3). The worst of the 250 samples is -60.16 dB
 the input noise 22.2 to 35.9 nV/rtHz (fs_hot worst) against 21.8 to 34.9 with 1 kOhm, and the summing
 mirror keeps 52 to 56 mV above its VDSAT at 0.3 V input. The margin of thd_mismatch at ff_cold is
 0.16 dB.
+
+## Mode-change bench took a slow tail for a settled hold
+
+Symptom: the first lp_switch post accepted a test record whose output returned after the LP edge with a
+20 us time constant, and printed 28.6 us against the true settling of the tail, the hold's last
+microsecond still 1.5 mV from where the output was going.
+
+Cause: the steadiness check compared the last microsecond of a hold with the microsecond just before it.
+A 20 us tail moves only 0.07 mV in a microsecond, inside the check's tenth of the 1 mV band.
+
+Fix: the last microsecond is compared with the microsecond that ended 4 us before it (0.33 mV for that
+tail, refused). The driver's own holds move by under 0.01 uV over the last 30 us at every corner, so the
+40 us holds stand (`bench/lp_switch.py`).
