@@ -422,8 +422,8 @@ mirror keeps 52 to 56 mV above its VDSAT at 0.3 V input. The margin of thd_misma
 ## Mode-change bench took a slow tail for a settled hold
 
 Symptom: the first lp_switch post accepted a test record whose output returned after the LP edge with a
-20 us time constant, and printed 28.6 us against the true settling of the tail, the hold's last
-microsecond still 1.5 mV from where the output was going.
+20 us time constant and printed 28.6 us for an edge that does not settle within its 40 us hold: the
+hold's last microsecond was still 1.5 mV from where the output was going.
 
 Cause: the steadiness check compared the last microsecond of a hold with the microsecond just before it.
 A 20 us tail moves only 0.07 mV in a microsecond, inside the check's tenth of the 1 mV band.
