@@ -26,6 +26,10 @@ foreach n 0 1 2 3 4
   let level = 0.3 + $n / 4 * ($supply - 0.6)
   alter vin dc = $&level
   op
+* an operating point's scale is one of its nodes, v(vdd) here: a scale of its own keeps the
+* written names unique, v(lp) and v(vdd) among them, which give the run's load range
+  let point = 0
+  setscale point
   write loop_op{$n}.raw v(inp) v(out) i(vsso) i(vddo) v(lp) v(vdd)
   ac dec 40 1 1g
   write loop_ac{$n}.raw v(out) v(inn)

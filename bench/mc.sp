@@ -33,6 +33,10 @@ foreach n 0 1 2
   let level = 0.2 + $n / 2 * ($supply - 0.4)
   alter vin dc = $&level
   op
+* an operating point's scale is one of its nodes, v(vdd) here: a scale of its own keeps the
+* written names unique, v(lp) and v(vdd) among them, which give the run's load range
+  let point = 0
+  setscale point
   write mc_op{$n}.raw v(inp) v(out) i(vsso) i(vddo) v(lp) v(vdd)
   ac dec 40 1 1g
   write mc_ac{$n}.raw v(out) v(inn)

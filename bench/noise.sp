@@ -33,6 +33,10 @@ set num_threads=1
 * the sky130 body networks leave the default operating point short of kcl by tens of uA
 option reltol=1e-5 vntol=1e-10 abstol=1e-15 itl1=1000
 op
+* an operating point's scale is one of its nodes, v(vdd) here: a scale of its own keeps the
+* written names unique, v(lp) and v(vdd) among them, which give the run's load range
+let point = 0
+setscale point
 write noise_op.raw v(inp) v(out) i(vsso) i(vddo) v(lp) v(vdd)
 noise v(out) vin dec 20 100 1meg
 setplot noise1
@@ -51,6 +55,9 @@ let vdsat_l = @m.xpl.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let vdsat_r = @m.xpr.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let vds_pl = @m.xpl.msky130_fd_pr__nfet_01v8_lvt[vds]
 let vds_pr = @m.xpr.msky130_fd_pr__nfet_01v8_lvt[vds]
+* a scale of its own, as above
+let point = 0
+setscale point
 write noise_lo_op.raw v(inp) v(out) i(vsso) i(vddo) v(lp) v(vdd) vds_l vds_r vdsat_l vdsat_r vds_pl vds_pr
 ac dec 40 1 1g
 write noise_lo_ac.raw v(out) v(inn)
