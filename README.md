@@ -144,6 +144,12 @@ project's own is met, the four planted circuit faults and the layout fault are c
 `signoff/pending` is empty. The sign-off notes that some operating points come from ngspice's transient
 fallback; the loop, noise and mc benches check each such point (output within 20 mV of the input, both
 output devices conducting) before they give a figure, and func settles for 4 us before its first pixel.
+The idle point's window is its load range's, 40 to 250 uA with LP low and 10 to 80 uA with LP high, the
+range read from the run's own LP pin against VDD; a pin between 20 and 80 % of VDD gives no figure. The
+testmode bench takes the replica's ratio the same way (1:50, or 1:17 in LP). The lp_switch bench toggles
+LP low, high and low with PD low, in three copies of the driver (input at mid-supply, at 0.5 V, and at
+mid-supply with TEST high), and times each edge until the output stays within 1 mV of its hold's final
+value.
 `make signoff` took 16 minutes of wall time on 8 cores.
 
 `make crossed` runs every bench once, outside CI, at the 37 crossings of the specification's ranges that
