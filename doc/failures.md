@@ -495,3 +495,16 @@ outer fingers' short ends raise; the LP segment has none of them.
 
 Fix: the extension at 16.05 um, halfway: 0.0993 per um, 0.019 from all of MP and 0.020 from its LP
 segment.
+
+## Mode-change bench took a slow tail for a settled hold
+
+Symptom: the first lp_switch post accepted a test record whose output returned after the LP edge with a
+20 us time constant and printed 28.6 us for an edge that does not settle within its 40 us hold: the
+hold's last microsecond was still 1.5 mV from where the output was going.
+
+Cause: the steadiness check compared the last microsecond of a hold with the microsecond just before it.
+A 20 us tail moves only 0.07 mV in a microsecond, inside the check's tenth of the 1 mV band.
+
+Fix: the last microsecond is compared with the microsecond that ended 4 us before it (0.33 mV for that
+tail, refused). The driver's own holds move by under 0.01 uV over the last 30 us at every corner, so the
+40 us holds stand (`bench/lp_switch.py`).
