@@ -1,5 +1,5 @@
 CONFIG := signoff/driver.toml
-BENCHES := idd swing loop step thd testmode func startup noise mc
+BENCHES := idd swing loop step thd testmode tpinleak func startup noise mc lp_switch
 VENV := build/venv
 PYTHON_EXE ?= python3
 

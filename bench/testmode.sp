@@ -1,4 +1,4 @@
-test mode: replica current at the test pin against the output nmos current, and test-pin leakage
+test mode: replica current at the test pin against the output nmos current
 
 .include ../spice/ale_output_driver.spice
 .include common.inc
@@ -7,13 +7,13 @@ vin inx 0 {vdd/2}
 rin inx inp 1k
 vpd pdx 0 0
 rpd pdx pd 1k
-* test mode for 20 us, then normal mode for 20 us
-vtest testx 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
+* test mode throughout; the pin's leakage with TEST low is bench/tpinleak.sp's
+vtest testx 0 {vdd}
 rtest testx test 1k
 
 xdut inp out out tpin ibias pd test lp vdd vss vddo vsso ale_output_driver
 
-.tran 10n 40u
+.tran 10n 20u
 
 .control
 set num_threads=1
@@ -21,7 +21,7 @@ set num_threads=1
 * every figure starts from a sentinel and is printed only when the run reached its window
 let bad = 1e30
 
-* test mode, pin at mid-supply, then isolated at mid-supply
+* test mode, pin at mid-supply
 run
 let vsup = v(vdd)[0]
 set vsup = "$&vsup"
@@ -32,11 +32,9 @@ let imn = i(vsso) - itest
 let itest_a = bad
 let imn_a = bad
 let nrep_a = bad
-let lmid_a = bad
 meas tran itest_a avg itest from=18u to=20u
 meas tran imn_a avg imn from=18u to=20u
 meas tran nrep_a avg v(xdut.nrep) from=18u to=20u
-meas tran lmid_a avg itest from=38u to=40u
 * the replica's ratio follows the load range, taken from the run's own lp pin: 1:50 outside lp,
 * 1:17 in lp (2 replica fingers against the 34 active mn fingers). lp is the pin above half of vdd;
 * a pin between 20 % and 80 % of vdd is neither level and gives no test-mode figure
@@ -58,9 +56,8 @@ end
 if ratio eq 0
   echo "lp pin neither low nor high: the replica's ratio is unknown"
 end
-let done = tend gt 39.99u
+let done = tend gt 19.99u
 let ok_test = done and (itest_a lt bad) and (imn_a lt bad) and (nrep_a lt bad) and (ratio gt 0)
-let ok_mid = done and (lmid_a lt bad)
 if ok_test
   let itest_ua = itest_a * 1e6
   let iq_ua = imn_a * 1e6
@@ -71,59 +68,6 @@ if ok_test
   print itest_ua iq_ua err_pct tpin_iq_ua nrep_v replica_ratio
 else
   echo "test-mode figures not measured"
-end
-set lmid = "$&lmid_a"
-set okm = "$&ok_mid"
-
-* isolated, pin held at each rail, test low from the start
-alter @vtest[pwl] = [ 0 0 20u 0 ]
-alter vtpin dc = 0
-tran 10n 20u
-let tend = time[length(time) - 1]
-let ileak = -i(vtpin)
-let lvss_a = bad
-meas tran lvss_a avg ileak from=18u to=20u
-let ok_vss = (tend gt 19.99u) and (lvss_a lt bad)
-set lvss = "$&lvss_a"
-set oks = "$&ok_vss"
-
-alter vtpin dc = $vsup
-tran 10n 20u
-let tend = time[length(time) - 1]
-let ileak = -i(vtpin)
-let lvdd_a = bad
-meas tran lvdd_a avg ileak from=18u to=20u
-let ok_vdd = (tend gt 19.99u) and (lvdd_a lt bad)
-
-let lmid = $lmid
-let lvss = $lvss
-let lvdd = lvdd_a
-let okm = $okm
-let oks = $oks
-if okm
-  let tpin_leak_mid_na = lmid * 1e9
-  print tpin_leak_mid_na
-end
-if oks
-  let tpin_leak_vss_na = lvss * 1e9
-  print tpin_leak_vss_na
-end
-if ok_vdd
-  let tpin_leak_vdd_na = lvdd * 1e9
-  print tpin_leak_vdd_na
-end
-if okm and oks and ok_vdd
-  let worst = abs(lmid)
-  if abs(lvss) gt worst
-    let worst = abs(lvss)
-  end
-  if abs(lvdd) gt worst
-    let worst = abs(lvdd)
-  end
-  let tpin_leak_na = worst * 1e9
-  print tpin_leak_na
-else
-  echo "test-pin leakage not measured at every pin level"
 end
 .endc
 

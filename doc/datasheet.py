@@ -67,7 +67,7 @@ PARAMETERS = [
               "test_mode", row=True, digits=2),
     Parameter("Test-pin screen current", "50 x I(TPIN) at 1.8 V, 27 C, process of each corner", "uA", "testmode",
               "tpin_screen", row=True),
-    Parameter("Test-pin leakage", "TEST low, largest of TPIN at VSS, mid-supply and VDD", "nA", "testmode", "tpin_leak",
+    Parameter("Test-pin leakage", "TEST low, largest of TPIN at VSS, mid-supply and VDD", "nA", "tpinleak", "tpin_leak",
               row=True, digits=3),
     Parameter("Power-down supply current", "PD high, VDD plus VDDO, IBIAS's own current apart", "uA", "idd", "pd_current",
               row=True, digits=3),

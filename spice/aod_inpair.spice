@@ -18,10 +18,12 @@ xmpt TP VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 p
 * tail switch
 * above vref the switch takes the tail current and hands it to the nmos pair,
 * so the two pairs share one current and the total gm stays flat in weak inversion.
-* the switch is lvt so that its vsg tracks the pair's. its degeneration spreads the
-* hand-over over about 0.6 V, which turns most of the offset step into gain error
+* the switch is lvt so that its vsg tracks the pair's. its degeneration, 42 kOhm, spreads the
+* hand-over over about 1 V, most of the 1 Vpp signal's range, which turns the random offset step
+* between the pairs into gain error: at 21 kOhm (0.7 V) the kinks at the ends of the hand-over fell
+* inside the signal and three of 50 mismatch samples at ff_cold read -58.4 to -60.0 dBc of thd
 xmsw SWD VREF SWS TP sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xrsw TP SWS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xrsw TP SWS VSS sky130_fd_pr__res_high_po w=0.35 l=40
 * wide tail mirror: its low vgs leaves the switch room to saturate when the nmos is slow and hot
 xmnd SWD SWD VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xmnt TN SWD VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6

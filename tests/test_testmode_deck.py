@@ -63,5 +63,3 @@ def test_error_in_lp_is_read_with_the_lp_ratio(tmp_path, ngspice):
 def test_pin_neither_low_nor_high_prints_no_test_figure(tmp_path, ngspice):
     found = run_bench(tmp_path, ngspice, lp=0.5)
     assert not {"err_pct", "tpin_iq_ua", "iq_ua", "itest_ua", "replica_ratio"} & set(found)
-    # the leakage, which does not depend on the ratio, is still measured
-    assert "tpin_leak_na" in found
