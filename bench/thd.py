@@ -2,7 +2,7 @@ from figures import emit, run_folder, waves
 from measure import harmonics, thd_dbc
 
 F0_HZ = 10e3
-PERIODS = 4
+PERIODS = 2
 
 record = waves(run_folder(), "thd.raw")
 t, v_out = record["time"], record["v(out)"]

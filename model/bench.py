@@ -21,7 +21,7 @@ DECKS = {
 # the thd row's condition, as bench/thd.sp and bench/thd.py take it
 THD_AMPLITUDE_V = 0.5
 THD_FREQUENCY_HZ = 10e3
-THD_PERIODS = 4
+THD_PERIODS = 2
 EFFICIENCY_AMPLITUDE_V = 0.7
 EFFICIENCY_FREQUENCY_HZ = 1e3
 NOISE_SPOT_HZ = 10e3

@@ -12,7 +12,7 @@ rtest testx test 1k
 
 xdut inp out out tpin ibias pd test lp vdd vss vddo vsso ale_output_driver
 
-* the thd bench's tolerances; one period to settle, four measured
+* the thd bench's tolerances and its period to settle; four periods measured here
 .options reltol=1e-5
 .tran ${step} ${stop} ${start} ${step}
 

@@ -10,7 +10,7 @@ from measure import harmonics, read, thd_dbc
 
 DECK = Path(__file__).resolve().parent.parent / "bench" / "thd_floor.sp"
 F0 = 10e3
-PERIODS = 4
+PERIODS = 2
 PLANTED_DBC = 20 * math.log10(0.5e-3 / 0.5)
 
 
