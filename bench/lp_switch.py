@@ -4,7 +4,7 @@ from measure import hold_settling, in_lp, level_edges, window_mean, worst
 BAND_V = 1e-3
 FINAL_S = 1e-6
 # each hold after an edge, as the deck holds it; the first hold, LP low from the start, is shorter
-HOLD_S = 40e-6
+HOLD_S = 20e-6
 FIRST_HOLD_S = 10e-6
 # a settled hold: its last microsecond within a tenth of the band of the microsecond that ended 4 us
 # before, so that a slow tail cannot pass for the final value

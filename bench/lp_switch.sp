@@ -13,9 +13,9 @@ vmid mid 0 {vdd/2}
 * the tester holds the test pin at mid-supply
 vtpin tpin 0 {vdd/2}
 
-* the load-range pin, 1 ns edges: low for 20 us, high for 40 us from 20 us, low again from 60 us
-* for 40 us. each copy takes it through its own 1 kOhm
-vlp lpx 0 pwl(0 0 20u 0 20.001u {vdd} 60u {vdd} 60.001u 0 100u 0)
+* the load-range pin, 1 ns edges: low for 10 us, high for 20 us from 10 us, low again from 30 us
+* for 20 us: each hold twice the row's 10 us. each copy takes it through its own 1 kOhm
+vlp lpx 0 pwl(0 0 10u 0 10.001u {vdd} 30u {vdd} 30.001u 0 50u 0)
 
 * copy a: input at mid-supply
 vin_a inx_a 0 {vdd/2}
@@ -60,7 +60,7 @@ cload_c out_c mid {cload}
 xtest inp_c out_c out_c tpin ibias_c pd_c test_c lp_c vdd vss vddo vsso ale_output_driver
 
 .save v(lpx) v(vdd) v(lp_a) v(inp_a) v(out_a) v(lp_b) v(inp_b) v(out_b) v(lp_c) v(inp_c) v(out_c) v(test_c)
-.tran 5n 100u 0 10n
+.tran 5n 50u 0 10n
 
 .control
 set num_threads=1

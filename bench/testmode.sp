@@ -13,7 +13,7 @@ rtest testx test 1k
 
 xdut inp out out tpin ibias pd test lp vdd vss vddo vsso ale_output_driver
 
-.tran 10n 20u
+.tran 10n 10u
 
 .control
 set num_threads=1
@@ -32,16 +32,16 @@ let imn = i(vsso) - itest
 let itest_a = bad
 let imn_a = bad
 let nrep_a = bad
-meas tran itest_a avg itest from=18u to=20u
-meas tran imn_a avg imn from=18u to=20u
-meas tran nrep_a avg v(xdut.nrep) from=18u to=20u
+meas tran itest_a avg itest from=8u to=10u
+meas tran imn_a avg imn from=8u to=10u
+meas tran nrep_a avg v(xdut.nrep) from=8u to=10u
 * the replica's ratio follows the load range, taken from the run's own lp pin: 1:50 outside lp,
 * 1:17 in lp (2 replica fingers against the 34 active mn fingers). lp is the pin above half of vdd;
 * a pin between 20 % and 80 % of vdd is neither level and gives no test-mode figure
 let lpin_a = bad
 let rail_a = bad
-meas tran lpin_a avg v(lp) from=18u to=20u
-meas tran rail_a avg v(vdd) from=18u to=20u
+meas tran lpin_a avg v(lp) from=8u to=10u
+meas tran rail_a avg v(vdd) from=8u to=10u
 let ok_mode = (lpin_a lt bad) and (rail_a lt bad) and (rail_a gt 0)
 let ratio = 0
 if ok_mode
@@ -56,7 +56,7 @@ end
 if ratio eq 0
   echo "lp pin neither low nor high: the replica's ratio is unknown"
 end
-let done = tend gt 19.99u
+let done = tend gt 9.99u
 let ok_test = done and (itest_a lt bad) and (imn_a lt bad) and (nrep_a lt bad) and (ratio gt 0)
 if ok_test
   let itest_ua = itest_a * 1e6

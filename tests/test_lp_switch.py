@@ -8,8 +8,8 @@ from rawwrite import write_raw
 from test_posts import post
 
 VDD = 1.8
-EDGES_S = (20e-6, 60e-6)
-STOP_S = 100e-6
+EDGES_S = (10e-6, 30e-6)
+STOP_S = 50e-6
 BAND = 1e-3
 # the output's offset in LP, so that the two holds' final values differ
 LP_SHIFT_V = 2e-3
@@ -99,7 +99,7 @@ def test_missing_vector_fails(tmp_path):
 
 
 REFUSED = {
-    "short run": ({"stop": 90e-6}, "under 40 us"),
+    "short run": ({"stop": 45e-6}, "under 20 us"),
     "pin at mid-supply": ({"lp_level": 0.5}, "neither low nor high"),
     "output off its input": ({"out_shift": (0, 0.05, 0)}, "from the input"),
     "test low": ({"test_v": 0.0}, "TEST is not high"),

@@ -508,3 +508,21 @@ A 20 us tail moves only 0.07 mV in a microsecond, inside the check's tenth of th
 Fix: the last microsecond is compared with the microsecond that ended 4 us before it (0.33 mV for that
 tail, refused). The driver's own holds move by under 0.01 uV over the last 30 us at every corner, so the
 40 us holds stand (`bench/lp_switch.py`).
+
+## THD on mismatch samples with the LP range's devices (project row thd_mismatch)
+
+Symptom: the first whole sign-off with the LP range read -58.41 dBc on ff_cold sample 25 and -59.46 dBc
+on sample 40 (sample 21 -60.00), against -60; the earlier worst was -60.16. The LP range's new devices
+change which random draw every later device gets, so these samples are other parts than before.
+
+Cause: a DC sweep of sample 25 at ff_cold (its own run deck, the sign-off's ngspice settings) showed the
+random offset step between the input pairs, 5 mV from 0.2 V to 1.8 V, changing over 0.5 to 1.25 V: the
+kinks at the ends of the hand-over fell inside the 0.49 to 1.49 V signal, the lower one at its trough.
+Attempt: the NMOS pair at twice its width (240 um), which the step is not set by: -59.6, -59.1 and
+-59.8 dBc on samples 25, 40 and 21.
+
+Fix: the tail switch's degeneration from 21 to 42 kOhm (res_high_po 0.35 by 40 um), which spreads the
+hand-over over about 1 V and turns the step into gain error across the signal: samples 25, 40 and 21 at
+ff_cold read -74.8, -75.1 and -76.5 dBc, the worst samples of the other corners improved by 1.3 to
+7.4 dB, and the nominal THD fell by 1 to 5 dB at the corners (tt -76.5 to -73.6 dBc). The phase margin
+(worst 60.3 deg, ff_cold), settling, the staircase and the loop gain stayed met at every corner.
