@@ -67,6 +67,10 @@ vlp_c lpx_c 0 {lp * vdd}
 rlp_c lpx_c lp_c 1k
 xbias inp_c out_c out_c tpin ibias_c pd_c test_c lp_c vdd_c vss_c vddo_c vsso_c ale_output_driver
 
+* gear integration: with the trapezoidal rule the supply currents rang from step to step after PD's
+* release, +-1.8 uA about a steady 8.7 uA in LP at ss_cold 10 us later, and the current's settling
+* read that ringing
+.options method=gear
 .tran 5n 40u 0 5n
 
 .control

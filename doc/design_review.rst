@@ -4,8 +4,8 @@ Design review
 The plan was reviewed twice before and during the first circuit, by readers who had only the
 specification and the plan, and the first whole circuit was reviewed once more at corners beyond
 the limits file's four and with further benches (R1 to R7). The drawn core was reviewed a third time,
-with runs beyond the specification (R8 to R14), and the plan of the next phase once (P3, P4 here; P1
-and P2 belong to the second load range, not built yet). Each case below held for the plan or the
+with runs beyond the specification (R8 to R14), and the plan of the next phase once (P1 to P4; P1 and
+P2 concern the second load range, LP high, and are covered by its rows). Each case below held for the plan or the
 circuit as written. Severity is high where a
 binding row fails, medium where yield or a later step is at risk, low where only a check is weakened.
 
@@ -215,6 +215,30 @@ binding row fails, medium where yield or a later step is at risk, low where only
      - low
      - Text corrected: each entry gives the sizes of its time and the later changes.
      - reading of doc/failures.md and S5 above
+   * - P1
+     - In LP, scaling the bias alone leaves no Miller capacitance that meets both phase margin and
+       settling at 10 pF: a third of the bias with the whole output stage gave 39.4 deg at tt with a third
+       of the Miller capacitance, 45.6 deg at ff_cold with half of it, and 1.14 / 1.17 us at ss_hot with
+       0.65 of it, since the output devices' gate capacitance does not scale with their current.
+     - high
+     - In LP 66 of MN's 100 and 20 of MP's 32 fingers have their gates at their own rails (the active
+       segments common-centroid about the replica, ratio 2 of 34, 1:17); two of the four Miller units a
+       side are tied to their gate line, the other two take 12.9 kOhm in series (the zero gives back the
+       phase that the summing stage's poles at half current take); the input tail and the summing sources
+       run at half their current, the other bias lines at a third (doc/failures.md gives the attempts).
+     - rows lp_phase_margin (worst 59.1 deg, ff_cold, 10 pF), lp_settle_rise and lp_settle_fall (worst
+       0.74 us, ss_hot), lp_test_mode and lp_test_mode_stress; extracted core
+   * - P2
+     - A uniform third does not give the LP Iq or supply budget: the bias lines scale, but Iq goes from 99 to
+       53 uA only and the supply to 94.6 uA, with 7 uA of hand-over divider that does not scale.
+     - medium
+     - The class-AB stacks get their own LP source (msc2, one 8 um finger switched in beside msc), which
+       with the segmented output sets Iq at 33 uA at tt (18 to 42 uA over the corners, window 10 to
+       80 uA). The supply is 91.1 uA at tt: inside the row's 100 uA, over the plan's 80 uA, because the tail
+       and the summing sources stay at half for P1 and the divider's 6.1 uA does not scale (open in the
+       README).
+     - rows lp_supply_current, lp_core_iq_stress, lp_tpin_screen (the loop faults' LP entries fail it),
+       lp_mismatch_yield (50 of 50 at ss_cold)
    * - P3
      - Degenerating the summing mirror enough for 40 nV/rtHz at fs_hot alone (3.55 kOhm) puts the mirror in
        triode at 0.3 V input and leaves a0 at 62.1 dB, because the fold node cannot rise there.

@@ -8,7 +8,9 @@ the output quiescent current, and a common-source push-pull stage with Miller ca
 In test mode a 1:50 replica pair inside the output NMOS array's diffusion carries its share of the
 quiescent current to a test pin, so a production tester can read it directly. A clamp on the NMOS gate
 limits the current into a shorted output to 20 mA, and in power-down the driver draws under 1 uA at
-every corner. The datasheet,
+every corner. A static pin LP selects a second load range for an on-chip ADC (10 kOhm in parallel with
+2 to 10 pF): the bias falls to a half or a third, two thirds of the output devices' fingers and half of the
+Miller capacitance are switched out, and the supply current falls from 206 to 91 uA at tt. The datasheet,
 [doc/datasheet.md](doc/datasheet.md), gives the pins, the operating conditions, the electrical
 characteristics over the corners and typical curves.
 
@@ -29,6 +31,8 @@ simulated as schematics with estimated wire loads and junction areas.
                               VABP VABN |     |                 MN_rep (2 fingers) --> NREP
                              aod_classab: floating pair between GP and GN, two-VGS stacks
  TEST ---> aod_test: inverter and transmission gate, NREP <--> TPIN
+ LP -----> aod_bias: LPB; two more reference units, the stacks' own source in aod_classab, the gate
+           segments MNS, MPS and the switched Miller units and zero resistors in aod_output
 ```
 
 ## Pins
@@ -41,55 +45,92 @@ simulated as schematics with estimated wire loads and junction areas.
 | IBIAS | input | 10 uA into the chip; must be present whenever PD is low, since without it leakage drives the output gates to a rail when hot; keeps its path to VSS through its own diode in power-down, a current that is the bias source's and is not counted in the supply current |
 | PD | input | power-down, active high, static |
 | TEST | input | test mode, active high, static |
+| LP | input | load range, static. Low: the specification's range, 1 kOhm in parallel with 30 pF. High: an on-chip load, 10 kOhm in parallel with 2 to 10 pF. In LP the bias lines fall to a third (the summing sources and the input tail to a half), 66 of MN's 100 and 20 of MP's 32 fingers have their gates at their own rails, two of the four Miller units a side are tied to their gate line and the other two take 12.9 kOhm in series, and the test pin carries the active MN current over 17 (2 replica fingers against 34). It costs drive and speed: the supply current falls from 206 to 91 uA (tt), the output Iq to 18 to 42 uA over the corners, and the output is meant for 10 kOhm, not 1 kOhm. After a change of LP with PD low the output is back within 1 mV in 0.2 to 0.3 us. |
 | VDD, VSS | supply | core |
 | VDDO, VSSO | supply | output stage alone, so that I(VSSO) is the output NMOS current; VDDO must be tied to VDD and VSSO to VSS, because with VDDO up and VDD at 0 V the output stage conducts through both devices |
 
 ## Results
 
-Figures from `make signoff` (`signoff run` on `signoff/driver.toml`, `signoff/core.toml` and
-`signoff/stress.toml`, as `bash .ci/run` runs them) on the circuits of commit 5b6485c; later commits change
-only text. In the driver's rows aod_classab and aod_output are Magic's extracted netlists (capacitance
-only, parallel fingers merged, see Layout); aod_bias, aod_inpair, aod_summing and aod_test are schematics
-with estimated wire loads. The load, bias and stimulus are the specification's, through 1 kOhm with 1 ns
-edges. Every limit is the specification's; rows marked as the project's own come from the design reviews.
+Figures from `bash .ci/run` (`signoff run` on `signoff/driver.toml`, `signoff/core.toml` and
+`signoff/stress.toml`) in a fresh clone, on commit cfe8744; the later commits shorten the test-mode deck
+to 10 us and the lp_switch bench's holds to 20 us (the same figures at the corners run, tt, ss_cold, ss_hot
+and fs_hot) and change text. In the driver's rows aod_classab and aod_output are Magic's extracted
+netlists (capacitance only, parallel fingers merged, see Layout); aod_bias, aod_inpair, aod_summing and
+aod_test are schematics with estimated wire loads. The load, bias and stimulus are the specification's,
+through 1 kOhm with 1 ns edges, LP low. Every limit is the specification's; rows marked as the project's
+own come from the design reviews.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| swing_low (mV above VSS, 1.6 V) | at most 150 | 15.5 | 10.8 | 17.1 | 13.2 | 36.0 | met |
-| swing_high (mV below VDD, 1.6 V) | at most 150 | 72.9 | 70.6 | 88.6 | 55.9 | 72.8 | met |
-| thd (dBc, 1.0 Vpp, 10 kHz) | at most -60 | -76.6 | -73.1 | -71.1 | -82.5 | -73.3 | met |
-| phase_margin (deg, worst of five levels) | at least 50 | 63.5 | 64.4 | 66.9 | 58.2 | 65.1 | met |
-| settle_rise (us, 0.1 %) | at most 1.0 | 0.59 | 0.63 | 0.69 | 0.50 | 0.62 | met |
-| settle_fall (us, 0.1 %) | at most 1.0 | 0.61 | 0.69 | 0.74 | 0.51 | 0.72 | met |
-| supply_current (uA, 1.8 V, 27 C) | at most 450 | 215.4 | | | | | met |
-| mismatch_yield (share of 50 samples) | at least 0.96 | | 1.00 | | | | met |
-| test_mode (%) | at most 15 | 0.05 | 0.23 | 0.09 | 0.03 | 0.13 | met |
-| function_tt (mV) | at most 10 | 0.03 | | | | | met |
-| function (mV) | at most 10 | 0.03 | 0.03 | 0.06 | 0.02 | 0.09 | met |
-| startup (us, worst of three events) | at most 10 | 0.68 | 1.01 | 0.59 | 0.86 | 0.56 | met |
-| model_agreement (dB, model against transistors at the thd row's condition) | at most 6 | 0.16 | | | | | met |
-| noise (nV/rtHz, stretch) | at most 40 | 28.0 | 24.1 | 34.0 | 22.2 | 35.9 | met |
-| efficiency (%, stretch, model, 1.4 Vpp, 1 kHz) | at least 25 | 33.5 | | | | | met |
-| thd_mismatch (dBc, worst of 50 samples, project's own) | at most -60 | -64.9 | -64.1 | -66.4 | -60.2 | -62.6 | met |
-| test_mode_mismatch (%, worst of 50 samples, project's own) | at most 15 | | 11.4 | | | 8.3 | met |
+| swing_low (mV above VSS, 1.6 V) | at most 150 | 15.5 | 10.8 | 17.0 | 13.2 | 35.8 | met |
+| swing_high (mV below VDD, 1.6 V) | at most 150 | 73.4 | 71.8 | 89.8 | 56.1 | 73.5 | met |
+| thd (dBc, 1.0 Vpp, 10 kHz) | at most -60 | -73.6 | -71.2 | -69.6 | -77.5 | -72.2 | met |
+| phase_margin (deg, worst of five levels) | at least 50 | 65.0 | 76.5 | 69.0 | 60.3 | 66.9 | met |
+| settle_rise (us, 0.1 %) | at most 1.0 | 0.60 | 0.74 | 0.72 | 0.52 | 0.65 | met |
+| settle_fall (us, 0.1 %) | at most 1.0 | 0.62 | 0.70 | 0.75 | 0.52 | 0.73 | met |
+| supply_current (uA, 1.8 V, 27 C) | at most 450 | 206.1 |  |  |  |  | met |
+| mismatch_yield (share of 50 samples) | at least 0.96 |  | 1.00 |  |  |  | met |
+| test_mode (%) | at most 15 | 0.04 | 0.21 | 0.08 | 0.03 | 0.12 | met |
+| function_tt (mV) | at most 10 | 0.05 |  |  |  |  | met |
+| function (mV) | at most 10 | 0.05 | 0.12 | 0.08 | 0.02 | 0.14 | met |
+| startup (us, worst of three events) | at most 10 | 0.57 | 0.94 | 0.60 | 0.77 | 0.57 | met |
+| model_agreement (dB, model against transistors at the thd row's condition) | at most 6 | 3.00 |  |  |  |  | met |
+| noise (nV/rtHz, stretch) | at most 40 | 29.8 | 25.7 | 35.7 | 24.0 | 37.7 | met |
+| efficiency (%, stretch, model, 1.4 Vpp, 1 kHz) | at least 25 | 33.8 |  |  |  |  | met |
+| thd_mismatch (dBc, worst of 50 samples, project's own) | at most -60 | -71.3 | -61.1 | -67.6 | -73.2 | -63.5 | met |
+| test_mode_mismatch (%, worst of 50 samples, project's own) | at most 15 |  | 10.7 |  |  | 7.8 | met |
 | tpin_leak (nA, TEST low, pin at VSS, mid-supply, VDD, project's own) | at most 10 | 0.004 | 0.002 | 0.049 | 0.011 | 0.040 | met |
-| loop_gain (dB, lowest of five levels, project's own) | at least 60 | 76.0 | 77.1 | 69.9 | 81.1 | 66.4 | met |
-| tpin_screen (uA, 50 x I(TPIN) at 1.8 V, 27 C, project's own) | 50 to 200 | 104.9 | 90.2 | 90.2 | 122.0 | 118.8 | met |
-| tpin_screen_mismatch (uA, 50 samples at 1.8 V, 27 C, project's own) | 50 to 200 | 88.2 to 119.2 | 75.4 to 103.2 | | 103.4 to 137.9 | 101.1 to 134.2 | met |
-| model_agreement_all (dB, project's own) | at most 6 | 0.16 | 4.42 | 2.26 | 3.89 | 2.01 | met |
-| pd_current (uA, VDD plus VDDO with PD high, project's own) | at most 1 | 0.002 | 0.0004 | 0.007 | 0.0007 | 0.61 | met |
-| noise_all (nV/rtHz, project's own, binding) | at most 40 | 28.0 | 24.1 | 34.0 | 22.2 | 35.9 | met |
+| loop_gain (dB, lowest of five levels, project's own) | at least 60 | 73.9 | 75.9 | 68.1 | 79.0 | 66.0 | met |
+| tpin_screen (uA, 50 x I(TPIN) at 1.8 V, 27 C, project's own) | 50 to 200 | 95.5 | 82.3 | 82.3 | 110.9 | 109.9 | met |
+| tpin_screen_mismatch (uA, 50 samples at 1.8 V, 27 C, project's own) | 50 to 200 | 82.9 to 107.8 | 70.9 to 93.6 |  | 96.9 to 124.2 | 96.1 to 123.0 | met |
+| model_agreement_all (dB, project's own) | at most 6 | 3.00 | 1.95 | 2.93 | 1.18 | 1.26 | met |
+| pd_current (uA, VDD plus VDDO with PD high, project's own) | at most 1 | 0.002 | 0.000 | 0.007 | 0.001 | 0.619 | met |
+| noise_all (nV/rtHz, project's own, binding) | at most 40 | 29.8 | 25.7 | 35.7 | 24.0 | 37.7 | met |
 | short_circuit (mA, larger of sink and source, project's own) | at most 20 | 11.8 | 13.9 | 12.9 | 11.5 | 12.0 | met |
+
+The rows of the second load range, LP high, in the same run: the project's own, each with LP at the
+pin through 1 kOhm and 10 kOhm to mid-supply, with 2 pF and 10 pF where the row says so, set by the
+row's `at`. lp_switch and lp_switch_test toggle the pin themselves (low, high, low, 1 ns edges, PD low).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Status |
+|---|---|---|---|---|---|---|---|
+| lp_supply_current (uA, 1.8 V, 27 C, 10 kOhm) | at most 100 | 91.1 |  |  |  |  | met |
+| lp_swing_low (mV above VSS, 1.6 V, 10 kOhm) | at most 150 | 7.9 | 5.2 | 8.6 | 6.8 | 28.0 | met |
+| lp_swing_high (mV below VDD, 1.6 V, 10 kOhm) | at most 150 | 20.6 | 19.7 | 25.3 | 15.6 | 20.8 | met |
+| lp_thd (dBc, 1.0 Vpp, 10 kHz, worse of 2 and 10 pF) | at most -60 | -77.3 | -77.7 | -76.3 | -77.9 | -73.4 | met |
+| lp_phase_margin (deg, five levels, worse of 2 and 10 pF) | at least 50 | 63.3 | 69.6 | 71.0 | 59.1 | 67.8 | met |
+| lp_loop_gain (dB, lowest of five levels) | at least 60 | 81.1 | 83.2 | 77.7 | 83.7 | 69.9 | met |
+| lp_settle_rise (us, 0.1 %, 10 pF) | at most 1.0 | 0.67 | 0.67 | 0.67 | 0.59 | 0.58 | met |
+| lp_settle_fall (us, 0.1 %, 10 pF) | at most 1.0 | 0.61 | 0.72 | 0.74 | 0.51 | 0.70 | met |
+| lp_switch (us, LP toggled, both directions, two input levels) | at most 10 | 0.24 | 0.26 | 0.30 | 0.20 | 0.29 | met |
+| lp_switch_test (us, the same with TEST high) | at most 10 | 0.20 | 0.24 | 0.24 | 0.13 | 0.24 | met |
+| lp_startup (us, worst of three events) | at most 10 | 0.96 | 5.16 | 0.93 | 0.98 | 0.93 | met |
+| lp_test_mode (%, 17 x I(TPIN) against the active MN) | at most 15 | 0.05 | 0.21 | 0.09 | 0.03 | 0.13 | met |
+| lp_tpin_screen (uA, 17 x I(TPIN) at 1.8 V, 27 C) | 17 to 70 | 33.3 | 28.2 |  | 39.3 | 38.1 | met |
+| lp_pd_current (uA, PD high in LP) | at most 1 | 0.003 | 0.000 | 0.008 | 0.001 | 0.647 | met |
+| lp_mismatch_yield (share of 50 samples, 10 pF) | at least 0.96 |  | 1.00 |  |  |  | met |
+
+lp_supply_current splits by block at tt (one operating point of the same netlists, each block's VDD and
+VDDO apart): aod_bias 15.8 uA, aod_inpair 16.1 uA (the tail at half, 10 uA, and the hand-over divider,
+6.1 uA, which does not scale), aod_summing 19.9 uA, aod_classab 6.0 uA, aod_output 33.3 uA, aod_test
+under 1 nA; 91.1 uA in all, inside the row's 100 uA but over the architecture's budget of 80 uA.
+The startup bench integrates with Gear's method: with the trapezoidal rule the supply currents rang from
+step to step after PD's release (in LP at ss_cold +-1.8 uA about a steady 8.7 uA, 10 us later) and the
+current's settling read 5.16 us there (doc/failures.md).
+
 
 The tpin_screen columns name the lock's corners, whose process is taken at the tester's condition (1.8 V,
 27 C), so ss_cold and ss_hot are the same part; tpin_screen_mismatch runs its 50 samples at tt, ss, ff and
 fs there, since the tester screens every part whatever process it landed at. The two planted faults of a
 class-AB loop off by three (`tests/faults/classab_stack_one_finger.patch`, `classab_stack_nine_fingers.patch`,
-each a slip in the NMOS stack's finger count, in the schematic and the drawing alike) read 318 to 402 uA
-(358 uA at tt) and 24.4 to 33.9 uA (28.6 uA at tt) there, outside the window at every process corner. The
-third planted circuit fault, `tests/faults/miller_gn_one_unit.patch`, leaves the multiplier off the GN
-Miller capacitor in the schematic and the drawing (one MIM unit of four); phase_margin catches it at
-ff_cold (44.0 deg against 58.2).
+each a slip in the NMOS stack's finger count, in the schematic and the drawing alike) read 299 to 378 uA
+and 21.7 to 29.9 uA there, outside the window at every process corner; their second entries, with LP
+high, read 96 to 124 uA and 7.8 to 11.2 uA against lp_tpin_screen's window of 17 to 70 uA, which holds the
+good parts' 28.2 to 39.3 uA. The third planted circuit fault, `tests/faults/miller_gn_one_unit.patch`,
+leaves one MIM unit of four on GN in the schematic and the drawing; phase_margin catches it at ff_cold
+(47.6 deg against 60.3). The LP range's own planted fault, `tests/faults/lp_segment_switch_polarity.patch`,
+drives the N segment's pass NMOS from LP where LPB is meant: with LP high the pass gate and the segment's
+pull-down are on together and hold GN at VSSO, and lp_swing_low reads 1575 to 1585 mV.
 
 `signoff run signoff/core.toml` in the same run: zero DRC errors in KLayout's deck and in Magic's full
 rules, LVS match for both cells, the planted layout fault caught by LVS, and the one row on the core
@@ -97,7 +138,7 @@ rules, LVS match for both cells, the planted layout fault caught by LVS, and the
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| core_iq (uA, output quiescent current, extracted core) | 40 to 250 | 104.9 | 59.1 | 84.9 | 129.4 | 109.2 | met |
+| core_iq (uA, output quiescent current, extracted core) | 40 to 250 | 95.5 | 53.9 | 79.0 | 114.7 | 104.4 | met |
 
 `signoff run signoff/stress.toml` in the same run: the drawn cells' schematics with each finger's drawn
 sa, sb and sd, the other blocks as schematics, limits of its own equal to the rows it copies (see Layout,
@@ -105,42 +146,51 @@ Diffusion stress):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| test_mode_stress (%) | at most 15 | 0.41 | 0.34 | 0.32 | 0.48 | 0.28 | met |
-| tpin_screen_stress (uA, 1.8 V, 27 C) | 50 to 200 | 98.9 | 84.8 | 84.8 | 115.4 | 112.4 | met |
-| core_iq_stress (uA) | 40 to 250 | 98.5 | 54.1 | 80.0 | 120.4 | 103.4 | met |
+| test_mode_stress (%) | at most 15 | 0.42 | 0.36 | 0.33 | 0.49 | 0.29 | met |
+| tpin_screen_stress (uA, 1.8 V, 27 C) | 50 to 200 | 90.1 | 77.4 | 77.4 | 105.0 | 104.0 | met |
+| core_iq_stress (uA) | 40 to 250 | 89.7 | 49.3 | 74.5 | 106.7 | 99.1 | met |
+| lp_test_mode_stress (%, LP) | at most 15 | 0.03 | 0.17 | 0.07 | 0.01 | 0.10 | met |
+| lp_tpin_screen_stress (uA, LP, 1.8 V, 27 C) | 17 to 70 | 31.7 | 26.8 | 26.8 | 37.5 | 36.3 | met |
+| lp_core_iq_stress (uA, LP) | 10 to 80 | 31.7 | 16.9 | 25.3 | 39.5 | 33.8 | met |
 
-So test_mode reads 0.28 to 0.48 % with the drawn diffusion lengths and 0.03 to 0.23 % without them (the
-driver's row, extracted); the first drawing's replica read 15.6 % at tt and 18.7 % at ss_cold with its
-drawn lengths. The stress lowers the quiescent current by about 6 %. On the first re-drawing, removing
+So test_mode reads 0.29 to 0.49 % with the drawn diffusion lengths and 0.03 to 0.21 % without them (the
+driver's row, extracted), and in LP, where the replica copies the 34 middle fingers, 0.01 to 0.17 % and
+0.03 to 0.21 %; the first drawing's replica read 15.6 % at tt and 18.7 % at ss_cold with its drawn
+lengths. The stress lowers the quiescent current by about 6 %. On the first re-drawing, removing
 the extents of msc, the stacks' source, alone brought the stressed Iq at tt to within 0.3 % of the
 extracted one: its drawn surroundings (sa 2.9 um, sb 5.35 um) are not quite the reference surroundings
 of the undrawn bias diode it copies. The
 planted fault `tests/faults/replica_own_diffusion.patch` (the replica on a diffusion of its own again)
-reads 19.4 to 25.9 % there and is caught by test_mode_stress; LVS and every extracted row pass it.
+reads 19.5 to 26.1 % there and is caught by test_mode_stress; LVS and every extracted row pass it.
 
 Other figures of the same driver run, nominal devices:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | fs_hot |
 |---|---|---|---|---|---|
-| output quiescent current (uA) | 105 | 59 | 85 | 129 | 109 |
-| lowest unity-gain frequency over five levels (MHz) | 3.56 | 3.19 | 2.48 | 5.17 | 2.74 |
-| slew rate, rising step (V/us) | 1.80 | 1.56 | 1.55 | 2.10 | 1.69 |
-| start-up after IBIAS arrives last (us) | 0.68 | 1.01 | 0.59 | 0.86 | 0.56 |
-| sink current into a short to VDD (mA) | 11.8 | 13.9 | 12.9 | 11.1 | 12.0 |
-| source current into a short to VSS (mA) | 7.0 | 4.3 | 4.1 | 11.5 | 6.1 |
+| output quiescent current (uA) | 96 | 54 | 79 | 115 | 104 |
+| lowest unity-gain frequency over five levels (MHz) | 3.34 | 2.96 | 2.37 | 4.82 | 2.70 |
+| slew rate, rising step (V/us) | 1.74 | 1.53 | 1.50 | 2.03 | 1.65 |
+| start-up after IBIAS arrives last (us) | 0.57 | 0.94 | 0.60 | 0.77 | 0.57 |
+| sink current into a short to VDD (mA) | 11.8 | 13.9 | 12.9 | 11.0 | 12.0 |
+| source current into a short to VSS (mA) | 6.9 | 4.3 | 4.1 | 11.5 | 6.1 |
 | loop gain at 0.3 V input (dB, noise bench) | 79.6 | 83.6 | 76.2 | 82.5 | 66.4 |
-| summing mirror's VDS - VDSAT at 0.3 V input (mV, noise bench) | 53.3 | 56.2 | 54.8 | 51.7 | 55.4 |
+| summing mirror's VDS - VDSAT at 0.3 V input (mV, noise bench) | 53.0 | 56.0 | 54.4 | 51.4 | 55.0 |
 | IBIAS's own current in power-down, through its diode (uA) | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 |
+| output quiescent current (uA, LP) | 33.3 | 18.2 | 26.6 | 41.9 | 35.4 |
+| lowest unity-gain frequency over five levels (MHz, LP, 10 pF) | 3.20 | 4.82 | 3.26 | 4.38 | 2.57 |
+| slew rate, rising step (V/us, LP, 10 pF) | 1.81 | 1.60 | 1.65 | 2.01 | 1.78 |
 
-Against the run before the third review's repairs (the previous version of this table), the quiescent
-current rose by 6 to 7 % (99 to 105 uA at tt, 55 to 59 uA at ss_cold), from the re-drawn fingers and
-the later changes together, as the runs between them did not separate; the worst phase
-margin fell from 59.8 to 58.2 deg (ff_cold); swing_low rose by 6 to 10 mV, because the short-circuit
-clamp's copy holds GN at the limit's gate voltage, far inside its 150 mV; the start-up after IBIAS arrives
-last grew at ss_cold and ff_cold (0.56 to 1.01 us, 0.33 to 0.86 us) and stays well under 10 us.
+Against the run before the LP range (commit 5b6485c, the previous version of these tables), the tail
+switch's wider hand-over (42 kOhm under it, doc/failures.md) moved the tail's split at mid-supply: the
+quiescent current fell from 105 to 96 uA at tt (59 to 54 uA at ss_cold), the nominal THD by 1 to 5 dB
+(-76.6 to -73.6 dBc at tt), while the worst of thd_mismatch rose from -60.2 dBc (ff_cold) to -61.1 dBc
+(ss_cold); the worst phase margin rose from 58.2 to 60.3 deg (ff_cold) and the noise at fs_hot from 35.9
+to 37.7 nV/rtHz. The LP range's switches in series with the Miller units outside LP (a few hundred ohms)
+left the phase margin and settling within these shifts.
 
 The verdicts of the driver, core and stress runs are SIGNOFF PASS: every binding row and every row of the
-project's own is met, the four planted circuit faults and the layout fault are caught, and
+project's own is met, the six planted circuit faults of the driver (two of them the loop faults' LP
+entries), the layout fault and the stress fault are caught, and
 `signoff/pending` is empty. The sign-off notes that some operating points come from ngspice's transient
 fallback; the loop, noise and mc benches check each such point (output within 20 mV of the input, both
 output devices conducting) before they give a figure, and func settles for 4 us before its first pixel.
@@ -150,7 +200,9 @@ testmode bench takes the replica's ratio the same way (1:50, or 1:17 in LP). The
 LP low, high and low with PD low, in three copies of the driver (input at mid-supply, at 0.5 V, and at
 mid-supply with TEST high), and times each edge until the output stays within 1 mV of its hold's final
 value.
-`make signoff` took 16 minutes of wall time on 8 cores.
+`bash .ci/run` took 28.3 minutes of wall time on 8 cores in that run (the driver's rows 23.1 minutes);
+the THD bench measures two periods after one to settle (the same figures to the printed digit as four)
+and the test pin's leakage has a deck of its own, to keep it within 30 minutes.
 
 `make crossed` runs every bench once, outside CI, at the 37 crossings of the specification's ranges that
 the lock leaves out (`bench/crossed.toml`: process, 1.6 or 1.98 V, -40 or 85 C, passives low or high). On
@@ -165,6 +217,14 @@ far, with their causes and fixes, are in `doc/failures.md`; the design reviews' 
 `doc/design_review.rst`, and `doc/review.md` gives the run that shows each finding of the plan's review.
 R13 of the third review stays open there: the model drops the loop levels within 0.2 V of mid-supply and
 so does not see the input pairs' hand-over; it is left for the model's next change.
+
+In the LP range, met but open:
+- the supply current, 91.1 uA at tt, is inside the row's 100 uA but over the architecture's budget of
+  80 uA: the input tail and the summing sources run at half their current in LP (with the summing
+  sources at a third the phase margin read 42.8 deg at ff_cold, doc/failures.md), and the hand-over
+  divider's 6.1 uA does not scale;
+- the model and the datasheet do not cover the LP range yet (the model's and the datasheet's next
+  change), and the crossed corners and the sweeps were not run with it.
 
 The model's THD sweeps (`doc/sweeps.md`) record where it parts from the transistors by more than 6 dB. At
 0.2 Vpp it reads 6 to 15 dB more distortion than they show, because its pulses cut off more sharply than

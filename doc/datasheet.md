@@ -10,7 +10,7 @@ quiescent current to a test pin, so a production tester can read the output stag
 
 The output stage (aod_output) and its class-AB control (aod_classab) are drawn, and the figures below are
 simulated on their extracted netlists. Extraction carries no diffusion lengths, so the test-pin error with
-the drawn lengths of every finger is held apart in the README (signoff/stress.toml): 0.28 to 0.48 %. The bias (aod_bias), the input pairs (aod_inpair), the summing
+the drawn lengths of every finger is held apart in the README (signoff/stress.toml): 0.29 to 0.49 %. The bias (aod_bias), the input pairs (aod_inpair), the summing
 stage (aod_summing) and the test block (aod_test) are schematics with estimated wire loads.
 
 ## Pins
@@ -20,10 +20,11 @@ stage (aod_summing) and the test block (aod_test) are schematics with estimated 
 | INP | input | non-inverting input, the video signal |
 | INN | input | inverting input, wired to OUT for unity gain |
 | OUT | output | to the load, high impedance in power-down |
-| TPIN | analog | test pin, carries one fiftieth of the output NMOS current into the chip when TEST is high and the pin is held at mid-supply, isolated when TEST is low |
+| TPIN | analog | test pin, carries one fiftieth of the output NMOS current (one seventeenth of the active part in LP) into the chip when TEST is high and the pin is held at mid-supply, isolated when TEST is low |
 | IBIAS | input | bias current, 10 uA into the chip |
 | PD | input | power-down, active high, static |
 | TEST | input | test mode, active high, static |
+| LP | input | load range, static: low for the off-chip load below, high for an on-chip load of 10 kOhm with 2 to 10 pF |
 | VDD, VSS | supply | core |
 | VDDO, VSSO | supply | output stage alone |
 
@@ -33,6 +34,11 @@ up and VDD at 0 V the output stage conducts through both of its devices from VDD
 
 IBIAS must carry its 10 uA whenever PD is low. Without it, leakage drives the output gates to a rail
 when hot. IBIAS keeps its path to VSS in power-down.
+
+Every figure below is for LP low. With LP high the driver runs at about a third of its current for an
+on-chip load of 10 kOhm in parallel with 2 to 10 pF; the README's results give the LP range's rows at the
+five corners (supply current 91 uA at tt, phase margin 59 deg or more, settling 0.74 us or less). This
+datasheet does not characterize that range yet.
 
 ## Operating conditions
 
@@ -72,33 +78,33 @@ Corner figures from the driver run in build/signoff/driver, a whole `signoff run
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Netlist |
 |---|---|---|---|---|---|---|---|
-| Output swing to VSS | VDD = 1.6 V, input at VSS, above VSS | 10.8 (ss_cold) | 15.5 | 36.0 (fs_hot) | mV | driver run, swing bench | extracted core, other blocks schematic |
-| Output swing to VDD | VDD = 1.6 V, input at VDD, below VDD | 55.9 (ff_cold) | 72.9 | 88.6 (ss_hot) | mV | driver run, swing bench | extracted core, other blocks schematic |
-| THD | 1.0 Vpp about mid-supply, 10 kHz, harmonics 2 to 10 | -82.5 (ff_cold) | -76.5 | -71.1 (ss_hot) | dBc | driver run, thd bench | extracted core, other blocks schematic |
-| Phase margin | worst of five input levels, 0.3 V to VDD - 0.3 V | 58.2 (ff_cold) | 63.4 | 66.9 (ss_hot) | deg | driver run, loop bench | extracted core, other blocks schematic |
-| Unity-gain frequency | lowest of the same five levels | 2.48 (ss_hot) | 3.56 | 5.17 (ff_cold) | MHz | driver run, loop bench | extracted core, other blocks schematic |
-| Loop gain | low frequency, lowest of the same five levels | 66.4 (fs_hot) | 76.0 | 81.1 (ff_cold) | dB | driver run, loop bench | extracted core, other blocks schematic |
-| Settling time, rising | 0.3 V to 1.3 V, to 1 mV (0.1 %) | 0.50 (ff_cold) | 0.59 | 0.69 (ss_hot) | us | driver run, step bench | extracted core, other blocks schematic |
-| Settling time, falling | 1.3 V to 0.3 V, to 1 mV (0.1 %) | 0.51 (ff_cold) | 0.61 | 0.74 (ss_hot) | us | driver run, step bench | extracted core, other blocks schematic |
-| Slew rate | rising step, 20 % to 80 % | 1.55 (ss_hot) | 1.80 | 2.10 (ff_cold) | V/us | driver run, step bench | extracted core, other blocks schematic |
-| Supply current | VDD plus VDDO, idle, input at mid-supply, 1.8 V, 27 C | tt only | 215 | tt only | uA | driver run, idd bench | extracted core, other blocks schematic |
-| Output quiescent current | output NMOS current, idle, input at mid-supply | 59 (ss_cold) | 105 | 129 (ff_cold) | uA | driver run, testmode bench | extracted core, other blocks schematic |
-| Test-pin error | 50 x I(TPIN) against the output NMOS current, TEST high, TPIN at mid-supply | 0.03 (ff_cold) | 0.05 | 0.23 (ss_cold) | % | driver run, testmode bench | extracted core, other blocks schematic |
-| Test-pin screen current | 50 x I(TPIN) at 1.8 V, 27 C, process of each corner | 90.2 (ss_cold) | 104.9 | 122.0 (ff_cold) | uA | driver run, testmode bench | extracted core, other blocks schematic |
-| Test-pin leakage | TEST low, largest of TPIN at VSS, mid-supply and VDD | 0.002 (ss_cold) | 0.004 | 0.049 (ss_hot) | nA | driver run, testmode bench | extracted core, other blocks schematic |
-| Power-down supply current | PD high, VDD plus VDDO, IBIAS's own current apart | 0.000 (ss_cold) | 0.002 | 0.613 (fs_hot) | uA | driver run, idd bench | extracted core, other blocks schematic |
-| Power-down supply current | PD high, 1.8 V, 85 C | tt only | 47.6 | tt only | nA | datasheet-idd run, idd bench | extracted core, other blocks schematic |
+| Output swing to VSS | VDD = 1.6 V, input at VSS, above VSS | 10.8 (ss_cold) | 15.5 | 35.8 (fs_hot) | mV | driver run, swing bench | extracted core, other blocks schematic |
+| Output swing to VDD | VDD = 1.6 V, input at VDD, below VDD | 56.1 (ff_cold) | 73.4 | 89.8 (ss_hot) | mV | driver run, swing bench | extracted core, other blocks schematic |
+| THD | 1.0 Vpp about mid-supply, 10 kHz, harmonics 2 to 10 | -77.5 (ff_cold) | -73.6 | -69.6 (ss_hot) | dBc | driver run, thd bench | extracted core, other blocks schematic |
+| Phase margin | worst of five input levels, 0.3 V to VDD - 0.3 V | 60.3 (ff_cold) | 65.0 | 76.5 (ss_cold) | deg | driver run, loop bench | extracted core, other blocks schematic |
+| Unity-gain frequency | lowest of the same five levels | 2.37 (ss_hot) | 3.34 | 4.82 (ff_cold) | MHz | driver run, loop bench | extracted core, other blocks schematic |
+| Loop gain | low frequency, lowest of the same five levels | 66.0 (fs_hot) | 73.9 | 79.0 (ff_cold) | dB | driver run, loop bench | extracted core, other blocks schematic |
+| Settling time, rising | 0.3 V to 1.3 V, to 1 mV (0.1 %) | 0.52 (ff_cold) | 0.60 | 0.74 (ss_cold) | us | driver run, step bench | extracted core, other blocks schematic |
+| Settling time, falling | 1.3 V to 0.3 V, to 1 mV (0.1 %) | 0.52 (ff_cold) | 0.62 | 0.75 (ss_hot) | us | driver run, step bench | extracted core, other blocks schematic |
+| Slew rate | rising step, 20 % to 80 % | 1.50 (ss_hot) | 1.74 | 2.03 (ff_cold) | V/us | driver run, step bench | extracted core, other blocks schematic |
+| Supply current | VDD plus VDDO, idle, input at mid-supply, 1.8 V, 27 C | tt only | 206 | tt only | uA | driver run, idd bench | extracted core, other blocks schematic |
+| Output quiescent current | output NMOS current, idle, input at mid-supply | 54 (ss_cold) | 96 | 115 (ff_cold) | uA | driver run, testmode bench | extracted core, other blocks schematic |
+| Test-pin error | 50 x I(TPIN) against the output NMOS current, TEST high, TPIN at mid-supply | 0.03 (ff_cold) | 0.04 | 0.21 (ss_cold) | % | driver run, testmode bench | extracted core, other blocks schematic |
+| Test-pin screen current | 50 x I(TPIN) at 1.8 V, 27 C, process of each corner | 82.3 (ss_cold) | 95.5 | 110.9 (ff_cold) | uA | driver run, testmode bench | extracted core, other blocks schematic |
+| Test-pin leakage | TEST low, largest of TPIN at VSS, mid-supply and VDD | 0.002 (ss_cold) | 0.004 | 0.049 (ss_hot) | nA | driver run, tpinleak bench | extracted core, other blocks schematic |
+| Power-down supply current | PD high, VDD plus VDDO, IBIAS's own current apart | 0.000 (ss_cold) | 0.002 | 0.619 (fs_hot) | uA | driver run, idd bench | extracted core, other blocks schematic |
+| Power-down supply current | PD high, 1.8 V, 85 C | tt only | 49.4 | tt only | nA | datasheet-idd run, idd bench | extracted core, other blocks schematic |
 | IBIAS current in power-down | PD high, through the bias input's own diode | tt only | 10.0 | tt only | uA | driver run, idd bench | extracted core, other blocks schematic |
 | Short-circuit output current | OUT through 1 Ohm to either rail, input at the other rail, the larger | 11.5 (ff_cold) | 11.8 | 13.9 (ss_cold) | mA | driver run, short bench | extracted core, other blocks schematic |
-| Start-up time | worst of PD release, supply ramp and IBIAS last, input at 0.5 V | 0.56 (fs_hot) | 0.68 | 1.01 (ss_cold) | us | driver run, startup bench | extracted core, other blocks schematic |
-| Input noise | 10 kHz, from .noise | 22 (ff_cold) | 28 | 36 (fs_hot) | nV/rtHz | driver run, noise bench | extracted core, other blocks schematic |
-| THD, model | 1.0 Vpp about mid-supply, 10 kHz | -78.6 (ff_cold) | -76.7 | -71.3 (fs_hot) | dBc | driver run, model bench | model |
-| THD, transistors of the model bench | 1.0 Vpp about mid-supply, 10 kHz | -82.5 (ff_cold) | -76.5 | -71.1 (ss_hot) | dBc | driver run, model bench | extracted core, other blocks schematic |
-| THD, model against transistors | difference of the two figures above | 0.2 (tt) | 0.2 | 4.4 (ss_cold) | dB | driver run, model bench | model |
-| Efficiency, model | load power over supply power, 1.4 Vpp, 1 kHz | 29.0 (ff_cold) | 33.5 | 43.8 (ss_cold) | % | driver run, model bench | model |
-| Offset, model | systematic | -0.07 (fs_hot) | -0.02 | -0.01 (ff_cold) | mV | driver run, model bench | model |
-| Gain error, model | unity gain | 0.008 (ff_cold) | 0.016 | 0.043 (fs_hot) | % | driver run, model bench | model |
-| Input noise, model | 10 kHz | 22 (ff_cold) | 28 | 36 (fs_hot) | nV/rtHz | driver run, model bench | model |
+| Start-up time | worst of PD release, supply ramp and IBIAS last, input at 0.5 V | 0.57 (fs_hot) | 0.57 | 0.94 (ss_cold) | us | driver run, startup bench | extracted core, other blocks schematic |
+| Input noise | 10 kHz, from .noise | 24 (ff_cold) | 30 | 38 (fs_hot) | nV/rtHz | driver run, noise bench | extracted core, other blocks schematic |
+| THD, model | 1.0 Vpp about mid-supply, 10 kHz | -78.7 (ff_cold) | -76.6 | -71.0 (fs_hot) | dBc | driver run, model bench | model |
+| THD, transistors of the model bench | 1.0 Vpp about mid-supply, 10 kHz | -77.5 (ff_cold) | -73.6 | -69.6 (ss_hot) | dBc | driver run, model bench | extracted core, other blocks schematic |
+| THD, model against transistors | difference of the two figures above | 1.2 (ff_cold) | 3.0 | 3.0 (tt) | dB | driver run, model bench | model |
+| Efficiency, model | load power over supply power, 1.4 Vpp, 1 kHz | 29.3 (ff_cold) | 33.8 | 43.9 (ss_cold) | % | driver run, model bench | model |
+| Offset, model | systematic | -0.10 (fs_hot) | -0.03 | -0.02 (ff_cold) | mV | driver run, model bench | model |
+| Gain error, model | unity gain | 0.011 (ff_cold) | 0.020 | 0.050 (fs_hot) | % | driver run, model bench | model |
+| Input noise, model | 10 kHz | 24 (ff_cold) | 30 | 38 (fs_hot) | nV/rtHz | driver run, model bench | model |
 <!-- end characteristics -->
 
 ## Typical curves

@@ -445,7 +445,10 @@ Fix: in LP two Miller units a side stay, each pair in series with 12.9 kOhm of r
 a transmission gate outside LP). The zero of that resistor with 1.6 pF gives the phase back: 57.4 deg
 at ff_cold with 10 pF, the worst of the five corners (schematic), with 4.3 to 6.5 MHz of crossover and
 0.48 to 0.73 us of settling. 8.5 kOhm read 52.5 deg at ff_cold, 5 kOhm (with three units) 61.6 deg but
-0.97 us of falling settling at ss_hot.
+0.97 us of falling settling at ss_hot. With the resistor, the summing sources and the stacks' source back at a
+third (and a larger LP stack source for the same Iq) read 42.8 deg at ff_cold and 0.86 us at ss_hot, so
+they stay at half: the LP supply current is 91 uA at tt, inside the row's 100 uA but over the plan's
+80 uA.
 
 ## The LP zero resistors extracted under another model's name
 
@@ -526,3 +529,19 @@ hand-over over about 1 V and turns the step into gain error across the signal: s
 ff_cold read -74.8, -75.1 and -76.5 dBc, the worst samples of the other corners improved by 1.3 to
 7.4 dB, and the nominal THD fell by 1 to 5 dB at the corners (tt -76.5 to -73.6 dBc). The phase margin
 (worst 60.3 deg, ff_cold), settling, the staircase and the loop gain stayed met at every corner.
+
+## Ringing supply currents in the start-up bench (lp_startup)
+
+Symptom: the first whole sign-off with the LP range read lp_startup 5.16 us at ss_cold against 0.93 to
+0.98 us at the other corners, and 0.99 us on the schematic; after PD's release MP's current seemed to
+creep from 4.7 to 8.6 uA over 30 us with GP, GN and OUT steady to 0.01 mV.
+
+Cause: the run's own deck with every point written showed the supply currents alternating from one 5 ns
+step to the next, 10.55 and 6.90 uA at 20 us, about a mean of 8.7255 uA that did not move from 15 us on:
+the trapezoidal rule's undamped ringing on the extracted netlist's stiff nodes, which the settling of the
+current (within 10 % of its final value) read as a slow tail. Capacitor currents of microamperes at
+steady voltages in the same run said the same.
+
+Fix: `.options method=gear` in bench/startup.sp. The same run then holds 8.7252 uA within 0.001 uA from
+11.5 us; lp_startup reads 0.90 to 1.10 us (ss_cold) and the startup row 0.57 to 0.94 us, as before.
+
