@@ -52,9 +52,8 @@ simulated as schematics with estimated wire loads and junction areas.
 ## Results
 
 Figures from `bash .ci/run` (`signoff run` on `signoff/driver.toml`, `signoff/core.toml` and
-`signoff/stress.toml`) in a fresh clone, on commit cfe8744; the later commits shorten the test-mode deck
-to 10 us and the lp_switch bench's holds to 20 us (the same figures at the corners run, tt, ss_cold, ss_hot
-and fs_hot) and change text. In the driver's rows aod_classab and aod_output are Magic's extracted
+`signoff/stress.toml`) in a fresh clone, on commit 6bb143b; later commits change only text. In the
+driver's rows aod_classab and aod_output are Magic's extracted
 netlists (capacitance only, parallel fingers merged, see Layout); aod_bias, aod_inpair, aod_summing and
 aod_test are schematics with estimated wire loads. The load, bias and stimulus are the specification's,
 through 1 kOhm with 1 ns edges, LP low. Every limit is the specification's; rows marked as the project's
@@ -104,7 +103,7 @@ row's `at`. lp_switch and lp_switch_test toggle the pin themselves (low, high, l
 | lp_settle_fall (us, 0.1 %, 10 pF) | at most 1.0 | 0.61 | 0.72 | 0.74 | 0.51 | 0.70 | met |
 | lp_switch (us, LP toggled, both directions, two input levels) | at most 10 | 0.24 | 0.26 | 0.30 | 0.20 | 0.29 | met |
 | lp_switch_test (us, the same with TEST high) | at most 10 | 0.20 | 0.24 | 0.24 | 0.13 | 0.24 | met |
-| lp_startup (us, worst of three events) | at most 10 | 0.96 | 5.16 | 0.93 | 0.98 | 0.93 | met |
+| lp_startup (us, worst of three events) | at most 10 | 0.97 | 1.10 | 0.93 | 0.97 | 0.90 | met |
 | lp_test_mode (%, 17 x I(TPIN) against the active MN) | at most 15 | 0.05 | 0.21 | 0.09 | 0.03 | 0.13 | met |
 | lp_tpin_screen (uA, 17 x I(TPIN) at 1.8 V, 27 C) | 17 to 70 | 33.3 | 28.2 |  | 39.3 | 38.1 | met |
 | lp_pd_current (uA, PD high in LP) | at most 1 | 0.003 | 0.000 | 0.008 | 0.001 | 0.647 | met |
@@ -200,9 +199,11 @@ testmode bench takes the replica's ratio the same way (1:50, or 1:17 in LP). The
 LP low, high and low with PD low, in three copies of the driver (input at mid-supply, at 0.5 V, and at
 mid-supply with TEST high), and times each edge until the output stays within 1 mV of its hold's final
 value.
-`bash .ci/run` took 28.3 minutes of wall time on 8 cores in that run (the driver's rows 23.1 minutes);
-the THD bench measures two periods after one to settle (the same figures to the printed digit as four)
-and the test pin's leakage has a deck of its own, to keep it within 30 minutes.
+`bash .ci/run` took 18.9 minutes of wall time on 8 cores in that run (the driver's rows 15.1 minutes).
+To keep it within 30 minutes with the LP rows, the THD bench measures two periods after one to settle (the
+same figures to the printed digit as four), the test pin's leakage has a deck of its own and the
+test-mode deck runs 10 us (the same figures as with 20 us at tt, ss_cold and fs_hot); an earlier run of
+the LP rows with the longer decks took 28.3 minutes, with other simulations sharing the machine.
 
 `make crossed` runs every bench once, outside CI, at the 37 crossings of the specification's ranges that
 the lock leaves out (`bench/crossed.toml`: process, 1.6 or 1.98 V, -40 or 85 C, passives low or high). On
