@@ -12,7 +12,8 @@ xlpn LPB LP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * reference diode, always on so that IBIAS keeps its path in power-down
 xmref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * lp: two more units of the diode take two thirds of IBIAS, so every line copied from vbn falls to a
-* third. their switches sit in the drains, where their drop leaves the units' vgs alone
+* third, less vbp's and vbpt's, whose half-units below bring them back to a half. the switches sit in
+* the drains, where their drop leaves the units' vgs alone
 xmref2 RS2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmref3 RS3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrsw2 IBIAS LP RS2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -25,6 +26,8 @@ xoffn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 
 * vbp: 10 uA into a pmos diode at the summing sources' density
 xsnkp VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lp: a half-unit switched in, so vbp (the summing sources, the stacks' source) falls to a half: at a
+* third the summing stage's poles left 43 deg of phase margin at ff_cold in lp
 xsnkp2 SP2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xspsw VBP LP SP2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiop VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=128.6 ps=128.6
@@ -33,6 +36,8 @@ xoffp VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * vbpt: the input tail runs at low vdsat, so it has its own diode
 * wide diode at 0.25 uA/um keeps the tail near weak inversion
 xsnkt VBPT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lp: a half-unit switched in, so the input tail falls to a half: its slew with the lp miller units
+* keeps the lp settling within 0.8 us at ss_hot
 xsnkt2 ST2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstsw VBPT LP ST2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiot VBPT VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6

@@ -46,8 +46,9 @@ xmsn4 VABN VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 s
 * near the models' reference surroundings (sa = sb = 3 um) that the undrawn diode's schematic has
 xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.3 l=2 mult=2 m=2 sa=2.9 sb=5.35 sd=0.45 ad=3.86 as=3.86 pd=27.18 ps=27.18
 
-* lp: the bias falls to a third but the stacks' current only to about a half, since the output stage
-* keeps a third of its fingers and iq should fall to a third with it (the stacks' own ratio). the
+* lp: vbp falls to a half, and this copy, switched in beside msc, brings the stacks' current to about
+* two thirds: the output stage keeps a third of its fingers and iq should fall to about a third with
+* it (the stacks' own ratio; 33 uA at tt, 18 to 42 uA over the corners). the
 * switch sits in the drain, off outside lp, where the source's drain rises to vdd and carries nothing.
 * one finger on a diffusion of its own, both strips carried on to 3 um: the models' reference surroundings
 xmsc2 SC2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 mult=1 m=1 sa=3 sb=3 sd=0.45 ad=2.32 as=2.32 pd=16.58 ps=16.58

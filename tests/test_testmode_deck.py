@@ -36,20 +36,14 @@ def run_bench(tmp_path, ngspice, lp, imn="100u", irep="2u", imn_lp="34u", irep_l
     return figures(ngspice(bench / "testmode.sp").stdout)
 
 
-def test_ratio_is_50_outside_lp(tmp_path, ngspice):
-    found = run_bench(tmp_path, ngspice, lp=0)
-    assert found["replica_ratio"] == 50
-    assert found["iq_ua"] == pytest.approx(100, rel=1e-3)
-    assert found["tpin_iq_ua"] == pytest.approx(100, rel=1e-3)
-    assert found["err_pct"] == pytest.approx(0, abs=0.1)
-
-
-def test_ratio_is_17_in_lp(tmp_path, ngspice):
-    # 2 uA at the test pin against 34 uA in the active output nmos: 1:17, no error
-    found = run_bench(tmp_path, ngspice, lp=1)
-    assert found["replica_ratio"] == 17
-    assert found["iq_ua"] == pytest.approx(34, rel=1e-3)
-    assert found["tpin_iq_ua"] == pytest.approx(34, rel=1e-3)
+# outside lp 2 uA at the test pin against 100 uA in the output nmos, 1:50; in lp 2 uA against 34 uA in
+# the active output nmos, 1:17; no error in either
+@pytest.mark.parametrize("lp, ratio, iq_ua", [(0, 50, 100), (1, 17, 34)])
+def test_ratio_follows_the_lp_pin(tmp_path, ngspice, lp, ratio, iq_ua):
+    found = run_bench(tmp_path, ngspice, lp=lp)
+    assert found["replica_ratio"] == ratio
+    assert found["iq_ua"] == pytest.approx(iq_ua, rel=1e-3)
+    assert found["tpin_iq_ua"] == pytest.approx(iq_ua, rel=1e-3)
     assert found["err_pct"] == pytest.approx(0, abs=0.1)
 
 
