@@ -116,10 +116,12 @@ MIMS = {
     "aod_classab": {},
 }
 
-# res_high_po: (bottom end, top end, w, l um), drawn straight and upright over the mims; l is the
-# length of its poly under the resistor marker, which Magic extracts as the device's l
+# res_high_po: (end a, end b, w, l of one segment, segments in series), l being the length of its
+# poly under the resistor marker, which Magic extracts as the device's l. A resistor that a ROWS
+# entry names is drawn there as unit segments among dummies; the others (one segment each) upright
+# over the mims
 RESISTORS = {
-    "aod_output": {"rzp": ("ZP", "OUT", 0.35, 12), "rzn": ("ZN", "OUT", 0.35, 12)},
+    "aod_output": {"rzp": ("ZP", "OUT", 0.35, 12, 1), "rzn": ("ZN", "OUT", 0.35, 12, 1)},
     "aod_classab": {},
 }
 
@@ -322,6 +324,87 @@ def resistor(c, x0, y0, w, l):
     return (y0, y0 + head), (y1 - head, y1)
 
 
+RES_GAP = 0.7  # between the segments of a row: their rpm boxes overlap, their heads keep 0.7 um
+
+
+def resistor_row(c, y0, cell, tokens, dummies):
+    """Unit segments of the cell's resistors side by side, upright, from y0; as finger_row returns.
+
+    "name:k" takes k of the resistor's segments, "name" the rest. Segments alternate in direction,
+    so a chain laid out in order meets its next segment at the same end, where a met1 bridge joins
+    them; every other end reaches its net's track, above the row for top ends and below it for
+    bottom ends. A dummy segment at each end of the row, both heads on the cell's ground, gives the
+    outermost segments the neighbours of the inner ones.
+    """
+    ground, segs, left, joints = ground_net(cell), [], {}, set()
+    for token in tokens:
+        name, _, count = token.partition(":")
+        a, b, w, l, n = RESISTORS[cell][name]
+        left.setdefault(name, n)
+        k = int(count) if count else left[name]
+        if k < 1 or k > left[name]:
+            raise ValueError(f"{cell}: {token} asks for {k} of the {left[name]} segments of {name} left")
+        for i in range(n - left[name], n - left[name] + k):
+            nets = [a] + [f"{name.upper()}_{j}" for j in range(1, n)] + [b]
+            joints |= set(nets[1:-1])
+            segs.append((name, w, l, nets[i], nets[i + 1]))
+        left[name] -= k
+    unplaced = {name: k for name, k in left.items() if k}
+    if unplaced:
+        raise ValueError(f"{cell}: a resistor lies in one row; segments left out: {unplaced}")
+    if len({(w, l) for _, w, l, _, _ in segs}) != 1:
+        raise ValueError(f"{cell}: one row holds segments of one size, not {tokens}")
+    _, w, l, _, _ = segs[0]
+    segs = [("dummy", w, l, ground, ground)] * dummies + segs + [("dummy", w, l, ground, ground)] * dummies
+    ends, x = [], 0.0
+    for k, (name, w, l, a, b) in enumerate(segs):
+        bottom, top = (a, b) if k % 2 == 0 else (b, a)
+        heads = resistor(c, x, y0, w, l)
+        ends.append((x, heads, bottom, top))
+        x += w + RES_GAP
+    x1 = x - RES_GAP
+    h = ends[0][1][1][1] - y0
+    # bridges, and the ends that reach a track: all but a joint inside one resistor that its bridge
+    # alone carries
+    count, loose = {}, []
+    for _, _, bottom, top in ends:
+        for net in (bottom, top):
+            count[net] = count.get(net, 0) + 1
+    for k, (x0, heads, bottom, top) in enumerate(ends):
+        for side, net, (h0, h1) in ((0, bottom, heads[0]), (1, top, heads[1])):
+            bridged = k > 0 and ends[k - 1][2 + side] == net
+            if k + 1 < len(ends) and ends[k + 1][2 + side] == net:
+                c.box("met1", x0, h0 + 0.03, ends[k + 1][0] + w, h1 - 0.03)
+            if not bridged and not (net in joints and count[net] == 2 and k + 1 < len(ends)
+                                    and ends[k + 1][2 + side] == net):
+                loose.append((x0, side, net, h0, h1))
+    ring = (-1.2, y0 - 1.24, x1 + 1.2, y0 + h + 1.24)
+    above = list(dict.fromkeys([n for _, side, n, _, _ in loose if side == 1] + [ground]))
+    below = list(dict.fromkeys(n for _, side, n, _, _ in loose if side == 0))
+    tracks, y = {}, ring[3] + 0.5
+    for net in above:
+        tw = TRACK.get(net, 0.4)
+        tracks.setdefault(net, []).append((y, y + tw))
+        y += tw + 0.4
+    top = y - 0.4
+    y = ring[1] - 0.5
+    for net in below:
+        tw = TRACK.get(net, 0.4)
+        tracks.setdefault(net, []).append((y - tw, y))
+        y -= tw + 0.4
+    bottom = y + 0.4
+    for x0, side, net, h0, h1 in loose:
+        t0, t1 = tracks[net][0] if side == 1 else tracks[net][-1]
+        c.box("met1", x0, min(h0 + 0.03, t0), x0 + w, max(h1 - 0.03, t1))
+        c.cuts("via", x0, t0 + 0.085, x0 + w, t1 - 0.085, 0.15, 0.17)
+    return x1, bottom, top, tracks, ring
+
+
+def ground_net(cell):
+    """The cell's one ground, the last of its ports: every tap and resistor body of the cell is on it."""
+    return PORTS[cell].split()[-1]
+
+
 def mim_unit(c, x0, y0, side):
     # capm with its top contacts; the caller draws the plates
     if side > 30:
@@ -337,7 +420,20 @@ def draw(name, extents=None):
     left = {dev: spec[3] for dev, spec in DEVICES[name].items()}
     # tracks: net -> [(y0, y1, x end of its met2 or None)]
     tracks, y = {}, 0.0
+    in_rows = set()
     for dummies, tokens, *extend in ROWS[name]:
+        if tokens[0].partition(":")[0] in RESISTORS[name]:
+            _, bottom, _, _, _ = resistor_row(Cell(db.Layout(), "probe"), 0.0, name, tokens, dummies)
+            x1, bottom, top, row_tracks, ring = resistor_row(c, y - bottom, name, tokens, dummies)
+            in_rows |= {t.partition(":")[0] for t in tokens}
+            guard_ring(c, *ring, False, bottom, top)
+            for net, ts in row_tracks.items():
+                tracks.setdefault(net, []).extend((t0, t1, x1 + 0.3) for t0, t1 in ts)
+                if net == ground_net(name):
+                    for t0, t1 in ts:
+                        c.cuts("via", ring[0] + 0.03, t0 + 0.085, ring[0] + 0.38, t1 - 0.085, 0.15, 0.17)
+            y = top + 1.5
+            continue
         extend = extend[0] if extend else SD
         rf, body = fingers(name, tokens, left)
         kind = rf[0][1]
@@ -387,7 +483,11 @@ def draw(name, extents=None):
     # resistors: upright, one above the other over the mims, 2 um clear of the last unit (capm.11). a
     # met4 strap from each head to its net's spine, over the spines between, as the mims' plates have
     rx = cx0 if MIMS[name] else cx1 - 2.0
-    for bottom_net, top_net, w, l in RESISTORS[name].values():
+    for res, (bottom_net, top_net, w, l, segments) in RESISTORS[name].items():
+        if res in in_rows:
+            continue
+        if segments != 1:
+            raise ValueError(f"{name}: {res} of {segments} segments belongs in a row")
         heads = resistor(c, rx, my - 3.0, w, l)
         for net, (h0, h1) in zip((bottom_net, top_net), heads):
             # met1 to met2 at the head's lower end, met2 to met3 at its upper end, met3 to met4 beside it
@@ -401,6 +501,8 @@ def draw(name, extents=None):
             c.cuts("via3", s0 + 0.1, h1 - 0.9, s1 - 0.1, h1 - 0.1, 0.2, 0.2)
             tracks[net].append((h1 - 0.95, h1 - 0.05, None))
         my += 2 * 2.08 + l + 2.0
+    # every port's spine runs down to the cell's lower edge, where the level above meets it
+    edge = c.cell.dbbox().bottom
     for net, (s0, s1) in spine_x.items():
         ts = tracks[net]
         lo, hi = min(t[0] for t in ts), max(t[1] for t in ts)
@@ -408,9 +510,11 @@ def draw(name, extents=None):
             if xend is not None:
                 c.box("met2", s0, t0, xend, t1)
                 c.cuts("via2", s0 + 0.085, t0 + 0.085, s1 - 0.085, t1 - 0.085, 0.2, 0.2)
-        c.box("met3", s0, lo, s1, hi)
         if net not in PORTS[name].split():
+            c.box("met3", s0, lo, s1, hi)
             continue
+        lo = edge
+        c.box("met3", s0, lo, s1, hi)
         c.box("met3_pin", s0, lo, s1, hi)
         c.cell.shapes(layout.layer(*L["met3_label"])).insert(db.DText(net, (s0 + s1) / 2, (lo + hi) / 2))
     return layout
@@ -465,8 +569,11 @@ if __name__ == "__main__":
     if sys.argv[1:] == ["--diffusion"]:
         report()
         sys.exit(0)
+    if sys.argv[1:] == ["--cells"]:
+        print(" ".join(ROWS))
+        sys.exit(0)
     if sys.argv[1:]:
-        sys.exit("usage: draw_core.py [--diffusion]")
+        sys.exit("usage: draw_core.py [--diffusion | --cells]")
     out = pathlib.Path(__file__).resolve().parent.parent / "build" / "layout"
     out.mkdir(parents=True, exist_ok=True)
     for cell in ROWS:

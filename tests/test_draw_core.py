@@ -40,3 +40,40 @@ def test_a_resistor_of_another_width_fails():
     cell = draw_core.Cell(db.Layout(), "r")
     with pytest.raises(ValueError, match="w 0.35 only"):
         draw_core.resistor(cell, 0.0, 0.0, 0.69, 12)
+
+
+@pytest.fixture
+def rcell(monkeypatch):
+    """A cell of resistors alone: ra and rb a chain through m, rc and rd a pair to the ground."""
+    monkeypatch.setitem(draw_core.RESISTORS, "rcell", {
+        "ra": ("A", "M", 0.35, 15, 3), "rb": ("M", "B", 0.35, 15, 2),
+        "rc": ("C", "VSS", 0.35, 15, 2), "rd": ("D", "VSS", 0.35, 15, 2)})
+    monkeypatch.setitem(draw_core.PORTS, "rcell", "A B C D VSS")
+    return draw_core.Cell(db.Layout(), "rcell")
+
+
+def test_a_chain_in_order_bridges_its_own_joints_and_tracks_its_nets(rcell):
+    _, _, _, tracks, _ = draw_core.resistor_row(rcell, 0.0, "rcell", ["ra", "rb"], 1)
+    # ra's two joints and rb's one are bridged alone; m, a named net, keeps a track for the level above
+    assert sorted(tracks) == ["A", "B", "M", "VSS"]
+    assert boxes(rcell.layout, "polyres") == [(0.35, 15.0)] * 7
+
+
+def test_a_pair_laid_a_b_b_a_takes_a_track_for_the_split_joint(rcell):
+    _, _, _, tracks, _ = draw_core.resistor_row(rcell, 0.0, "rcell", ["rc:1", "rd:2", "rc:1"], 2)
+    assert "RC_1" in tracks and "RD_1" not in tracks
+    # the dummies' heads and both resistors' ground ends, above and below the row
+    assert len(tracks["VSS"]) == 2
+
+
+def test_a_resistor_left_half_drawn_or_overdrawn_fails(rcell):
+    with pytest.raises(ValueError, match="segments left out"):
+        draw_core.resistor_row(rcell, 0.0, "rcell", ["ra:2"], 1)
+    with pytest.raises(ValueError, match="asks for 3"):
+        draw_core.resistor_row(rcell, 0.0, "rcell", ["rb:3"], 1)
+
+
+def test_a_row_of_two_sizes_fails(rcell, monkeypatch):
+    monkeypatch.setitem(draw_core.RESISTORS["rcell"], "rb", ("M", "B", 0.35, 10, 2))
+    with pytest.raises(ValueError, match="one size"):
+        draw_core.resistor_row(rcell, 0.0, "rcell", ["ra", "rb"], 1)

@@ -1,7 +1,7 @@
 """The drawn cells' schematics carry each finger's drawn diffusion extents.
 
 Magic's extraction writes no sa, sb or sd, so signoff/stress.toml simulates the schematics of
-aod_output and aod_classab with the extents that layout/draw_core.py draws. These tests hold the two
+every drawn cell with the extents that layout/draw_core.py draws. These tests hold the two
 equal, finger by finger, and hold every matched finger's mean stress to what it copies.
 """
 import re
@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import draw_core  # noqa: E402
 from measure.probes import wired  # noqa: E402
 
-CELLS = ["aod_output", "aod_classab"]
+CELLS = list(draw_core.ROWS)
 MODELS = {
     "sky130_fd_pr__nfet_01v8_lvt": "nfet_lvt",
     "sky130_fd_pr__pfet_01v8_lvt": "pfet_lvt",
