@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: sim test signoff staircase layout merged layout-png sweeps crossed datasheet clean
+.PHONY: sim test signoff staircase layout merged views layout-png sweeps crossed datasheet clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -23,22 +23,30 @@ test: $(VENV)/installed
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, whole, as CI runs it
-signoff: $(VENV)/installed merged
+signoff: $(VENV)/installed merged views
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# the drawn core: aod_output and aod_classab, Magic's extraction of each, and that netlist with its
-# parallel fingers merged, which the driver's rows simulate
+# the drawn leaves, Magic's extraction of each, and that netlist with its parallel fingers merged,
+# which the driver's rows simulate; the top cell likewise, for its own configuration
 DRAWN := aod_output aod_classab
+TOP := ale_output_driver
 
 layout: $(VENV)/installed
 	$(PYTHON_EXE) layout/draw_core.py
+	$(PYTHON_EXE) layout/draw_top.py
 
 merged: layout
 	signoff extract signoff/core.toml $(DRAWN)
-	@for cell in $(DRAWN); do python3 layout/merge_parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
+	signoff extract signoff/top.toml $(TOP)
+	@for cell in $(DRAWN) $(TOP); do python3 layout/merge_parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
+
+# the integrator's views in build/views: LEF (Magic), Verilog stub, xschem symbol; views/ holds the
+# committed copies, which the top's configuration compares with these
+views: layout
+	python3 layout/views.py
 
 # doc/core_layout.png, both cells side by side
 layout-png: layout

@@ -1,0 +1,117 @@
+"""The integrator's views of ale_output_driver, in build/views/: Magic's LEF abstract of the drawn top
+cell, a Verilog stub with power pins and an xschem symbol, every pin in the top netlist's order.
+
+views/ holds the committed copies; the sign-off's [[rebuilt]] entries hold them equal to these.
+"""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TOP = "ale_output_driver"
+BUILT = ROOT / "build" / "views"
+MADE_BY = "make views (layout/views.py)"
+
+# pin: (direction, use)
+PINS = {
+    "INP": ("input", "signal"),
+    "INN": ("input", "signal"),
+    "OUT": ("output", "signal"),
+    "TPIN": ("inout", "signal"),
+    "IBIAS": ("input", "signal"),
+    "PD": ("input", "signal"),
+    "TEST": ("input", "signal"),
+    "LP": ("input", "signal"),
+    "VDD": ("inout", "power"),
+    "VSS": ("inout", "ground"),
+    "VDDO": ("inout", "power"),
+    "VSSO": ("inout", "ground"),
+}
+
+
+def ports():
+    """The top subcircuit's ports, in order; each must have a row in PINS."""
+    text = (ROOT / "spice" / f"{TOP}.spice").read_text()
+    match = re.search(rf"(?im)^\.subckt\s+{TOP}\s+([^\n]*)", text)
+    if not match:
+        raise ValueError(f"spice/{TOP}.spice has no subcircuit {TOP}")
+    names = match.group(1).split()
+    if sorted(names) != sorted(PINS):
+        raise ValueError(f"the top's ports {names} are not the pins {list(PINS)}")
+    return names
+
+
+def verilog(names):
+    lines = [f"// {TOP}: the analog driver's interface, with no behaviour; written by {MADE_BY}",
+             f"module {TOP} ("]
+    for k, name in enumerate(names):
+        direction, use = PINS[name]
+        lines.append(f"    {direction:6} wire {name}{',' if k + 1 < len(names) else ''}"
+                     + (f"  // {use}" if use != "signal" else ""))
+    lines += [");", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def symbol(names):
+    """Inputs on the left, the rest on the right, 20 units apart, in the netlist's pin order."""
+    left = [n for n in names if PINS[n][0] == "input"]
+    right = [n for n in names if PINS[n][0] != "input"]
+    height = 20 * max(len(left), len(right)) + 20
+    lines = ["v {xschem version=3.4.7 file_version=1.2}",
+             f"K {{type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n"
+             f"comment=\"written by {MADE_BY}\"\n}}",
+             f"L 4 -100 -10 100 -10 {{}}", f"L 4 -100 {height - 10} 100 {height - 10} {{}}",
+             f"L 4 -100 -10 -100 {height - 10} {{}}", f"L 4 100 -10 100 {height - 10} {{}}",
+             f"T {{@symname}} -60 {height / 2 - 10:g} 0 0 0.3 0.3 {{}}",
+             "T {@name} 100 -30 0 0 0.2 0.2 {}"]
+    place = {n: (-120, 20 * k + 10, "in" if PINS[n][0] == "input" else "inout") for k, n in enumerate(left)}
+    place |= {n: (120, 20 * k + 10, "out" if PINS[n][0] == "output" else "inout") for k, n in enumerate(right)}
+    for name in names:
+        x, y, direction = place[name]
+        inner = -100 if x < 0 else 100
+        lines.append(f"L 7 {x} {y} {inner} {y} {{}}")
+        lines.append(f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} {{name={name} dir={direction}}}")
+        if x < 0:
+            lines.append(f"T {{{name}}} -95 {y - 6} 0 0 0.2 0.2 {{}}")
+        else:
+            lines.append(f"T {{{name}}} 95 {y - 6} 0 1 0.2 0.2 {{}}")
+    return "\n".join(lines) + "\n"
+
+
+def lef(names):
+    """Magic's abstract of build/layout/TOP.gds, each pin with its direction and use."""
+    gds = ROOT / "build" / "layout" / f"{TOP}.gds"
+    if not gds.exists():
+        raise FileNotFoundError(f"{gds.relative_to(ROOT)}: make layout first")
+    rc = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    with tempfile.TemporaryDirectory() as work:
+        out = pathlib.Path(work) / f"{TOP}.lef"
+        script = [f"gds read {gds}", f"load {TOP}", "select top cell"]
+        for name in names:
+            direction, use = PINS[name]
+            script += [f"findlabel {name}", "select area label", f"port class {direction}", f"port use {use}"]
+        script += [f"lef write {out} -hide", "quit -noprompt"]
+        tcl = pathlib.Path(work) / "lef.tcl"
+        tcl.write_text("\n".join(script) + "\n")
+        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)],
+                             cwd=work, capture_output=True, text=True, timeout=600)
+        if run.returncode != 0 or not out.exists():
+            raise RuntimeError(f"magic wrote no LEF:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+        text = out.read_text()
+    pins = re.findall(r"(?m)^\s*PIN (\S+)", text)
+    if sorted(pins) != sorted(names):
+        raise ValueError(f"the LEF's pins {pins} are not the top's ports {names}")
+    return f"# {TOP}: abstract of the drawn top cell, written by Magic through {MADE_BY}\n" + text
+
+
+if __name__ == "__main__":
+    if sys.argv[1:]:
+        sys.exit("usage: views.py")
+    names = ports()
+    BUILT.mkdir(parents=True, exist_ok=True)
+    (BUILT / f"{TOP}.v").write_text(verilog(names))
+    (BUILT / f"{TOP}.sym").write_text(symbol(names))
+    (BUILT / f"{TOP}.lef").write_text(lef(names))
