@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: sim test signoff staircase layout merged views layout-png sweeps crossed datasheet clean
+.PHONY: sim test signoff staircase layout merged top merged-top views layout-png sweeps crossed datasheet clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -23,7 +23,7 @@ test: $(VENV)/installed
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, whole, as CI runs it
-signoff: $(VENV)/installed merged views
+signoff: $(VENV)/installed merged merged-top views
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -36,16 +36,21 @@ TOP := ale_output_driver
 
 layout: $(VENV)/installed
 	$(PYTHON_EXE) layout/draw_core.py
-	$(PYTHON_EXE) layout/draw_top.py
 
 merged: layout
 	signoff extract signoff/core.toml $(DRAWN)
+	@for cell in $(DRAWN); do python3 layout/merge_parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
+
+top: layout
+	$(PYTHON_EXE) layout/draw_top.py
+
+merged-top: top
 	signoff extract signoff/top.toml $(TOP)
-	@for cell in $(DRAWN) $(TOP); do python3 layout/merge_parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
+	python3 layout/merge_parallel.py build/extracted/$(TOP).spice build/merged/$(TOP).spice
 
 # the integrator's views in build/views: LEF (Magic), Verilog stub, xschem symbol; views/ holds the
 # committed copies, which the top's configuration compares with these
-views: layout
+views: top
 	python3 layout/views.py
 
 # doc/core_layout.png, both cells side by side
