@@ -57,6 +57,19 @@ DEVICES = {
         "swn": ("nfet_lvt", 4, 0.35, 1, "DP", "PDB", "GN", "VSS"),
         "swp": ("pfet", 4, 0.15, 1, "GN", "PD", "DP", "GP"),
     },
+    "aod_inpair": {
+        # the pairs in fingers about a shared drain, cross-coupled over two rows each
+        "mnp": ("nfet_lvt", 7.5, 0.5, 16, "DNP", "INP", "TN", "VSS"),
+        "mnm": ("nfet_lvt", 7.5, 0.5, 16, "DNM", "INN", "TN", "VSS"),
+        "mpp": ("pfet_lvt", 10, 0.35, 48, "DPP", "INP", "TP", "TP"),
+        "mpm": ("pfet_lvt", 10, 0.35, 48, "DPM", "INN", "TP", "TP"),
+        # the tail switch, in the pmos pair's finger, copies the pair's vsg
+        "msw": ("pfet_lvt", 10, 0.35, 16, "SWD", "VREF", "SWS", "TP"),
+        "mpt": ("pfet", 20, 1, 4, "TP", "VBPT", "VDD", "VDD"),
+        "mnd": ("nfet", 10, 1, 8, "SWD", "SWD", "VSS", "VSS"),
+        "mnt": ("nfet", 10, 1, 8, "TN", "SWD", "VSS", "VSS"),
+        "mrs": ("nfet", 2, 0.15, 1, "RRS", "PDB", "VSS", "VSS"),
+    },
 }
 
 # rows from the bottom: (shorted dummies at each end, fingers in order[, width of the two outermost
@@ -86,6 +99,20 @@ ROWS = {
         (2, ["map1", "map2", "map3", "map4"]),
         (0, ["swp"]),
     ],
+    # aod_inpair: each pair in pairs of fingers about a drain, a b b a over b a a b, so that a device's
+    # fingers take every position of the diffusion once between its two rows; the nmos pair's and the
+    # switch's dummies carry their source net on, so their diffusion runs past them. the tail mirror
+    # in one row, a b b a b a a b: each finger's mirror image about the middle is the other device's
+    "aod_inpair": [
+        (0, ["mrs"]),
+        (2, ["mnd:2", "mnt:2", "mnt:2", "mnd:2", "mnt:2", "mnd:2", "mnd:2", "mnt:2"]),
+        (2, ["mnp:2", "mnm:2", "mnm:2", "mnp:2"] * 2, 0.45, True),
+        (2, ["mnm:2", "mnp:2", "mnp:2", "mnm:2"] * 2, 0.45, True),
+        (2, ["mpp:2", "mpm:2", "mpm:2", "mpp:2"] * 6),
+        (2, ["mpm:2", "mpp:2", "mpp:2", "mpm:2"] * 6),
+        (2, ["msw"], 5.75, True),
+        (1, ["mpt"]),
+    ],
 }
 
 # copies and what they copy: (cell, devices) against (cell, devices), or against the models' reference
@@ -103,10 +130,17 @@ MATCHED = [
     (("aod_output", ["mnr"]), ("aod_output", ["mn"])),
     (("aod_classab", ["msn"]), ("aod_output", ["mn"])),
     (("aod_classab", ["msp1"]), ("aod_output", ["mp"])),
+    # the input stage: each pair's halves, the tail switch against the pmos pair whose vsg it copies,
+    # and the tail mirror's halves
+    (("aod_inpair", ["mnp"]), ("aod_inpair", ["mnm"])),
+    (("aod_inpair", ["mpp"]), ("aod_inpair", ["mpm"])),
+    (("aod_inpair", ["msw"]), ("aod_inpair", ["mpp", "mpm"])),
+    (("aod_inpair", ["mnd"]), ("aod_inpair", ["mnt"])),
 ]
 # msc, the nmos stack's source, against the bias diode it copies; two fingers with a dummy each side
 # come nearest (0.41 against 0.50 per um), about 3 % of its current
-MATCHED_REFERENCE = [(("aod_classab", ["msc"]), 0.1), (("aod_classab", ["msc2"]), 0.1)]
+MATCHED_REFERENCE = [(("aod_classab", ["msc"]), 0.1), (("aod_classab", ["msc2"]), 0.1),
+                     (("aod_inpair", ["mpt"]), 0.1)]
 STRESS_TOLERANCE = 0.04  # 1/um: about 0.5 % of drain current in weak inversion
 
 # mim: (top, bottom, side um, units), units of at most 30 um a side
@@ -114,6 +148,7 @@ MIMS = {
     "aod_output": {"ccp": ("GP", "ZP", 20, 2), "ccn": ("GN", "ZN", 20, 2),
                    "ccps": ("GP", "KP", 20, 2), "ccns": ("GN", "KN", 20, 2)},
     "aod_classab": {},
+    "aod_inpair": {},
 }
 
 # res_high_po: (bottom end, top end, w, l um), drawn straight and upright over the mims; l is the
@@ -121,11 +156,13 @@ MIMS = {
 RESISTORS = {
     "aod_output": {"rzp": ("ZP", "OUT", 0.35, 12), "rzn": ("ZN", "OUT", 0.35, 12)},
     "aod_classab": {},
+    "aod_inpair": {},
 }
 
 PORTS = {
     "aod_output": "GP GN OUT NREP PD PDB LP LPB VLIM VDDO VSSO",
     "aod_classab": "GP GN VABP VABN PD PDB LPB VBP VDD VSS",
+    "aod_inpair": "INP INN DNP DNM DPP DPM PDB VBPT VDD VSS",
 }
 
 # wide tracks and spines for the short-circuit limit of 20 mA: the kit's tech LEF allows 2.8 mA/um
@@ -192,14 +229,8 @@ def fingers(cell, tokens, left):
     return out, bodies.pop()
 
 
-def finger_row(c, y0, row_fingers, body, dummies, extents=None, extend=SD):
-    # islands of shared diffusion, a break where the next finger shares no strip; extents, when
-    # given, gets each finger's (device, sa, sb), the distances from its gate to its diffusion's ends.
-    # extend is the width of the row's two outermost strips, the body's diffusion beyond its dummies
-    kind = row_fingers[0][1]
-    first, last = row_fingers[0], row_fingers[-1]
-    row_fingers = [("dummy", kind, first[2], first[3], body, body, body)] * dummies + row_fingers + \
-                  [("dummy", kind, last[2], last[3], body, body, body)] * dummies
+def islands_of(row_fingers):
+    # islands of shared diffusion, a break where the next finger shares no strip
     islands = []
     for name, k, w, l, d, g, s in row_fingers:
         isl = islands[-1] if islands else None
@@ -212,6 +243,23 @@ def finger_row(c, y0, row_fingers, body, dummies, extents=None, extend=SD):
         isl["gates"].append(g)
         isl["names"].append(name)
         isl["strips"].append(nxt)
+    return islands
+
+
+def finger_row(c, y0, row_fingers, body, dummies, extents=None, extend=SD, carry=False):
+    # extents, when given, gets each finger's (device, sa, sb), the distances from its gate to its
+    # diffusion's ends. extend is the width of the row's two outermost strips, the body's diffusion
+    # beyond its dummies. carry: the dummies take the net of the row's end strips on all three
+    # terminals (shorted dummies), so the diffusion runs on where the end strips are not the body
+    kind = row_fingers[0][1]
+    first, last = row_fingers[0], row_fingers[-1]
+    ends = (body, body)
+    if carry:
+        inner = islands_of(row_fingers)
+        ends = (inner[0]["strips"][0], inner[-1]["strips"][-1])
+    row_fingers = [("dummy", kind, first[2], first[3], ends[0], ends[0], ends[0])] * dummies + row_fingers + \
+                  [("dummy", kind, last[2], last[3], ends[1], ends[1], ends[1])] * dummies
+    islands = islands_of(row_fingers)
     # place
     x, strips, gates, wmax = 0.0, [], [], max(i["w"] for i in islands)
     for n, isl in enumerate(islands):
@@ -337,14 +385,15 @@ def draw(name, extents=None):
     left = {dev: spec[3] for dev, spec in DEVICES[name].items()}
     # tracks: net -> [(y0, y1, x end of its met2 or None)]
     tracks, y = {}, 0.0
-    for dummies, tokens, *extend in ROWS[name]:
-        extend = extend[0] if extend else SD
+    for dummies, tokens, *options in ROWS[name]:
+        extend = options[0] if options else SD
+        carry = options[1] if len(options) > 1 else False
         rf, body = fingers(name, tokens, left)
         kind = rf[0][1]
         # lay out once to learn the depth under the diffusion
-        _, bottom, _, _, _ = finger_row(Cell(db.Layout(), "probe"), 0.0, rf, body, dummies, None, extend)
+        _, bottom, _, _, _ = finger_row(Cell(db.Layout(), "probe"), 0.0, rf, body, dummies, None, extend, carry)
         row_y = y - bottom
-        x1, bottom, top, row_tracks, ring = finger_row(c, row_y, rf, body, dummies, extents, extend)
+        x1, bottom, top, row_tracks, ring = finger_row(c, row_y, rf, body, dummies, extents, extend, carry)
         guard_ring(c, *ring, kind.startswith("p"), bottom, top)
         for net, ts in row_tracks.items():
             tracks.setdefault(net, []).extend((t0, t1, x1 + 0.3) for t0, t1 in ts)
