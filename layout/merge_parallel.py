@@ -29,6 +29,20 @@ class NetlistError(Exception):
     pass
 
 
+# SPICE's scale suffixes, which Magic writes on large junctions (ps=1.294k)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?", re.I)
+
+
+def number(text):
+    """A SPICE number with an optional scale suffix; ValueError for anything else."""
+    found = NUMBER.fullmatch(text)
+    if not found:
+        raise ValueError(text)
+    value, suffix = found.groups()
+    return float(value) * (SCALE[suffix.lower()] if suffix else 1.0)
+
+
 def parse_mos(line):
     """(name, d, g, s, b, model, {param: value}) of a transistor line, or None for any other line."""
     words = line.split()
@@ -40,7 +54,7 @@ def parse_mos(line):
         if not sep or not key:
             raise NetlistError(f"unreadable parameter {word!r} in: {line.strip()}")
         try:
-            params[key.lower()] = float(value)
+            params[key.lower()] = number(value)
         except ValueError:
             raise NetlistError(f"parameter {key} is not a number in: {line.strip()}") from None
     missing = [key for key in SIZES if key not in params]
