@@ -163,7 +163,7 @@ RESISTORS = {
     # the hand-over divider as 18 equal units, so vref sits at the joint five units above its foot;
     # the switch's degeneration in a row of its own, of shorter units
     "aod_inpair": {"rrh": ("VDD", "VREF", 0.35, 15, 13), "rrl": ("VREF", "RRS", 0.35, 15, 5),
-                   "rsw": ("TP", "SWS", 0.35, 10, 4)},
+                   "rsw": ("TP", "SWS", 0.35, 20, 2)},
 }
 
 PORTS = {
