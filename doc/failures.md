@@ -545,3 +545,41 @@ steady voltages in the same run said the same.
 Fix: `.options method=gear` in bench/startup.sp. The same run then holds 8.7252 uA within 0.001 uA from
 11.5 us; lp_startup reads 0.90 to 1.10 us (ss_cold) and the startup row 0.57 to 0.94 us, as before.
 
+
+## The tail switch's fingers alone on a short diffusion (tests/test_stress.py)
+
+Symptom: the first drawing of aod_inpair gave the tail switch msw a mean length-of-diffusion term of
+0.324 per um against 0.161 for the PMOS pair whose VSG it copies (`draw_core.py --diffusion`), four
+times the 0.04 per um that MATCHED allows.
+
+Cause: the switch's source is SWS, not its body TP, so the shorted dummies on TP stood on diffusions of
+their own and the switch's 16 fingers made one diffusion of 13 um, while the pair's 48 a row run on for
+42 um.
+
+Fix: a row may carry its end strips' net into its dummies (all three terminals on that net, so LVS
+drops them), and the switch's diffusion runs on past them to 5.75 um at each end: 0.1606 per um against
+0.1607. The NMOS pair's rows carry TN the same way.
+
+## The switch's degeneration in short segments read 7 % high
+
+Symptom: xrsw drawn as four 10 um segments read 43.65 kOhm at tt in a one-resistor run with the
+sign-off's models, against 40.76 kOhm for the schematic's 40 um in one piece (49.6 against 46.4 at
+ss_hot).
+
+Cause: each segment brings its own pair of contact heads, about 0.96 kOhm at tt, which the length
+alone does not carry.
+
+Fix: two segments of 20 um with two dummies at each end, 41.72 kOhm at tt (2.4 % over the single
+piece, near the 42 kOhm the hand-over's spread was set with). The divider keeps its 18 equal units of
+15 um, whose heads are in both sides of its 5/18 ratio alike.
+
+## Magic's scale suffix stopped the merge of parallel fingers
+
+Symptom: `make merged` failed on aod_inpair with "parameter ps is not a number" for
+`ps=1.294k`.
+
+Cause: the TP strip joins the PMOS pair's rows and dummies into one net whose summed junction
+perimeter on one finger passes 1000 um, and Magic writes it with SPICE's k suffix.
+
+Fix: layout/merge_parallel.py reads SPICE's scale suffixes (k, meg, m, u, n, p, f, g, t), tested on
+that line and on garbled suffixes that must fail.
