@@ -70,3 +70,17 @@ def test_a_netlist_without_transistors_fails():
 def test_a_missing_file_fails(tmp_path, capsys):
     assert merge_parallel.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     assert "no extracted netlist" in capsys.readouterr().err
+
+
+def test_a_scale_suffix_is_read():
+    # Magic writes a junction of 1,294 um as ps=1.294k
+    assert merge_parallel.number("1.294k") == pytest.approx(1294)
+    assert merge_parallel.number("2.5") == 2.5 and merge_parallel.number("3Meg") == pytest.approx(3e6)
+    line = "X2 tp tp tp tp sky130_fd_pr__pfet_01v8_lvt ad=2.25 pd=10.45 as=279 ps=1.294k w=10 l=0.35"
+    assert merge_parallel.parse_mos(line)[6]["ps"] == pytest.approx(1294)
+
+
+def test_a_garbled_suffix_fails():
+    for text in ("1.294q", "1.2.3", "k", ""):
+        with pytest.raises(ValueError):
+            merge_parallel.number(text)
