@@ -31,7 +31,7 @@ signoff: $(VENV)/installed merged merged-top views
 
 # the drawn leaves, Magic's extraction of each, and that netlist with its parallel fingers merged,
 # which the driver's rows simulate; the top cell likewise, for its own configuration
-DRAWN := aod_output aod_classab
+DRAWN := aod_output aod_classab aod_summing
 TOP := ale_output_driver
 
 layout: $(VENV)/installed

@@ -57,6 +57,22 @@ DEVICES = {
         "swn": ("nfet_lvt", 4, 0.35, 1, "DP", "PDB", "GN", "VSS"),
         "swp": ("pfet", 4, 0.15, 1, "GN", "PD", "DP", "GP"),
     },
+    "aod_summing": {
+        "msl": ("pfet", 13.44, 2, 10, "DNM", "VBP", "VDD", "VDD"),
+        "msr": ("pfet", 13.44, 2, 10, "DNP", "VBP", "VDD", "VDD"),
+        "mcl": ("pfet", 12.5, 0.5, 8, "AL", "VCP", "DNM", "VDD"),
+        "mcr": ("pfet", 12.5, 0.5, 8, "GP", "VCP", "DNP", "VDD"),
+        "mfp1": ("pfet_lvt", 8, 0.5, 1, "BL", "VABP", "AL", "AL"),
+        "mfp2": ("pfet_lvt", 8, 0.5, 1, "BL", "VABP", "AL", "AL"),
+        "mfp3": ("pfet_lvt", 8, 0.5, 1, "BL", "VABP", "AL", "AL"),
+        "mfp4": ("pfet_lvt", 8, 0.5, 1, "BL", "VABP", "AL", "AL"),
+        "mfn1": ("nfet_lvt", 7.5, 0.5, 1, "AL", "VABN", "BL", "VSS"),
+        "mfn2": ("nfet_lvt", 7.5, 0.5, 1, "AL", "VABN", "BL", "VSS"),
+        "mkl": ("nfet", 3.75, 1, 8, "BL", "VCN", "DPM", "VSS"),
+        "mkr": ("nfet", 3.75, 1, 8, "GN", "VCN", "DPP", "VSS"),
+        "mml": ("nfet_lvt", 10, 2, 8, "DPM", "BL", "SML", "VSS"),
+        "mmr": ("nfet_lvt", 10, 2, 8, "DPP", "BL", "SMR", "VSS"),
+    },
 }
 
 # rows from the bottom: (shorted dummies at each end, fingers in order[, width of the two outermost
@@ -66,7 +82,8 @@ DEVICES = {
 # diffusion carried on past two dummies as far as brings their mean stress to the array's (as many
 # dummies would, at a transistor each in every simulation of the extracted netlist); the nmos stack's source msc, which copies the undrawn bias diode, a dummy at each end for
 # the models' reference surroundings (sa = sb = 3 um) that the diode's schematic has. Each pmos well
-# holds one body
+# holds one body. A bare "dummy" token is one shorted finger the size of the one before it, which
+# breaks the diffusion between two fingers that would share a strip
 ROWS = {
     "aod_output": [
         (2, ["mns:33", "mn:17", "mnr", "mn:17", "mns:33"]),
@@ -86,12 +103,27 @@ ROWS = {
         (2, ["map1", "map2", "map3", "map4"]),
         (0, ["swp"]),
     ],
+    # summing: each pair of devices common-centroid, a b b a b a a b. the mirror's, the cascodes' and
+    # the resistors' two sides share no strip, so every run of one side is an island of its own and
+    # both sides get the same islands. the sources share vdd, so their one diffusion breaks only where
+    # a drain meets the other side: this order gives both sides one centroid and the mean stress of
+    # the bias diode they copy. the floating source in the class-ab pair's rows
+    "aod_summing": [
+        (1, ["rml:1", "rmr:2", "rml:1"]),
+        (1, ["mml:2", "mmr:4", "mml:2", "mmr:2", "mml:4", "mmr:2"]),
+        (1, ["mkl:2", "mkr:4", "mkl:2", "mkr:2", "mkl:4", "mkr:2"]),
+        (1, ["mfn1", "dummy", "mfn2"]),
+        (2, ["mfp1", "mfp2", "mfp3", "mfp4"]),
+        (1, ["mcl:2", "mcr:4", "mcl:2", "mcr:2", "mcl:4", "mcr:2"]),
+        (2, ["msl:1", "msr:3", "msl:4", "msr:3", "msl:3", "msr:4", "msl:2"]),
+    ],
 }
 
 # copies and what they copy: (cell, devices) against (cell, devices), or against the models' reference
 # surroundings (sa = sb = SAREF) that an undrawn schematic has; their fingers' mean length-of-diffusion
 # term, 1/(sa + l/2) + 1/(sb + l/2), must agree within STRESS_TOLERANCE
 SAREF = 3.0
+STRESS_TOLERANCE = 0.04  # 1/um: about 0.5 % of drain current in weak inversion
 MATCHED = [
     (("aod_output", ["mnr"]), ("aod_output", ["mn", "mns"])),
     (("aod_classab", ["msn"]), ("aod_output", ["mn", "mns"])),
@@ -103,17 +135,26 @@ MATCHED = [
     (("aod_output", ["mnr"]), ("aod_output", ["mn"])),
     (("aod_classab", ["msn"]), ("aod_output", ["mn"])),
     (("aod_classab", ["msp1"]), ("aod_output", ["mp"])),
+    # summing: the floating source against the class-ab pair it copies, and each side against the other
+    (("aod_summing", ["mfp1", "mfp2", "mfp3", "mfp4"]), ("aod_classab", ["map1", "map2", "map3", "map4"])),
+    (("aod_summing", ["mfn1", "mfn2"]), ("aod_classab", ["man1", "man2"])),
+    (("aod_summing", ["mml"]), ("aod_summing", ["mmr"])),
+    (("aod_summing", ["msl"]), ("aod_summing", ["msr"])),
+    (("aod_summing", ["mcl"]), ("aod_summing", ["mcr"])),
+    (("aod_summing", ["mkl"]), ("aod_summing", ["mkr"])),
 ]
 # msc, the nmos stack's source, against the bias diode it copies; two fingers with a dummy each side
 # come nearest (0.41 against 0.50 per um), about 3 % of its current
-MATCHED_REFERENCE = [(("aod_classab", ["msc"]), 0.1), (("aod_classab", ["msc2"]), 0.1)]
-STRESS_TOLERANCE = 0.04  # 1/um: about 0.5 % of drain current in weak inversion
+# the summing sources against the bias diode they copy, like msc
+MATCHED_REFERENCE = [(("aod_classab", ["msc"]), 0.1), (("aod_classab", ["msc2"]), 0.1),
+                     (("aod_summing", ["msl"]), STRESS_TOLERANCE), (("aod_summing", ["msr"]), STRESS_TOLERANCE)]
 
 # mim: (top, bottom, side um, units), units of at most 30 um a side
 MIMS = {
     "aod_output": {"ccp": ("GP", "ZP", 20, 2), "ccn": ("GN", "ZN", 20, 2),
                    "ccps": ("GP", "KP", 20, 2), "ccns": ("GN", "KN", 20, 2)},
     "aod_classab": {},
+    "aod_summing": {},
 }
 
 # res_high_po: (end a, end b, w, l of one segment, segments in series), l being the length of its
@@ -123,11 +164,14 @@ MIMS = {
 RESISTORS = {
     "aod_output": {"rzp": ("ZP", "OUT", 0.35, 12, 1), "rzn": ("ZN", "OUT", 0.35, 12, 1)},
     "aod_classab": {},
+    # two segments of 5.01 um a side in series, for the 713 ohm of one 11.3 um resistor at tt
+    "aod_summing": {"rml": ("SML", "VSS", 5.73, 5.01, 2), "rmr": ("SMR", "VSS", 5.73, 5.01, 2)},
 }
 
 PORTS = {
     "aod_output": "GP GN OUT NREP PD PDB LP LPB VLIM VDDO VSSO",
     "aod_classab": "GP GN VABP VABN PD PDB LPB VBP VDD VSS",
+    "aod_summing": "DNP DNM DPP DPM GP GN VABP VABN VBP VCP VCN VDD VSS",
 }
 
 # wide tracks and spines for the short-circuit limit of 20 mA: the kit's tech LEF allows 2.8 mA/um
@@ -179,6 +223,11 @@ def fingers(cell, tokens, left):
     # of each device not yet placed
     devs, out = DEVICES[cell], []
     for token in tokens:
+        if token == "dummy":
+            if not out:
+                raise ValueError(f"{cell}: a dummy between fingers needs a finger before it")
+            out.append(("dummy", *out[-1][1:4], None, None, None))
+            continue
         name, _, count = token.partition(":")
         kind, w, l, nf, d, g, s, b = devs[name]
         n = int(count) if count else left[name]
@@ -186,12 +235,13 @@ def fingers(cell, tokens, left):
             raise ValueError(f"{cell}: {token} asks for {n} of the {left[name]} fingers of {name} left")
         left[name] -= n
         out += [(name, kind, w, l, d, g, s)] * n
-    names = {t.partition(":")[0] for t in tokens}
+    names = {t.partition(":")[0] for t in tokens} - {"dummy"}
     bodies = {devs[n][7] for n in names}
     kinds = {devs[n][0] for n in names}
     if len(bodies) > 1 or len(kinds) > 1:
         raise ValueError(f"{cell}: a row holds one kind on one body, not {tokens}")
-    return out, bodies.pop()
+    body = bodies.pop()
+    return [f if f[0] != "dummy" else (*f[:4], body, body, body) for f in out], body
 
 
 def finger_row(c, y0, row_fingers, body, dummies, extents=None, extend=SD):
@@ -296,15 +346,19 @@ def guard_ring(c, x0, y0, x1, y1, nwell, m0, m1):
         c.box("nwell", x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3)
 
 
+RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)  # the fixed-width res_high_po cards that Magic extracts
+
+
 def resistor(c, x0, y0, w, l):
     """A straight res_high_po from (x0, y0) upwards; the y spans of its two heads.
 
     Magic reads poly under the resistor marker (66/13), in rpm, psdm and npc, as the body, and the
-    poly beyond it with 0.08 um of the body as the contacts, 2.16 um long with a 0.19 by 2.0 um licon
-    slot (licon.1b, licon.1c); it writes l as the marker's length.
+    poly beyond it with 0.08 um of the body as the contacts, 2.16 um long with 0.19 by 2.0 um licon
+    slots (licon.1b, licon.1c); it writes l as the marker's length, and w picks the kit's card. A
+    head wider than one slot takes them 0.52 um apart across its width, as Magic's own output does.
     """
-    if w != 0.35:
-        raise ValueError("one licon slot a head: res_high_po of w 0.35 only")
+    if w not in RES_WIDTHS:
+        raise ValueError(f"res_high_po of w {w}: the kit's cards are {', '.join(map(str, RES_WIDTHS))} um wide")
     head = 2.08  # poly outside the marker: the 2.0 um slot and its 0.08 um end enclosure
     y1 = y0 + 2 * head + l
     c.box("poly", x0, y0, x0 + w, y1)
@@ -313,7 +367,10 @@ def resistor(c, x0, y0, w, l):
     # 2.16 um contact, and mcon and met1 on it
     for slot, h0, h1 in (((y0 + 0.08, y0 + head), y0, y0 + head + 0.08),
                          ((y1 - head, y1 - 0.08), y1 - head - 0.08, y1)):
-        c.box("licon", x0 + 0.08, slot[0], x0 + w - 0.08, slot[1])
+        n = int((w - 0.16 - 0.19) / 0.71 + 1e-6) + 1
+        sx = x0 + (w - (n * 0.71 - 0.52)) / 2
+        for k in range(n):
+            c.box("licon", sx + k * 0.71, slot[0], sx + k * 0.71 + 0.19, slot[1])
         c.box("li", x0, h0, x0 + w, h1)
         c.cuts("mcon", x0, h0 + 0.1, x0 + w, h1 - 0.1, 0.17, 0.19)
         c.box("met1", x0, h0 + 0.03, x0 + w, h1 - 0.03)
@@ -364,6 +421,9 @@ def resistor_row(c, y0, cell, tokens, dummies):
         x += w + RES_GAP
     x1 = x - RES_GAP
     h = ends[0][1][1][1] - y0
+    # one rpm over the row: between segments wider than its 1.27 um the segments' own leave gaps
+    # under rpm.2's 0.84 um
+    c.box("rpm", min(-0.2, w / 2 - 0.635), y0 - 0.2, max(x1 + 0.2, x1 - w / 2 + 0.635), y0 + h + 0.2)
     # bridges, and the ends that reach a track: all but a joint inside one resistor that its bridge
     # alone carries
     count, loose = {}, []
