@@ -5,8 +5,8 @@ from measure import headroom, margins, point_faults, probe_faults, run_in_lp, wo
 
 SPOT_HZ = 10e3
 LOW_INPUT_V = 0.3
-# the deck's headroom probes and the summing-mirror devices that each must copy
-PROBES = {"xpl": ("aod_summing", "xmml"), "xpr": ("aod_summing", "xmmr")}
+# the deck's headroom probes and the summing-mirror devices (drain, gate, source) whose fingers each must copy
+PROBES = {"xpl": ("aod_summing", "DPM", "BL", "SML"), "xpr": ("aod_summing", "DPP", "BL", "SMR")}
 # a probe held at its device's terminals reads that device's vds
 VDS_AGREE_V = 1e-3
 

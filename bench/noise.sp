@@ -15,18 +15,18 @@ vinject inn out dc 0 ac 0
 
 xdut inp inn out tpin ibias pd test lp vdd vss vddo vsso ale_output_driver
 
-* headroom probes: one copy of each summing-mirror device, outside the driver, held at that device's
+* headroom probes: one finger of each summing-mirror device, outside the driver, held at that device's
 * vgs, vds and vbs by sensing sources, so its vdsat is the mirror's. the post script checks that the
-* copies match the mirror's model and size in the netlist, and gives no figure when they don't.
-* sensing loads nothing, and the copies carry their current in a loop of their own
+* copies match the model and finger size of the mirror in the netlist, and gives no figure when they
+* don't. sensing loads nothing, and the copies carry their current in a loop of their own
 epgl pgl 0 xdut.xsum.bl xdut.xsum.sml 1
 epdl pdl 0 xdut.dpm xdut.xsum.sml 1
 epbl pbl 0 0 xdut.xsum.sml 1
-xpl pdl pgl 0 pbl sky130_fd_pr__nfet_01v8_lvt w=80 l=2
+xpl pdl pgl 0 pbl sky130_fd_pr__nfet_01v8_lvt w=10 l=2
 epgr pgr 0 xdut.xsum.bl xdut.xsum.smr 1
 epdr pdr 0 xdut.dpp xdut.xsum.smr 1
 epbr pbr 0 0 xdut.xsum.smr 1
-xpr pdr pgr 0 pbr sky130_fd_pr__nfet_01v8_lvt w=80 l=2
+xpr pdr pgr 0 pbr sky130_fd_pr__nfet_01v8_lvt w=10 l=2
 
 .control
 set num_threads=1

@@ -52,28 +52,44 @@ def wired(text, subckt=None):
 def probe_faults(deck, netlist, probes):
     """Reasons why the deck's probe devices are not copies of the netlist's devices; empty when they are.
 
-    probes maps a probe's instance name in the deck to (subcircuit, instance) in the netlist. A copy has
-    the same model and every parameter the same but the junction areas and perimeters; a parameter that
-    one side gives and the other does not (m, nf, sa, mult) is a difference.
+    probes maps a probe's instance name in the deck to (subcircuit, drain, gate, source) in the netlist:
+    the device is every transistor of that subcircuit on those nets, drain and source in either order,
+    since a drawn device is fingers and its extraction names them by number. A copy is one plain finger:
+    the model, w and l of every one of the device's fingers, and no parameter of its own (m, nf, sa,
+    mult) but junction areas and perimeters. The fingers' own count and diffusion extents (m, mult, sa,
+    sb, sd) are not compared: the extracted netlist that the rows simulate has none of the extents, and
+    in a schematic they move the fingers' threshold by a few millivolts.
     """
     top = instances(deck)
     faults = []
-    for probe, (subckt, device) in probes.items():
+    for probe, (subckt, drain, gate, source) in probes.items():
         if probe.lower() not in top:
             faults.append(f"the deck has no probe {probe}")
             continue
-        cells = instances(netlist, subckt)
-        if device.lower() not in cells:
-            faults.append(f"the netlist has no {device} in {subckt}")
-            continue
         model, values = top[probe.lower()]
-        want_model, want = cells[device.lower()]
-        if model != want_model:
-            faults.append(f"{probe} is {model}, {device} is {want_model}")
-        for key in sorted((set(values) | set(want)) - IGNORED):
-            if values.get(key) != want.get(key):
-                faults.append(f"{probe} has {key}={values.get(key)}, {device} has {key}={want.get(key)}")
+        for key in sorted(set(values) - IGNORED - {"w", "l"}):
+            faults.append(f"{probe} has {key}={values[key]}: a probe is one plain finger")
+        ends = {drain.lower(), source.lower()}
+        fingers = [(name, nodes[-1], params) for name, (nodes, params) in wired(netlist, subckt).items()
+                   if len(nodes) == 5 and nodes[1] == gate.lower() and {nodes[0], nodes[2]} == ends]
+        if not fingers:
+            faults.append(f"the netlist has no transistor on {drain} {gate} {source} in {subckt}")
+            continue
+        for name, want_model, want in fingers:
+            if model != want_model:
+                faults.append(f"{probe} is {model}, {name} is {want_model}")
+            for key in ("w", "l"):
+                if not same_number(values.get(key), want.get(key)):
+                    faults.append(f"{probe} has {key}={values.get(key)}, {name} has {key}={want.get(key)}")
     return faults
+
+
+def same_number(a, b):
+    """Two parameter values as written, equal as numbers (10 and 10.0), or as text when either is not one."""
+    try:
+        return a is not None and b is not None and abs(float(a) - float(b)) <= 1e-9 * max(1.0, abs(float(a)))
+    except ValueError:
+        return a == b
 
 
 def headroom(vds, vdsat):

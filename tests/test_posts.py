@@ -264,8 +264,8 @@ def test_thd_post_reads_a_planted_third(tmp_path):
 
 
 NOISE_CELLS = """.subckt aod_summing DNP DNM DPP DPM GP GN
-xmml DPM BL SML VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xmmr DPP BL SMR VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+X3 sml bl DPM VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=3.9375 as=2.25 pd=18.2875 ps=10.45 m=8 mult=8
+X0 smr bl DPP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=3.9375 as=2.25 pd=18.2875 ps=10.45 m=8 mult=8
 .ends aod_summing
 """
 
@@ -324,7 +324,7 @@ def test_noise_idle_window_follows_the_lp_pin(tmp_path, lp_v, idle_a, passed):
 
 def test_noise_refuses_probes_unlike_the_mirror(tmp_path):
     noise_case(tmp_path)
-    (tmp_path / "cells.spice").write_text(NOISE_CELLS.replace("w=80 l=2 ad", "w=80 l=3 ad"))
+    (tmp_path / "cells.spice").write_text(NOISE_CELLS.replace("w=10 l=2 ad", "w=10 l=3 ad"))
     code, figures, text = post("noise.py", tmp_path)
     assert code != 0 and "l=3" in text and "mirror_hr_lo_mv" not in figures
     (tmp_path / "cells.spice").unlink()
