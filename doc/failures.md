@@ -545,3 +545,54 @@ steady voltages in the same run said the same.
 Fix: `.options method=gear` in bench/startup.sp. The same run then holds 8.7252 uA within 0.001 uA from
 11.5 us; lp_startup reads 0.90 to 1.10 us (ss_cold) and the startup row 0.57 to 0.94 us, as before.
 
+
+## Summing sources in one long diffusion (tests/test_stress.py)
+
+Symptom: the first row of the summing stage's PMOS sources, both sides as a b b a b a a b on one
+diffusion, left their fingers between 5 and 40 um from the diffusion's ends. A finger of 16.8 by 2 um at
+the sources' bias (VSG 1.10 V, tt) carried 14 % less with sa 5.35 and sb 30 um, and 17 % less with
+sa = sb = 15 um, than at the models' reference surroundings (sa = sb = 3 um) of the undrawn bias diode
+that the sources copy.
+
+Cause: the diffusion breaks only where a drain meets a finger of the other side, since both sides share
+their VDD strips, so a regular order leaves one long diffusion with a mean stress far under the
+reference (0.11 against 0.50 per um).
+
+Fix: ten fingers of 13.44 um a side in the order a bbb aaaa bbb aaa bbbb aa, with two dummies at each end,
+which breaks the diffusion into islands of a few fingers: both sides have one centroid and a mean stress
+of 0.504 and 0.503 per um, against 0.500 for the reference (MATCHED_REFERENCE, held to 0.04).
+
+## Rpm spacing between wide resistor segments (rpm.2)
+
+Symptom: KLayout's deck found five rpm.2 errors (rpm spacing under 0.84 um) in aod_summing's resistor
+row; Magic's rules passed it.
+
+Cause: each segment carries its own rpm, 0.2 um beyond its poly. At w 0.35 um the 1.27 um minimum
+width makes neighbouring rpm boxes overlap across the 0.7 um between segments; at w 5.73 um they leave
+0.3 um gaps.
+
+Fix: one rpm box over the whole resistor row (layout/draw_core.py, resistor_row). The 0.35 um rows are
+unchanged in their merged geometry.
+
+## Degeneration resistors in two segments
+
+Symptom: the interleaved resistors (two segments a side, a b b a) at the schematic's 11.3 um of body,
+5.65 um a segment, read 786 ohm a side at tt against 713 ohm for one 11.3 um segment.
+
+Cause: res_high_po at w 5.73 um is 72.8 ohm of heads plus 56.6 ohm per um of body at tt, and a second
+segment adds a second pair of heads.
+
+Fix: 5.01 um a segment, 713.1 ohm a side at tt (57 um2 of poly a side against 65).
+
+## Headroom probes of the noise bench on a drawn mirror
+
+Symptom: with aod_summing drawn, the noise bench's post script would refuse every run: its probe check
+looked for instances named xmml and xmmr of w 80 um, which the schematic now writes as finger groups
+(xmml_1 to xmml_3, w 10 um with mult, sa and sb) and Magic's extraction names by number.
+
+Cause: the check found the mirror by its instance name and compared every parameter, the fingers' count
+and diffusion extents among them.
+
+Fix: the probes are one finger of w 10 by 2 um, and the check finds the mirror by its nets (DPM, BL, SML
+and DPP, BL, SMR, drain and source in either order) and holds model, w and l of every finger equal to
+the probe's; a probe of its own with m, mult or sa fails it (tests/test_probes.py).
