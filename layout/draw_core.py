@@ -69,6 +69,7 @@ DEVICES = {
         "mnd": ("nfet", 10, 1, 8, "SWD", "SWD", "VSS", "VSS"),
         "mnt": ("nfet", 10, 1, 8, "TN", "SWD", "VSS", "VSS"),
         "mrs": ("nfet", 2, 0.15, 1, "RRS", "PDB", "VSS", "VSS"),
+    },
     "aod_summing": {
         "msl": ("pfet", 13.44, 2, 10, "DNM", "VBP", "VDD", "VDD"),
         "msr": ("pfet", 13.44, 2, 10, "DNP", "VBP", "VDD", "VDD"),
@@ -130,6 +131,7 @@ ROWS = {
         (2, ["msw"], 5.75, True),
         (2, ["rsw"]),
         (1, ["mpt"]),
+    ],
     # summing: each pair of devices common-centroid, a b b a b a a b. the mirror's, the cascodes' and
     # the resistors' two sides share no strip, so every run of one side is an island of its own and
     # both sides get the same islands. the sources share vdd, so their one diffusion breaks only where
