@@ -31,7 +31,7 @@ signoff: $(VENV)/installed merged
 
 # the drawn core: aod_output and aod_classab, Magic's extraction of each, and that netlist with its
 # parallel fingers merged, which the driver's rows simulate
-DRAWN := aod_output aod_classab
+DRAWN := aod_output aod_classab aod_bias aod_test
 
 layout: $(VENV)/installed
 	$(PYTHON_EXE) layout/draw_core.py

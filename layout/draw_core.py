@@ -57,7 +57,66 @@ DEVICES = {
         "swn": ("nfet_lvt", 4, 0.35, 1, "DP", "PDB", "GN", "VSS"),
         "swp": ("pfet", 4, 0.15, 1, "GN", "PD", "DP", "GP"),
     },
+    "aod_bias": {
+        # the nmos mirror: 4/2 units (half-units 2/2) as fingers of 1 by 2 um in pairs about a drain,
+        # so that a half-unit is one pair; the reference among its copies
+        "mref": ("nfet", 1, 2, 4, "IBIAS", "IBIAS", "VSS", "VSS"),
+        "mref2": ("nfet", 1, 2, 4, "RS2", "IBIAS", "VSS", "VSS"),
+        "mref3": ("nfet", 1, 2, 4, "RS3", "IBIAS", "VSS", "VSS"),
+        "snkp": ("nfet", 1, 2, 4, "VBP", "VBN", "VSS", "VSS"),
+        "snkc": ("nfet", 1, 2, 4, "VCP", "VBN", "VSS", "VSS"),
+        "snkt": ("nfet", 1, 2, 4, "VBPT", "VBN", "VSS", "VSS"),
+        "snkp2": ("nfet", 1, 2, 2, "SP2", "VBN", "VSS", "VSS"),
+        "snkt2": ("nfet", 1, 2, 2, "ST2", "VBN", "VSS", "VSS"),
+        "dion": ("nfet", 1.3, 2, 1, "VCN", "VCN", "VSS", "VSS"),
+        "limd": ("nfet", 1, 1, 1, "VLIM", "VLIM", "VSS", "VSS"),
+        # the short-circuit limit's copy of an mn finger, and past its drain a dummy held off by its
+        # gate, so that the copy's diffusion runs on to both sides
+        "cpy": ("nfet_lvt", 0.42, 1, 1, "LD", "GN", "VSS", "VSS"),
+        "cpyd": ("nfet_lvt", 0.42, 1, 1, "LD", "VSS", "VSS", "VSS"),
+        # switches and inverters
+        "invn": ("nfet", 1, 0.15, 1, "PDB", "PD", "VSS", "VSS"),
+        "lpn": ("nfet", 1, 0.15, 1, "LPB", "LP", "VSS", "VSS"),
+        "offn": ("nfet", 1, 0.15, 1, "VBN", "PD", "VSS", "VSS"),
+        "offcn": ("nfet", 1, 0.15, 1, "VCN", "PD", "VSS", "VSS"),
+        "pass": ("nfet", 2, 0.15, 1, "IBIAS", "PDB", "VBN", "VSS"),
+        "rsw2": ("nfet", 2, 0.15, 1, "IBIAS", "LP", "RS2", "VSS"),
+        "rsw3": ("nfet", 2, 0.15, 1, "IBIAS", "LP", "RS3", "VSS"),
+        "spsw": ("nfet", 2, 0.15, 1, "VBP", "LP", "SP2", "VSS"),
+        "stsw": ("nfet", 2, 0.15, 1, "VBPT", "LP", "ST2", "VSS"),
+        "invp": ("pfet", 2, 0.15, 1, "PDB", "PD", "VDD", "VDD"),
+        "lpp": ("pfet", 2, 0.15, 1, "LPB", "LP", "VDD", "VDD"),
+        "pass2": ("pfet", 2, 0.15, 1, "IBIAS", "PD", "VBN", "VDD"),
+        "rcs": ("pfet", 2, 0.15, 1, "RCL", "LP", "VDD", "VDD"),
+        "offp": ("pfet", 1, 0.15, 1, "VBP", "PDB", "VDD", "VDD"),
+        "offt": ("pfet", 1, 0.15, 1, "VBPT", "PDB", "VDD", "VDD"),
+        "offc": ("pfet", 1, 0.15, 1, "VCP", "PDB", "VDD", "VDD"),
+        "dexc": ("pfet", 1, 1, 1, "LD", "LD", "VDD", "VDD"),
+        "mexc": ("pfet", 4, 1, 1, "VLIM", "LD", "VDD", "VDD"),
+        # the vbp diode and its two copies: one finger of 8 by 2 um, in pairs about a drain
+        "diop": ("pfet", 8, 2, 8, "VBP", "VBP", "VDD", "VDD"),
+        "srcc": ("pfet", 8, 2, 4, "VCN", "VBP", "VDD", "VDD"),
+        "srcl": ("pfet", 8, 2, 4, "LD", "VBP", "VDD", "VDD"),
+        "diot": ("pfet", 10, 1, 4, "VBPT", "VBPT", "VDD", "VDD"),
+        "dioc": ("pfet", 6.7, 0.5, 10, "VCP", "VCP", "RC", "VDD"),
+    },
+    "aod_test": {
+        "inn": ("nfet", 1, 0.15, 1, "TESTB", "TEST", "VSS", "VSS"),
+        "inp": ("pfet", 2, 0.15, 1, "TESTB", "TEST", "VDD", "VDD"),
+        # the transmission gate: two fingers of 10 um about an nrep drain, the pin on the outer strips
+        "tgn": ("nfet", 10, 0.5, 2, "NREP", "TEST", "TPIN", "VSS"),
+        "tgp": ("pfet", 10, 0.5, 2, "NREP", "TESTB", "TPIN", "VDD"),
+    },
 }
+
+BREAK = "|"  # a token of ROWS: the diffusion ends there, and the next fingers start their own
+SAREF = 3.0  # the models' reference surroundings, sa = sb, um
+# aod_bias: the body's diffusion beyond the outermost dummies (see MATCHED), um
+MIRROR_END = 20.0
+COPY_END = 46.0
+DIOT_END = 0.95
+DIOC_END = 0.7
+RES_SEGMENT = 7.76  # um: 9.22 kOhm a segment, heads included, at tt
 
 # rows from the bottom: (shorted dummies at each end, fingers in order[, width of the two outermost
 # strips, SD unless given]); "name:k" takes k of the device's fingers, "name" the rest. Every finger
@@ -86,12 +145,28 @@ ROWS = {
         (2, ["map1", "map2", "map3", "map4"]),
         (0, ["swp"]),
     ],
+    "aod_bias": [
+        (0, ["invn", "lpn", "offn", "offcn", "pass", "rsw2", "rsw3", "spsw", "stsw", "limd"]),
+        (0, ["dion"], SAREF),
+        (2, ["snkt:2", "snkc:2", "snkp:2", "mref3:2", "mref2:2", "mref:2", "snkp2", "snkt2", "mref:2", "mref2:2",
+             "mref3:2", "snkp:2", "snkc:2", "snkt:2"], MIRROR_END),
+        (2, ["cpy", "cpyd"], COPY_END),
+        (1, ["rcl", "rc"]),
+        (0, ["invp", "lpp", "pass2", "rcs", "offp", "offt", "offc", "dexc", "mexc"]),
+        (1, ["srcc:2", BREAK, "diop:2", BREAK, "srcl:2", BREAK, "diop:2", BREAK, "diop:2", BREAK, "srcl:2", BREAK,
+             "diop:2", BREAK, "srcc:2"]),
+        (1, ["diot:2", BREAK, "diot:2"], DIOT_END),
+        (0, ["dioc"], DIOC_END),
+    ],
+    "aod_test": [
+        (0, ["inn", "tgn"]),
+        (0, ["inp", "tgp"]),
+    ],
 }
 
 # copies and what they copy: (cell, devices) against (cell, devices), or against the models' reference
 # surroundings (sa = sb = SAREF) that an undrawn schematic has; their fingers' mean length-of-diffusion
 # term, 1/(sa + l/2) + 1/(sb + l/2), must agree within STRESS_TOLERANCE
-SAREF = 3.0
 MATCHED = [
     (("aod_output", ["mnr"]), ("aod_output", ["mn", "mns"])),
     (("aod_classab", ["msn"]), ("aod_output", ["mn", "mns"])),
@@ -103,10 +178,23 @@ MATCHED = [
     (("aod_output", ["mnr"]), ("aod_output", ["mn"])),
     (("aod_classab", ["msn"]), ("aod_output", ["mn"])),
     (("aod_classab", ["msp1"]), ("aod_output", ["mp"])),
+    # the bias block: the mirror's copies against its reference, the vbp diode's copies (the stack's
+    # source msc, drawn with the diode's surroundings, and with msc2 beside it in lp), the short-circuit
+    # limit's copy of an mn finger (in both ranges), and the limit's two mirrors
+    *((("aod_bias", [unit]), ("aod_bias", ["mref"]))
+      for unit in ("mref2", "mref3", "snkp", "snkc", "snkt", "snkp2", "snkt2")),
+    (("aod_bias", ["srcc"]), ("aod_bias", ["diop"])),
+    (("aod_bias", ["srcl"]), ("aod_bias", ["diop"])),
+    (("aod_classab", ["msc"]), ("aod_bias", ["diop"])),
+    (("aod_classab", ["msc", "msc2"]), ("aod_bias", ["diop"])),
+    (("aod_bias", ["cpy"]), ("aod_output", ["mn", "mns"])),
+    (("aod_bias", ["cpy"]), ("aod_output", ["mn"])),
+    (("aod_output", ["lim"]), ("aod_bias", ["limd"])),
+    (("aod_bias", ["mexc"]), ("aod_bias", ["dexc"])),
 ]
-# msc, the nmos stack's source, against the bias diode it copies; two fingers with a dummy each side
-# come nearest (0.41 against 0.50 per um), about 3 % of its current
-MATCHED_REFERENCE = [(("aod_classab", ["msc"]), 0.1), (("aod_classab", ["msc2"]), 0.1)]
+# diodes whose copies are still undrawn (aod_inpair's tail on vbpt, aod_summing's cascodes on vcp and
+# vcn), held to the models' reference surroundings that those copies' schematics have
+MATCHED_REFERENCE = [(("aod_bias", ["diot"]), 0.04), (("aod_bias", ["dioc"]), 0.04), (("aod_bias", ["dion"]), 0.04)]
 STRESS_TOLERANCE = 0.04  # 1/um: about 0.5 % of drain current in weak inversion
 
 # mim: (top, bottom, side um, units), units of at most 30 um a side
@@ -114,6 +202,8 @@ MIMS = {
     "aod_output": {"ccp": ("GP", "ZP", 20, 2), "ccn": ("GN", "ZN", 20, 2),
                    "ccps": ("GP", "KP", 20, 2), "ccns": ("GN", "KN", 20, 2)},
     "aod_classab": {},
+    "aod_bias": {},
+    "aod_test": {},
 }
 
 # res_high_po: (end a, end b, w, l of one segment, segments in series), l being the length of its
@@ -123,11 +213,17 @@ MIMS = {
 RESISTORS = {
     "aod_output": {"rzp": ("ZP", "OUT", 0.35, 12, 1), "rzn": ("ZN", "OUT", 0.35, 12, 1)},
     "aod_classab": {},
+    # aod_bias: 19 kOhm under vcp's diode and the 38 kOhm that lp adds, two and four segments of one
+    # size, so that the lp drop stays the same at a third of the current
+    "aod_bias": {"rcl": ("VDD", "RCL", 0.35, RES_SEGMENT, 4), "rc": ("RCL", "RC", 0.35, RES_SEGMENT, 2)},
+    "aod_test": {},
 }
 
 PORTS = {
     "aod_output": "GP GN OUT NREP PD PDB LP LPB VLIM VDDO VSSO",
     "aod_classab": "GP GN VABP VABN PD PDB LPB VBP VDD VSS",
+    "aod_bias": "IBIAS PD PDB LP LPB VBN VBP VBPT VCN VCP GN VLIM VDD VSS",
+    "aod_test": "TEST NREP TPIN VDD VSS",
 }
 
 # wide tracks and spines for the short-circuit limit of 20 mA: the kit's tech LEF allows 2.8 mA/um
@@ -179,6 +275,9 @@ def fingers(cell, tokens, left):
     # of each device not yet placed
     devs, out = DEVICES[cell], []
     for token in tokens:
+        if token == BREAK:
+            out.append(None)
+            continue
         name, _, count = token.partition(":")
         kind, w, l, nf, d, g, s, b = devs[name]
         n = int(count) if count else left[name]
@@ -186,7 +285,7 @@ def fingers(cell, tokens, left):
             raise ValueError(f"{cell}: {token} asks for {n} of the {left[name]} fingers of {name} left")
         left[name] -= n
         out += [(name, kind, w, l, d, g, s)] * n
-    names = {t.partition(":")[0] for t in tokens}
+    names = {t.partition(":")[0] for t in tokens if t != BREAK}
     bodies = {devs[n][7] for n in names}
     kinds = {devs[n][0] for n in names}
     if len(bodies) > 1 or len(kinds) > 1:
@@ -198,28 +297,47 @@ def finger_row(c, y0, row_fingers, body, dummies, extents=None, extend=SD):
     # islands of shared diffusion, a break where the next finger shares no strip; extents, when
     # given, gets each finger's (device, sa, sb), the distances from its gate to its diffusion's ends.
     # extend is the width of the row's two outermost strips, the body's diffusion beyond its dummies
-    kind = row_fingers[0][1]
-    first, last = row_fingers[0], row_fingers[-1]
-    row_fingers = [("dummy", kind, first[2], first[3], body, body, body)] * dummies + row_fingers + \
+    # a BREAK (None) ends a segment: each segment is diffusion of its own, with its own dummies and
+    # outermost strips
+    kind = next(f for f in row_fingers if f)[1]
+    segments, padded = [[]], []
+    for f in row_fingers:
+        if f is None:
+            segments.append([])
+        else:
+            segments[-1].append(f)
+    if not all(segments):
+        raise ValueError(f"a break with no finger beside it in {[f and f[0] for f in row_fingers]}")
+    for seg in segments:
+        first, last = seg[0], seg[-1]
+        padded += [None] + [("dummy", kind, first[2], first[3], body, body, body)] * dummies + seg + \
                   [("dummy", kind, last[2], last[3], body, body, body)] * dummies
-    islands = []
-    for name, k, w, l, d, g, s in row_fingers:
+    islands, cut = [], True
+    for f in padded:
+        if f is None:
+            cut = True
+            if islands:
+                islands[-1]["ends"] = True
+            continue
+        name, k, w, l, d, g, s = f
         isl = islands[-1] if islands else None
-        if isl and isl["w"] == w and isl["l"] == l and isl["strips"][-1] in (s, d):
+        if isl and not cut and isl["w"] == w and isl["l"] == l and isl["strips"][-1] in (s, d):
             nxt = d if isl["strips"][-1] == s else s
         else:
-            isl = {"w": w, "l": l, "strips": [s], "gates": [], "names": []}
+            isl = {"w": w, "l": l, "strips": [s], "gates": [], "names": [], "starts": cut, "ends": False}
             islands.append(isl)
             nxt = d
+        cut = False
         isl["gates"].append(g)
         isl["names"].append(name)
         isl["strips"].append(nxt)
+    islands[-1]["ends"] = True
     # place
     x, strips, gates, wmax = 0.0, [], [], max(i["w"] for i in islands)
     for n, isl in enumerate(islands):
         w, l, x0, placed = isl["w"], isl["l"], x, []
         for k, net in enumerate(isl["strips"]):
-            outer = (n, k) in ((0, 0), (len(islands) - 1, len(isl["strips"]) - 1))
+            outer = (k == 0 and isl["starts"]) or (k == len(isl["strips"]) - 1 and isl["ends"])
             width = extend if outer else SD
             strips.append((x + width / 2, net, w))
             x += width
