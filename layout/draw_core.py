@@ -93,12 +93,13 @@ DEVICES = {
         "offc": ("pfet", 1, 0.15, 1, "VCP", "PDB", "VDD", "VDD"),
         "dexc": ("pfet", 1, 1, 1, "LD", "LD", "VDD", "VDD"),
         "mexc": ("pfet", 4, 1, 1, "VLIM", "LD", "VDD", "VDD"),
-        # the vbp diode and its two copies: one finger of 8 by 2 um, in pairs about a drain
-        "diop": ("pfet", 8, 2, 8, "VBP", "VBP", "VDD", "VDD"),
-        "srcc": ("pfet", 8, 2, 4, "VCN", "VBP", "VDD", "VDD"),
-        "srcl": ("pfet", 8, 2, 4, "LD", "VBP", "VDD", "VDD"),
-        "diot": ("pfet", 10, 1, 4, "VBPT", "VBPT", "VDD", "VDD"),
-        "dioc": ("pfet", 6.7, 0.5, 10, "VCP", "VCP", "RC", "VDD"),
+        # the diodes in pairs of fingers about a drain, as wide as keeps them near their wide undrawn
+        # copies (narrow fingers carry more per um): vbp's and its two copies on one finger of 16 by 2
+        "diop": ("pfet", 16, 2, 4, "VBP", "VBP", "VDD", "VDD"),
+        "srcc": ("pfet", 16, 2, 2, "VCN", "VBP", "VDD", "VDD"),
+        "srcl": ("pfet", 16, 2, 2, "LD", "VBP", "VDD", "VDD"),
+        "diot": ("pfet", 20, 1, 2, "VBPT", "VBPT", "VDD", "VDD"),
+        "dioc": ("pfet", 33.5, 0.5, 2, "VCP", "VCP", "RC", "VDD"),
     },
     "aod_test": {
         "inn": ("nfet", 1, 0.15, 1, "TESTB", "TEST", "VSS", "VSS"),
@@ -115,8 +116,8 @@ SAREF = 3.0  # the models' reference surroundings, sa = sb, um
 MIRROR_END = 20.0
 COPY_END = 46.0
 DIOT_END = 0.95
-DIOC_END = 0.7
-RES_SEGMENT = 7.76  # um: 9.22 kOhm a segment, heads included, at tt
+DIOC_END = 2.6
+RES_SEGMENT = 8.515  # um: 9.44 kOhm a segment, heads included, at tt
 
 # rows from the bottom: (shorted dummies at each end, fingers in order[, width of the two outermost
 # strips, SD unless given]); "name:k" takes k of the device's fingers, "name" the rest. Every finger
@@ -153,9 +154,8 @@ ROWS = {
         (2, ["cpy", "cpyd"], COPY_END),
         (1, ["rcl", "rc"]),
         (0, ["invp", "lpp", "pass2", "rcs", "offp", "offt", "offc", "dexc", "mexc"]),
-        (1, ["srcc:2", BREAK, "diop:2", BREAK, "srcl:2", BREAK, "diop:2", BREAK, "diop:2", BREAK, "srcl:2", BREAK,
-             "diop:2", BREAK, "srcc:2"]),
-        (1, ["diot:2", BREAK, "diot:2"], DIOT_END),
+        (1, ["diop:2", BREAK, "srcc", BREAK, "srcl", BREAK, "diop:2"]),
+        (1, ["diot"], DIOT_END),
         (0, ["dioc"], DIOC_END),
     ],
     "aod_test": [

@@ -44,11 +44,12 @@ xsnkp_2 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 mult=2 m=2 sa=37.15 sb=7
 xsnkp2_1 SP2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 sa=54.3 sb=61.65 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsnkp2_2 SP2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 sa=56.75 sb=59.2 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xspsw VBP LP SP2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the diode, 64/2, and its copies xsrcc and xsrcl, 32/2, as fingers of 8 by 2 um: each pair about its
-* drain on a diffusion of its own with a shorted dummy at each end, which are the surroundings of
-* aod_classab's msc, the stack's source that copies this diode (the same stress, 0.414 per um); the
-* eight pairs common-centroid, c p l p p l p c
-xdiop VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 mult=8 m=8 sa=2.9 sb=5.35 sd=0.45 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the diode, 64/2, and its copies xsrcc and xsrcl, 32/2, as fingers of 16 by 2 um: each pair about
+* its drain on a diffusion of its own with a shorted dummy at each end, which are the surroundings of
+* aod_classab's msc, the stack's source that copies this diode (the same stress, 0.414 per um). the
+* diode's two pairs at the ends, the copies' between them. 16 um: narrower fingers carry more current
+* per um (8 um 9 % more than the 134 um summing sources at one vsg, 16 um 4.4 %, msc's 13.3 um 1 % less)
+xdiop VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 mult=4 m=4 sa=2.9 sb=5.35 sd=0.45 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xoffp VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vbpt: the input tail runs at low vdsat, so it has its own diode
@@ -59,11 +60,11 @@ xsnkt_2 VBPT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 mult=2 m=2 sa=27.35 sb=
 xsnkt2_1 ST2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 sa=54.3 sb=61.65 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsnkt2_2 ST2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 sa=56.75 sb=59.2 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstsw VBPT LP ST2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* wide diode at 0.25 uA/um keeps the tail near weak inversion: four fingers of 10 by 1 um, two pairs
-* about a drain, each on its own diffusion with a dummy at each end and the outer strips carried on to
-* 0.95 um, which gives the models' reference stress (0.575 against 0.571 per um) that the undrawn tail
-* copying it has
-xdiot VBPT VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 mult=4 m=4 sa=2.4 sb=3.85 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* wide diode at 0.25 uA/um keeps the tail near weak inversion: two fingers of 20 by 1 um about a
+* drain, a dummy at each end and the outer strips carried on to 0.95 um, which gives the models'
+* reference stress (0.575 against 0.571 per um) that the undrawn tail copying it has; 20 um fingers
+* carry 3.6 % more per um than the tail's 80 um one at one vsg in weak inversion (10 um ones 8.7 %)
+xdiot VBPT VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 mult=2 m=2 sa=2.4 sb=3.85 sd=0.45 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xofft VBPT PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcp: a copy of the summing cascode at its density under 10 uA through 19 kOhm.
@@ -72,29 +73,26 @@ xofft VBPT PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.4
 * the pmos switch shorts the added 38 kOhm outside lp
 xsnkc_1 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 mult=2 m=2 sa=29.8 sb=86.15 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsnkc_2 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 mult=2 m=2 sa=32.25 sb=83.7 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the resistors as unit segments of the fixed-width card that magic extracts, 7.76 um of 0.35 um poly
-* (9.22 kOhm with its heads at tt), in one row with a dummy segment at each end: four for the lp
-* resistor and two for the other, so that the lp one is exactly twice it and the drop stays
-xrcl_1 VDD RCL_1 VSS sky130_fd_pr__res_high_po_0p35 l=7.76
-xrcl_2 RCL_1 RCL_2 VSS sky130_fd_pr__res_high_po_0p35 l=7.76
-xrcl_3 RCL_2 RCL_3 VSS sky130_fd_pr__res_high_po_0p35 l=7.76
-xrcl_4 RCL_3 RCL VSS sky130_fd_pr__res_high_po_0p35 l=7.76
+* the resistors as unit segments of the fixed-width card that magic extracts, 8.515 um of 0.35 um
+* poly, 9.44 kOhm with its heads at tt: two give the 18.9 kOhm of the 18 um variable-width resistor
+* they replace. four for the lp resistor, exactly twice the other (37.7 kOhm at tt), so that the drop
+* stays at a third of the current. one row, a dummy segment at each end
+xrcl_1 VDD RCL_1 VSS sky130_fd_pr__res_high_po_0p35 l=8.515
+xrcl_2 RCL_1 RCL_2 VSS sky130_fd_pr__res_high_po_0p35 l=8.515
+xrcl_3 RCL_2 RCL_3 VSS sky130_fd_pr__res_high_po_0p35 l=8.515
+xrcl_4 RCL_3 RCL VSS sky130_fd_pr__res_high_po_0p35 l=8.515
 xrcs RCL LP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrc_1 RCL RC_1 VSS sky130_fd_pr__res_high_po_0p35 l=7.76
-xrc_2 RC_1 RC VSS sky130_fd_pr__res_high_po_0p35 l=7.76
-* the diode, 67/0.5, as ten fingers of 6.7 um in pairs about its drains on one diffusion; its source
-* is rc, not the well, so no shorted dummy shares it: the outer strips carried on to 0.7 um give the
-* models' reference stress on the mean (0.617 against 0.615 per um) that the undrawn cascodes have
-xdioc_1 VCP VCP RC VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.5 mult=2 m=2 sa=0.7 sb=9.25 sd=0.45 ad=1.943 as=1.943 pd=13.98 ps=13.98
-xdioc_2 VCP VCP RC VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.5 mult=2 m=2 sa=1.65 sb=8.3 sd=0.45 ad=1.943 as=1.943 pd=13.98 ps=13.98
-xdioc_3 VCP VCP RC VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.5 mult=2 m=2 sa=2.6 sb=7.35 sd=0.45 ad=1.943 as=1.943 pd=13.98 ps=13.98
-xdioc_4 VCP VCP RC VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.5 mult=2 m=2 sa=3.55 sb=6.4 sd=0.45 ad=1.943 as=1.943 pd=13.98 ps=13.98
-xdioc_5 VCP VCP RC VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.5 mult=2 m=2 sa=4.5 sb=5.45 sd=0.45 ad=1.943 as=1.943 pd=13.98 ps=13.98
+xrc_1 RCL RC_1 VSS sky130_fd_pr__res_high_po_0p35 l=8.515
+xrc_2 RC_1 RC VSS sky130_fd_pr__res_high_po_0p35 l=8.515
+* the diode, 67/0.5, as two fingers of 33.5 um about its drain (0.9 % more per um than the undrawn
+* 100 um cascodes); its source is rc, not the well, so no shorted dummy shares it: the source strips
+* carried on to 2.6 um give the models' reference stress (0.614 against 0.615 per um) that those have
+xdioc VCP VCP RC VDD sky130_fd_pr__pfet_01v8 w=33.5 l=0.5 mult=2 m=2 sa=2.6 sb=3.55 sd=0.45 ad=9.72 as=9.72 pd=67.58 ps=67.58
 xoffc VCP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcn: narrow nmos diode, fed with 5 uA from vbp. it puts the pmos pair's drains near 0.17 V,
 * which keeps the pair out of triode at 0.3 V input when the pmos is fast and hot
-xsrcc VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 mult=4 m=4 sa=2.9 sb=5.35 sd=0.45 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrcc VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 mult=2 m=2 sa=2.9 sb=5.35 sd=0.45 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * one finger with both strips carried on to 3 um: the models' reference stress of the cascodes it biases
 xdion VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=2 sa=3 sb=3 sd=0.45 ad=0.38 as=0.38 pd=3.18 ps=3.18
 xoffcn VCN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -104,7 +102,7 @@ xoffcn VCN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45
 * corners and its current stays out of vsso. only the excess over 5 uA reaches vlim, so the clamp in
 * aod_output sees vgs = 0 until the limit, and loads gn with nothing in normal use
 * 5 uA into ld, half the vbp diode's density
-xsrcl LD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 mult=4 m=4 sa=2.9 sb=5.35 sd=0.45 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrcl LD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 mult=2 m=2 sa=2.9 sb=5.35 sd=0.45 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * the copy: mn's device and length at its narrowest width, gate on gn. it sits in a 0.42 um diffusion
 * carried on past two shorted dummies and 46 um of the body's diffusion on its source side, and past
 * xcpyd and the same on its drain side: its stress (0.0399 per um) lies halfway between mn's over all
