@@ -545,3 +545,33 @@ steady voltages in the same run said the same.
 Fix: `.options method=gear` in bench/startup.sp. The same run then holds 8.7252 uA within 0.001 uA from
 11.5 us; lp_startup reads 0.90 to 1.10 us (ss_cold) and the startup row 0.57 to 0.94 us, as before.
 
+
+## The bias diodes' copies read less once the diodes were drawn in narrow fingers (aod_bias)
+
+Symptom: the first drawing of aod_bias split the VBP diode (64/2) into eight fingers of 8 um, VBPT's
+(40/1) into four of 10 um and VCP's (67/0.5) into ten of 6.7 um. The bias block's own bench, reading the
+VBP line with a 64 um copy of the diode, gave 9.08 uA from 10 uA of IBIAS at tt, extracted.
+
+Cause: narrow fingers carry more current per um at one VSG (the kit's models bin by width). At VSG = 1.1 V
+and L = 2 um a finger of 8 um carries 9 % more per um than the 134 um summing sources that copy the line
+(16 um 4.4 %, 64 um 0.7 %); in weak inversion, as the VBPT diode runs, 10 um fingers carry 8.7 % more
+than the input tail's 80 um one (20 um 3.6 %). So the undrawn wide copies would have lost that much
+current, a change of the circuit and not of its drawing.
+
+Fix: fingers as wide as each diode's pairs allow: VBP's and its two copies' 16 um (four and two and two),
+VBPT's 20 um (two), VCP's 33.5 um (two, 0.9 % from the 100 um cascodes). The bench's copy now has the
+diode's own fingers and reads 9.59 to 9.98 uA over the corners, extracted.
+
+## The segmented resistors' value under the sign-off's models (aod_bias)
+
+Symptom: VCP's resistors (0.35 by 18 um and by 36 um of the variable-width res_high_po) drawn as
+segments of the fixed-width card that Magic extracts: with segments of 7.725 um, sized against the kit's
+sky130.lib.spice at tt (18.44 kOhm for two, against 18.45 kOhm), the sign-off's header at tt read
+17.30 kOhm for two against 18.87 kOhm for the old resistor.
+
+Cause: the sign-off simulates with the kit's combined models, whose fixed-width card gives about
+995 ohm/um and 962 ohm of heads at tt, not the library's figures.
+
+Fix: segments of 8.515 um, sized in the sign-off's own header: two read 18.87 kOhm at 0.2 V, as the old
+resistor. Four for the LP resistor give 37.74 kOhm, exactly twice (the old one was 36.78 kOhm, 1.95
+times), which is what keeps VCP's drop in LP at a third of the current.
