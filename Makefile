@@ -40,9 +40,10 @@ merged: layout
 	signoff extract signoff/core.toml $(DRAWN)
 	@for cell in $(DRAWN); do python3 layout/merge_parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
-# doc/core_layout.png, both cells side by side
+# doc/core_layout.png, both cells side by side; doc/bias_layout.png, aod_bias and aod_test
 layout-png: layout
 	klayout -zz -r layout/plot_core.py
+	klayout -zz -rd cells=aod_bias,aod_test -rd out=doc/bias_layout.png -r layout/plot_core.py
 
 # thd against amplitude and frequency at every corner, model and a few transistor points
 sweeps: $(VENV)/installed merged

@@ -1,10 +1,13 @@
 import pya
 
-# both cells side by side, a few layers in flat colours
+# cells side by side, a few layers in flat colours: the core's two unless given
+# (klayout -zz -rd cells=a,b -rd out=doc/x.png -r layout/plot_core.py)
+names = globals().get("cells", "aod_output,aod_classab").split(",")
+image = globals().get("out", "doc/core_layout.png")
 layout = pya.Layout()
 top = layout.create_cell("core")
 x = 0
-for name in ("aod_output", "aod_classab"):
+for name in names:
     part = pya.Layout()
     part.read(f"build/layout/{name}.gds")
     cell = layout.create_cell(name)
@@ -29,4 +32,4 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image("doc/core_layout.png", 1000, 560)
+view.save_image(image, 1000, 560)
