@@ -124,9 +124,12 @@ RES_SEGMENT = 8.515  # um: 9.44 kOhm a segment, heads included, at tt
 # that a row depends on matching sits in continuous diffusion with the surroundings of what it copies
 # (see MATCHED): the replica pair in the middle of mn, the stacks' copies of mn and mp with their
 # diffusion carried on past two dummies as far as brings their mean stress to the array's (as many
-# dummies would, at a transistor each in every simulation of the extracted netlist); the nmos stack's source msc, which copies the undrawn bias diode, a dummy at each end for
-# the models' reference surroundings (sa = sb = 3 um) that the diode's schematic has. Each pmos well
-# holds one body
+# dummies would, at a transistor each in every simulation of the extracted netlist); the nmos stack's
+# source msc, two fingers with a dummy at each end, the surroundings that aod_bias's vbp diode shares.
+# A BREAK starts a diffusion of its own, with its own dummies and outermost strips: aod_bias's vbp
+# diode and its copies in pairs, each on its own island like msc. aod_bias's mirror units common-
+# centroid about the reference in one diffusion; the limit's copy of an mn finger in a long narrow one.
+# Each pmos well holds one body
 ROWS = {
     "aod_output": [
         (2, ["mns:33", "mn:17", "mnr", "mn:17", "mns:33"]),
