@@ -56,6 +56,7 @@ views: top
 # doc/core_layout.png, both cells side by side
 layout-png: layout
 	klayout -zz -r layout/plot_core.py
+	klayout -zz -rd cells=aod_bias,aod_test -rd out=doc/bias_layout.png -r layout/plot_core.py
 
 # thd against amplitude and frequency at every corner, model and a few transistor points
 sweeps: $(VENV)/installed merged

@@ -86,17 +86,80 @@ DEVICES = {
         "mml": ("nfet_lvt", 10, 2, 8, "DPM", "BL", "SML", "VSS"),
         "mmr": ("nfet_lvt", 10, 2, 8, "DPP", "BL", "SMR", "VSS"),
     },
+    "aod_bias": {
+        # the nmos mirror: 4/2 units (half-units 2/2) as fingers of 1 by 2 um in pairs about a drain,
+        # so that a half-unit is one pair; the reference among its copies
+        "mref": ("nfet", 1, 2, 4, "IBIAS", "IBIAS", "VSS", "VSS"),
+        "mref2": ("nfet", 1, 2, 4, "RS2", "IBIAS", "VSS", "VSS"),
+        "mref3": ("nfet", 1, 2, 4, "RS3", "IBIAS", "VSS", "VSS"),
+        "snkp": ("nfet", 1, 2, 4, "VBP", "VBN", "VSS", "VSS"),
+        "snkc": ("nfet", 1, 2, 4, "VCP", "VBN", "VSS", "VSS"),
+        "snkt": ("nfet", 1, 2, 4, "VBPT", "VBN", "VSS", "VSS"),
+        "snkp2": ("nfet", 1, 2, 2, "SP2", "VBN", "VSS", "VSS"),
+        "snkt2": ("nfet", 1, 2, 2, "ST2", "VBN", "VSS", "VSS"),
+        "dion": ("nfet", 1.3, 2, 1, "VCN", "VCN", "VSS", "VSS"),
+        "limd": ("nfet", 1, 1, 1, "VLIM", "VLIM", "VSS", "VSS"),
+        # the short-circuit limit's copy of an mn finger, and past its drain a dummy held off by its
+        # gate, so that the copy's diffusion runs on to both sides
+        "cpy": ("nfet_lvt", 0.42, 1, 1, "LD", "GN", "VSS", "VSS"),
+        "cpyd": ("nfet_lvt", 0.42, 1, 1, "LD", "VSS", "VSS", "VSS"),
+        # switches and inverters
+        "invn": ("nfet", 1, 0.15, 1, "PDB", "PD", "VSS", "VSS"),
+        "lpn": ("nfet", 1, 0.15, 1, "LPB", "LP", "VSS", "VSS"),
+        "offn": ("nfet", 1, 0.15, 1, "VBN", "PD", "VSS", "VSS"),
+        "offcn": ("nfet", 1, 0.15, 1, "VCN", "PD", "VSS", "VSS"),
+        "pass": ("nfet", 2, 0.15, 1, "IBIAS", "PDB", "VBN", "VSS"),
+        "rsw2": ("nfet", 2, 0.15, 1, "IBIAS", "LP", "RS2", "VSS"),
+        "rsw3": ("nfet", 2, 0.15, 1, "IBIAS", "LP", "RS3", "VSS"),
+        "spsw": ("nfet", 2, 0.15, 1, "VBP", "LP", "SP2", "VSS"),
+        "stsw": ("nfet", 2, 0.15, 1, "VBPT", "LP", "ST2", "VSS"),
+        "invp": ("pfet", 2, 0.15, 1, "PDB", "PD", "VDD", "VDD"),
+        "lpp": ("pfet", 2, 0.15, 1, "LPB", "LP", "VDD", "VDD"),
+        "pass2": ("pfet", 2, 0.15, 1, "IBIAS", "PD", "VBN", "VDD"),
+        "rcs": ("pfet", 2, 0.15, 1, "RCL", "LP", "VDD", "VDD"),
+        "offp": ("pfet", 1, 0.15, 1, "VBP", "PDB", "VDD", "VDD"),
+        "offt": ("pfet", 1, 0.15, 1, "VBPT", "PDB", "VDD", "VDD"),
+        "offc": ("pfet", 1, 0.15, 1, "VCP", "PDB", "VDD", "VDD"),
+        "dexc": ("pfet", 1, 1, 1, "LD", "LD", "VDD", "VDD"),
+        "mexc": ("pfet", 4, 1, 1, "VLIM", "LD", "VDD", "VDD"),
+        # the diodes in pairs of fingers about a drain, as wide as keeps them near their wide undrawn
+        # copies (narrow fingers carry more per um): vbp's and its two copies on one finger of 16 by 2
+        "diop": ("pfet", 16, 2, 4, "VBP", "VBP", "VDD", "VDD"),
+        "srcc": ("pfet", 16, 2, 2, "VCN", "VBP", "VDD", "VDD"),
+        "srcl": ("pfet", 16, 2, 2, "LD", "VBP", "VDD", "VDD"),
+        "diot": ("pfet", 20, 1, 2, "VBPT", "VBPT", "VDD", "VDD"),
+        "dioc": ("pfet", 33.5, 0.5, 2, "VCP", "VCP", "RC", "VDD"),
+    },
+    "aod_test": {
+        "inn": ("nfet", 1, 0.15, 1, "TESTB", "TEST", "VSS", "VSS"),
+        "inp": ("pfet", 2, 0.15, 1, "TESTB", "TEST", "VDD", "VDD"),
+        # the transmission gate: two fingers of 10 um about an nrep drain, the pin on the outer strips
+        "tgn": ("nfet", 10, 0.5, 2, "NREP", "TEST", "TPIN", "VSS"),
+        "tgp": ("pfet", 10, 0.5, 2, "NREP", "TESTB", "TPIN", "VDD"),
+    },
 }
+
+BREAK = "|"  # a token of ROWS: the diffusion ends there, and the next fingers start their own
+SAREF = 3.0  # the models' reference surroundings, sa = sb, um
+# aod_bias: the body's diffusion beyond the outermost dummies (see MATCHED), um
+MIRROR_END = 20.0
+COPY_END = 46.0
+DIOT_END = 1.4
+DIOC_END = 2.6
+RES_SEGMENT = 8.515  # um: 9.44 kOhm a segment, heads included, at tt
 
 # rows from the bottom: (shorted dummies at each end, fingers in order[, width of the two outermost
 # strips, SD unless given]); "name:k" takes k of the device's fingers, "name" the rest. Every finger
 # that a row depends on matching sits in continuous diffusion with the surroundings of what it copies
 # (see MATCHED): the replica pair in the middle of mn, the stacks' copies of mn and mp with their
 # diffusion carried on past two dummies as far as brings their mean stress to the array's (as many
-# dummies would, at a transistor each in every simulation of the extracted netlist); the nmos stack's source msc, which copies the undrawn bias diode, a dummy at each end for
-# the models' reference surroundings (sa = sb = 3 um) that the diode's schematic has. Each pmos well
-# holds one body. A bare "dummy" token is one shorted finger the size of the one before it, which
-# breaks the diffusion between two fingers that would share a strip
+# dummies would, at a transistor each in every simulation of the extracted netlist); the nmos stack's
+# source msc, two fingers with a dummy at each end, the surroundings that aod_bias's vbp diode shares.
+# A BREAK starts a diffusion of its own, with its own dummies and outermost strips: aod_bias's vbp
+# diode and its copies in pairs, each on its own island like msc. aod_bias's mirror units common-
+# centroid about the reference in one diffusion; the limit's copy of an mn finger in a long narrow one.
+# A bare "dummy" token is one shorted finger the size of the one before it, which breaks the
+# diffusion between two fingers that would share a strip. Each pmos well holds one body
 ROWS = {
     "aod_output": [
         (2, ["mns:33", "mn:17", "mnr", "mn:17", "mns:33"]),
@@ -146,12 +209,27 @@ ROWS = {
         (1, ["mcl:2", "mcr:4", "mcl:2", "mcr:2", "mcl:4", "mcr:2"]),
         (2, ["msl:1", "msr:3", "msl:4", "msr:3", "msl:3", "msr:4", "msl:2"]),
     ],
+    "aod_bias": [
+        (0, ["invn", "lpn", "offn", "offcn", "pass", "rsw2", "rsw3", "spsw", "stsw", "limd"]),
+        (0, ["dion"], SAREF),
+        (2, ["snkt:2", "snkc:2", "snkp:2", "mref3:2", "mref2:2", "mref:2", "snkp2", "snkt2", "mref:2", "mref2:2",
+             "mref3:2", "snkp:2", "snkc:2", "snkt:2"], MIRROR_END),
+        (2, ["cpy", "cpyd"], COPY_END),
+        (1, ["rcl", "rc"]),
+        (0, ["invp", "lpp", "pass2", "rcs", "offp", "offt", "offc", "dexc", "mexc"]),
+        (1, ["diop:2", BREAK, "srcc", BREAK, "srcl", BREAK, "diop:2"]),
+        (1, ["diot"], DIOT_END),
+        (0, ["dioc"], DIOC_END),
+    ],
+    "aod_test": [
+        (0, ["inn", "tgn"]),
+        (0, ["inp", "tgp"]),
+    ],
 }
 
 # copies and what they copy: (cell, devices) against (cell, devices), or against the models' reference
 # surroundings (sa = sb = SAREF) that an undrawn schematic has; their fingers' mean length-of-diffusion
 # term, 1/(sa + l/2) + 1/(sb + l/2), must agree within STRESS_TOLERANCE
-SAREF = 3.0
 STRESS_TOLERANCE = 0.04  # 1/um: about 0.5 % of drain current in weak inversion
 MATCHED = [
     (("aod_output", ["mnr"]), ("aod_output", ["mn", "mns"])),
@@ -177,12 +255,27 @@ MATCHED = [
     (("aod_summing", ["msl"]), ("aod_summing", ["msr"])),
     (("aod_summing", ["mcl"]), ("aod_summing", ["mcr"])),
     (("aod_summing", ["mkl"]), ("aod_summing", ["mkr"])),
+    # the bias block: the mirror's copies against its reference, the vbp diode's copies (the stack's
+    # source msc, drawn with the diode's surroundings, and with msc2 beside it in lp), the short-circuit
+    # limit's copy of an mn finger (in both ranges), and the limit's two mirrors
+    *((("aod_bias", [unit]), ("aod_bias", ["mref"]))
+      for unit in ("mref2", "mref3", "snkp", "snkc", "snkt", "snkp2", "snkt2")),
+    (("aod_bias", ["srcc"]), ("aod_bias", ["diop"])),
+    (("aod_bias", ["srcl"]), ("aod_bias", ["diop"])),
+    (("aod_classab", ["msc"]), ("aod_bias", ["diop"])),
+    (("aod_classab", ["msc", "msc2"]), ("aod_bias", ["diop"])),
+    (("aod_bias", ["cpy"]), ("aod_output", ["mn", "mns"])),
+    (("aod_bias", ["cpy"]), ("aod_output", ["mn"])),
+    (("aod_output", ["lim"]), ("aod_bias", ["limd"])),
+    (("aod_bias", ["mexc"]), ("aod_bias", ["dexc"])),
+    # the input tail against the vbpt diode it copies
+    (("aod_inpair", ["mpt"]), ("aod_bias", ["diot"])),
 ]
-# msc, the nmos stack's source, against the bias diode it copies; two fingers with a dummy each side
-# come nearest (0.41 against 0.50 per um), about 3 % of its current
-# the summing sources against the bias diode they copy, like msc
-MATCHED_REFERENCE = [(("aod_classab", ["msc"]), 0.1), (("aod_classab", ["msc2"]), 0.1),
-                     (("aod_inpair", ["mpt"]), 0.1),
+# cascode bias diodes: the summing cascodes that copy them sit in rows of their own pairs (1.69 and
+# 1.21 per um against 0.61 and 0.50), and a cascode's gate error moves its source's headroom alone,
+# so these diodes keep the models' reference surroundings; the summing sources copy the vbp diode at
+# 0.50 per um against its 0.41, about 1.5 % of their current, which no row depends on
+MATCHED_REFERENCE = [(("aod_bias", ["dioc"]), 0.04), (("aod_bias", ["dion"]), 0.04),
                      (("aod_summing", ["msl"]), STRESS_TOLERANCE), (("aod_summing", ["msr"]), STRESS_TOLERANCE)]
 
 # mim: (top, bottom, side um, units), units of at most 30 um a side
@@ -192,6 +285,8 @@ MIMS = {
     "aod_classab": {},
     "aod_inpair": {},
     "aod_summing": {},
+    "aod_bias": {},
+    "aod_test": {},
 }
 
 # res_high_po: (end a, end b, w, l of one segment, segments in series), l being the length of its
@@ -207,6 +302,10 @@ RESISTORS = {
                    "rsw": ("TP", "SWS", 0.35, 20, 2)},
     # two segments of 5.01 um a side in series, for the 713 ohm of one 11.3 um resistor at tt
     "aod_summing": {"rml": ("SML", "VSS", 5.73, 5.01, 2), "rmr": ("SMR", "VSS", 5.73, 5.01, 2)},
+    # aod_bias: 19 kOhm under vcp's diode and the 38 kOhm that lp adds, two and four segments of one
+    # size, so that the lp drop stays the same at a third of the current
+    "aod_bias": {"rcl": ("VDD", "RCL", 0.35, RES_SEGMENT, 4), "rc": ("RCL", "RC", 0.35, RES_SEGMENT, 2)},
+    "aod_test": {},
 }
 
 PORTS = {
@@ -214,6 +313,8 @@ PORTS = {
     "aod_classab": "GP GN VABP VABN PD PDB LPB VBP VDD VSS",
     "aod_inpair": "INP INN DNP DNM DPP DPM PDB VBPT VDD VSS",
     "aod_summing": "DNP DNM DPP DPM GP GN VABP VABN VBP VCP VCN VDD VSS",
+    "aod_bias": "IBIAS PD PDB LP LPB VBN VBP VBPT VCN VCP GN VLIM VDD VSS",
+    "aod_test": "TEST NREP TPIN VDD VSS",
 }
 
 # wide tracks and spines for the short-circuit limit of 20 mA: the kit's tech LEF allows 2.8 mA/um
@@ -265,6 +366,9 @@ def fingers(cell, tokens, left):
     # of each device not yet placed
     devs, out = DEVICES[cell], []
     for token in tokens:
+        if token == BREAK:
+            out.append(None)
+            continue
         if token == "dummy":
             if not out:
                 raise ValueError(f"{cell}: a dummy between fingers needs a finger before it")
@@ -277,29 +381,40 @@ def fingers(cell, tokens, left):
             raise ValueError(f"{cell}: {token} asks for {n} of the {left[name]} fingers of {name} left")
         left[name] -= n
         out += [(name, kind, w, l, d, g, s)] * n
-    names = {t.partition(":")[0] for t in tokens} - {"dummy"}
+    names = {t.partition(":")[0] for t in tokens} - {"dummy", BREAK}
     bodies = {devs[n][7] for n in names}
     kinds = {devs[n][0] for n in names}
     if len(bodies) > 1 or len(kinds) > 1:
         raise ValueError(f"{cell}: a row holds one kind on one body, not {tokens}")
     body = bodies.pop()
-    return [f if f[0] != "dummy" else (*f[:4], body, body, body) for f in out], body
+    return [f if f is None or f[0] != "dummy" else (*f[:4], body, body, body) for f in out], body
 
 
 def islands_of(row_fingers):
-    # islands of shared diffusion, a break where the next finger shares no strip
-    islands = []
-    for name, k, w, l, d, g, s in row_fingers:
+    # islands of shared diffusion, a break where the next finger shares no strip or at a BREAK
+    # (None); starts and ends mark the islands at a segment's ends, whose outermost strips take the
+    # row's extend
+    islands, cut = [], True
+    for f in row_fingers:
+        if f is None:
+            cut = True
+            if islands:
+                islands[-1]["ends"] = True
+            continue
+        name, k, w, l, d, g, s = f
         isl = islands[-1] if islands else None
-        if isl and isl["w"] == w and isl["l"] == l and isl["strips"][-1] in (s, d):
+        if isl and not cut and isl["w"] == w and isl["l"] == l and isl["strips"][-1] in (s, d):
             nxt = d if isl["strips"][-1] == s else s
         else:
-            isl = {"w": w, "l": l, "strips": [s], "gates": [], "names": []}
+            isl = {"w": w, "l": l, "strips": [s], "gates": [], "names": [], "starts": cut, "ends": False}
             islands.append(isl)
             nxt = d
+        cut = False
         isl["gates"].append(g)
         isl["names"].append(name)
         isl["strips"].append(nxt)
+    if islands:
+        islands[-1]["ends"] = True
     return islands
 
 
@@ -307,22 +422,33 @@ def finger_row(c, y0, row_fingers, body, dummies, extents=None, extend=SD, carry
     # extents, when given, gets each finger's (device, sa, sb), the distances from its gate to its
     # diffusion's ends. extend is the width of the row's two outermost strips, the body's diffusion
     # beyond its dummies. carry: the dummies take the net of the row's end strips on all three
-    # terminals (shorted dummies), so the diffusion runs on where the end strips are not the body
-    kind = row_fingers[0][1]
-    first, last = row_fingers[0], row_fingers[-1]
-    ends = (body, body)
-    if carry:
-        inner = islands_of(row_fingers)
-        ends = (inner[0]["strips"][0], inner[-1]["strips"][-1])
-    row_fingers = [("dummy", kind, first[2], first[3], ends[0], ends[0], ends[0])] * dummies + row_fingers + \
+    # terminals (shorted dummies), so the diffusion runs on where the end strips are not the body.
+    # A BREAK (None) ends a segment: each segment is diffusion of its own, with its own dummies and
+    # outermost strips
+    kind = next(f for f in row_fingers if f)[1]
+    segments, padded = [[]], []
+    for f in row_fingers:
+        if f is None:
+            segments.append([])
+        else:
+            segments[-1].append(f)
+    if not all(segments):
+        raise ValueError(f"a break with no finger beside it in {[f and f[0] for f in row_fingers]}")
+    for seg in segments:
+        first, last = seg[0], seg[-1]
+        ends = (body, body)
+        if carry:
+            inner = islands_of(seg)
+            ends = (inner[0]["strips"][0], inner[-1]["strips"][-1])
+        padded += [None] + [("dummy", kind, first[2], first[3], ends[0], ends[0], ends[0])] * dummies + seg + \
                   [("dummy", kind, last[2], last[3], ends[1], ends[1], ends[1])] * dummies
-    islands = islands_of(row_fingers)
+    islands = islands_of(padded)
     # place
     x, strips, gates, wmax = 0.0, [], [], max(i["w"] for i in islands)
     for n, isl in enumerate(islands):
         w, l, x0, placed = isl["w"], isl["l"], x, []
         for k, net in enumerate(isl["strips"]):
-            outer = (n, k) in ((0, 0), (len(islands) - 1, len(isl["strips"]) - 1))
+            outer = (k == 0 and isl["starts"]) or (k == len(isl["strips"]) - 1 and isl["ends"])
             width = extend if outer else SD
             strips.append((x + width / 2, net, w))
             x += width
