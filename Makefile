@@ -45,7 +45,7 @@ top: layout
 	$(PYTHON_EXE) layout/draw_top.py
 
 merged-top: top
-	signoff extract signoff/top.toml $(TOP)
+	signoff extract signoff/top.toml -D merged= $(TOP)
 	python3 layout/merge_parallel.py build/extracted/$(TOP).spice build/merged/$(TOP).spice
 
 # the integrator's views in build/views: LEF (Magic), Verilog stub, xschem symbol; views/ holds the
@@ -53,10 +53,9 @@ merged-top: top
 views: top
 	python3 layout/views.py
 
-# doc/core_layout.png, both cells side by side
-layout-png: layout
-	klayout -zz -r layout/plot_core.py
-	klayout -zz -rd cells=aod_bias,aod_test -rd out=doc/bias_layout.png -r layout/plot_core.py
+# doc/layout.png, the top cell with its six leaves
+layout-png: top
+	klayout -zz -r layout/plot_layout.py
 
 # thd against amplitude and frequency at every corner, model and a few transistor points
 sweeps: $(VENV)/installed merged
