@@ -122,8 +122,8 @@ DEVICES = {
         "offc": ("pfet", 1, 0.15, 1, "VCP", "PDB", "VDD", "VDD"),
         "dexc": ("pfet", 1, 1, 1, "LD", "LD", "VDD", "VDD"),
         "mexc": ("pfet", 4, 1, 1, "VLIM", "LD", "VDD", "VDD"),
-        # the diodes in pairs of fingers about a drain, as wide as keeps them near their wide undrawn
-        # copies (narrow fingers carry more per um): vbp's and its two copies on one finger of 16 by 2
+        # the diodes in pairs of fingers about a drain, as wide as keeps them near their copies' current
+        # per um (narrow fingers carry more): vbp's and its two copies on one finger of 16 by 2
         "diop": ("pfet", 16, 2, 4, "VBP", "VBP", "VDD", "VDD"),
         "srcc": ("pfet", 16, 2, 2, "VCN", "VBP", "VDD", "VDD"),
         "srcl": ("pfet", 16, 2, 2, "LD", "VBP", "VDD", "VDD"),
@@ -228,7 +228,7 @@ ROWS = {
 }
 
 # copies and what they copy: (cell, devices) against (cell, devices), or against the models' reference
-# surroundings (sa = sb = SAREF) that an undrawn schematic has; their fingers' mean length-of-diffusion
+# surroundings (sa = sb = SAREF); their fingers' mean length-of-diffusion
 # term, 1/(sa + l/2) + 1/(sb + l/2), must agree within STRESS_TOLERANCE
 STRESS_TOLERANCE = 0.04  # 1/um: about 0.5 % of drain current in weak inversion
 MATCHED = [

@@ -83,9 +83,10 @@ xrcl_4 RCL_3 RCL VSS sky130_fd_pr__res_high_po_0p35 l=8.515
 xrcs RCL LP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrc_1 RCL RC_1 VSS sky130_fd_pr__res_high_po_0p35 l=8.515
 xrc_2 RC_1 RC VSS sky130_fd_pr__res_high_po_0p35 l=8.515
-* the diode, 67/0.5, as two fingers of 33.5 um about its drain (0.9 % more per um than the undrawn
-* 100 um cascodes); its source is rc, not the well, so no shorted dummy shares it: the source strips
-* carried on to 2.6 um give the models' reference stress (0.614 against 0.615 per um) that those have
+* the diode, 67/0.5, as two fingers of 33.5 um about its drain; its source is rc, not the well, so no
+* shorted dummy shares it: the source strips carried on to 2.6 um give the models' reference stress
+* (0.614 against 0.615 per um). the summing cascodes that copy it sit at 1.69 per um in rows of their
+* own pairs, where a gate error moves only their sources' headroom
 xdioc VCP VCP RC VDD sky130_fd_pr__pfet_01v8 w=33.5 l=0.5 mult=2 m=2 sa=2.6 sb=3.55 sd=0.45 ad=9.72 as=9.72 pd=67.58 ps=67.58
 xoffc VCP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

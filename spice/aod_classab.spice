@@ -43,7 +43,7 @@ xmsn_6 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=29.45 sb=45.4 sd=0.4
 xmsn4 VABN VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 sd=0.45 ad=2.18 as=2.18 pd=15.6 ps=15.6
 
 * the stack's source, a copy of the bias diode: two fingers about one drain with a dummy at each end,
-* near the models' reference surroundings (sa = sb = 3 um) that the undrawn diode's schematic has
+* the surroundings of each pair of the vbp diode's fingers in aod_bias
 xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.3 l=2 mult=2 m=2 sa=2.9 sb=5.35 sd=0.45 ad=3.86 as=3.86 pd=27.18 ps=27.18
 
 * lp: vbp falls to a half, and this copy, switched in beside msc, brings the stacks' current to about

@@ -14,11 +14,12 @@ Miller capacitance are switched out, and the supply current falls from 206 to 91
 [doc/datasheet.md](doc/datasheet.md), gives the pins, the operating conditions, the electrical
 characteristics over the corners and typical curves.
 
-Every block is a hand-written SPICE subcircuit in `spice/`. The core, aod_classab and aod_output, is drawn
-by a klayout.db script, checked in Magic and netgen, and every row of the driver runs on its extracted
-netlist; the drawn cells' schematics also carry each finger's drawn diffusion extents, which the
-extraction cannot, for a configuration of their own (`signoff/stress.toml`). The other four blocks are
-simulated as schematics with estimated wire loads and junction areas.
+Every block is a hand-written SPICE subcircuit in `spice/`, and all six are drawn by one klayout.db
+script, checked in Magic and netgen, and simulated as extracted in every row of the driver. A top cell
+places the six and joins them on fixed tracks, with its ports on one edge, and the integrator's views
+(Magic's LEF abstract, a Verilog stub with power pins and an xschem symbol) are built from it. The drawn
+cells' schematics also carry each finger's drawn diffusion extents, which the extraction cannot, for a
+configuration of their own (`signoff/stress.toml`).
 
 ```
             VDD/VSS (core)                                        VDDO/VSSO (output)
@@ -237,10 +238,12 @@ run again on this one.
 
 ## Layout
 
-`layout/draw_core.py` draws aod_output and aod_classab from layers with klayout.db (`make layout` writes
+`layout/draw_core.py` draws the six leaf cells from layers with klayout.db (`make layout` writes
 `build/layout/CELL.gds`; no GDS is committed). Every device is unit fingers in rows, one kind of device on
-one body a row, each row in its own tap ring, every finger vertical. Every finger that a row depends on
-matching sits in continuous diffusion with the surroundings of what it copies:
+one body a row, each row in its own tap ring, every finger vertical; every poly resistor is unit segments
+of the kit's res_high_po side by side in a row of their own, with a dummy segment at each end and the
+series joints bridged in met1. Every finger that a row depends on matching sits in continuous diffusion
+with the surroundings of what it copies. In the core (aod_output and aod_classab, drawn first):
 
 - MN is 100 fingers of 6 um by 1 um on one diffusion, two shorted dummies at each end, with the replica
   as two more such fingers about one NREP drain (VSSO-NREP-VSSO) in the middle of the same diffusion:
@@ -271,8 +274,40 @@ matching sits in continuous diffusion with the surroundings of what it copies:
   on that row, the PMOS ones on the row of the GP clamp, each on a diffusion of its own (sa = sb =
   0.45 um, as the clamps).
 
-Strips and gates go to met2 tracks, tracks to one met3 spine a net, and the spines of the ports carry the
-labels. OUT, VSSO and VDDO carry the short-circuit limit of 20 mA within the DC current density of the
+In the four blocks drawn after the core:
+
+- aod_inpair: each input pair is cross-coupled over two rows, fingers in pairs about a shared drain,
+  A B B A over B A A B (the NMOS pair as 16 fingers of 7.5 um by 0.5 um a side, the PMOS pair as 48 of
+  10 um by 0.35 um), so that each device's fingers take every position of the diffusion once; the NMOS
+  pair's dummies carry the tail net on, so its diffusion runs past them. The tail switch is the PMOS
+  pair's finger (16 of them) in the same TP well, with the pair's mean stress (0.161 per um against
+  0.161); the tail mirror is one row, A B B A B A A B. The hand-over divider is 18 equal segments of
+  15 um, VREF at the joint five segments above its foot, which keeps its 5/18 exactly; the switch's
+  degeneration is two 20 um segments (41.7 kOhm at tt, against 40.8 kOhm drawn as one piece).
+- aod_summing: the NMOS mirror, the PMOS sources and both cascode pairs are common-centroid rows,
+  A B B A B A A B, with dummies. The floating current source sits in rows like those of the class-AB
+  pair it copies (four PMOS fingers on one diffusion with two dummies at each end, each NMOS finger on a
+  diffusion of its own), so its mean stress equals theirs. The degeneration resistors are two 5.73 um
+  wide segments a side, interleaved A B B A, 713 ohm a side at tt.
+- aod_bias: the NMOS mirror's units (1 um by 2 um fingers in pairs about a drain, a 4/2 unit two
+  pairs) share one diffusion, common-centroid about the reference's pairs. The VBP diode and its two
+  copies are pairs of fingers each on an island of its own with a dummy at each end, the surroundings
+  of msc, the class-AB stacks' copy in aod_classab (0.414 per um for all of them); the VBPT diode has
+  the surroundings of the input tail that copies it (0.507 per um). The short-circuit limit's copy of an
+  MN finger (0.42 um by 1 um) lies in a long narrow diffusion with a dummy held off by its gate, its
+  stress halfway between MN's over all its fingers and over the 34 of LP. VCP's resistors are six equal
+  segments, two always in series and four that a PMOS switch shorts outside LP, so that VCP's drop stays
+  the same at a third of the current.
+- aod_test: the test inverter and the transmission gate (two fingers of 10 um by 0.5 um about the NREP
+  drain, the pin on the outer strips) in two short rows.
+
+Cross-cell copies whose error moves only a bias current or a headroom stay with the models' reference
+surroundings instead: the cascode diodes of VCP and VCN (the summing cascodes sit at 1.69 and 1.21 per
+um in their own pairs' rows) and the summing sources against the VBP diode (0.50 against 0.41 per um,
+about 1.5 % of their current). `layout/draw_core.py --diffusion` prints every pair.
+
+Strips and gates go to met2 tracks, tracks to one met3 spine a net, and the spines of the ports run down
+to the cell's lower edge and carry the labels. OUT, VSSO and VDDO carry the short-circuit limit of 20 mA within the DC current density of the
 kit's tech LEF (sky130_fd_sc_hd's, stated at Tj = 90 C, which covers 85 C): 7.5 um tracks of met2 (2.8
 mA/um, 21 mA), 3.5 um spines of met3 (6.8 mA/um, 23.8 mA), and strips of 0.6 um met1 (1.68 mA, against
 the 1.25 mA that one of MP's 16 drain strips takes at 20 mA). The Miller capacitors are four groups of two
@@ -280,7 +315,7 @@ MIM units of 20 x 20 um each (the schematic says m=2): GP to ZP and to KP, GN to
 of the spines. Each group's top plate (met4) and bottom plate (met3, through a met4 strap below the
 units) run to their nets' spines over the spines between. The LP zero resistors, res_high_po of 0.35 by
 12 um from ZP and ZN to OUT, stand upright over the MIMs on the substrate, with met4 straps from their
-heads to the spines in the same way. One ground a cell: VSSO in aod_output, VSS in aod_classab.
+heads to the spines in the same way. One ground a cell: VSSO in aod_output, VSS in the other five.
 
 Magic reads poly under the resistor marker (66/13), inside rpm (86/20), psdm and npc, as the body of a
 res_high_po, and the poly beyond it as the contacts; the length of the marker is the l it writes.
@@ -291,8 +326,7 @@ kOhm at ss_hot and 11.08 kOhm at ff_cold (one-resistor ngspice runs).
 
 | Cell | KLayout DRC | Magic DRC | LVS | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|
-| aod_output | 0 | 0 | match | 35218 | 1568 |
-| aod_classab | 0 | 0 | match | 15043 | 366 |
+@CELLTABLE@
 
 The re-drawing for diffusion stress and the 20 mA metal took aod_output from 12474 to 22995 um2 and
 aod_classab from 5548 to 12590 um2 (most of it the long stack rows and the wide tracks). The LP range's
@@ -302,9 +336,14 @@ and aod_classab to 15043 um2 (msc2's row and the longer PMOS stack row). On this
 signoff/core.toml` passes: both DRC decks clean, LVS matched, replica_on_out caught, and core_iq 104.6,
 59.0, 84.6, 129.0 and 109.0 uA at tt, ss_cold, ss_hot, ff_cold and fs_hot.
 
-`signoff/core.toml` checks both cells (KLayout's deck and Magic's full rules, netgen LVS, C-only
-extraction) and runs core_iq on the whole driver with the extracted core (`bench/core.sp`).
-`signoff/driver.toml` gives both cells their layout, so every driver row runs on the extracted core too,
+`signoff/core.toml` checks the six leaves (KLayout's deck and Magic's full rules, netgen LVS, C-only
+extraction), runs core_iq on the whole driver with the six extracted (`bench/core.sp`) and one row on
+each block drawn after the core, on that block alone with its neighbours' nodes held by the bench
+(`bench/cell_*.sp`): inpair_offset (the pairs' offset at mid-supply, 50 mismatch samples at every
+corner, the specification's 8 mV), summing_mirror (the NMOS mirror's current at tt, 22.5 to 26.7 uA,
+the design's window), bias_vbp_current (the VBP line, 9 to 11 uA) and test_pin_isolation (the pin's
+leakage with TEST low, 10 nA). `signoff/driver.toml` gives every leaf its layout, so every driver row
+runs on the six extracted cells too,
 through the `extracted` key of each cell: Magic's netlist with every group of parallel fingers (same
 model, size, gate, body, and drain and source in either order) written as one instance with m and mult
 equal to the group's size, its junction areas the mean of its fingers' (`layout/merge_parallel.py`,
@@ -315,8 +354,42 @@ with twenty dummies at each end of the stack row) took 2.4 times as long as on t
 fingers before it. The merged and the unmerged netlists gave the same THD, test-pin error and screen
 current at tt, and the same phase margin and loop gain at tt and ff_cold, to every printed digit.
 `signoff extract signoff/core.toml CELL` matches one cell and writes `build/extracted/CELL.spice` in
-seconds, for use while drawing. The planted layout fault `tests/faults/replica_on_out.patch` straps the
-replica's drain to OUT's track; LVS catches it.
+seconds, for use while drawing. Two planted layout faults are caught by LVS:
+`tests/faults/replica_on_out.patch` straps the replica's drain to OUT's track, and
+`tests/faults/inpair_drain_swap.patch` puts one drain strip of the NMOS input pair (two fingers of the
+INN side) on DNP's track.
+
+### Top cell and views
+
+`layout/draw_top.py` reads the six leaves' GDS and places them side by side on one baseline, in the
+signal's order (aod_bias, aod_inpair, aod_summing, aod_classab, aod_output, aod_test), 10 um apart.
+Each leaf's port spines reach its lower edge; below the leaves runs one met4 track for each net that
+joins two or more of them (2 um for VDD and VSS, 0.8 um for the signals, 0.8 um apart), and each leaf's
+port runs on in met3 from its edge to its net's track. A port of the top runs on to the top cell's lower
+edge, where it is labelled on met3: all twelve ports are on that edge. The output stage's own nets
+(OUT, VDDO, VSSO) meet no other leaf, so their 3.5 um spines run straight down to the edge. VSS and VSSO
+both tap the substrate, so the substrate marker (81/53) lies over aod_output and 5 um about it: Magic
+then extracts that part of the substrate as a net of its own, VSSO's. Without the marker LVS reports
+VSS and VSSO shorted.
+
+`signoff/top.toml` holds the top cell alone (a listed parent hides its children's layouts in any other
+configuration): DRC in both decks, LVS against `spice/ale_output_driver.spice` with the leaves'
+schematics, the extraction (merged as the leaves' are), the LEF check, the committed views against
+their rebuilt copies, and one row on the whole drawn driver, function_top (the video staircase at tt,
+the function_tt row's 10 mV). `make merged-top` draws and extracts the top cell; the configuration's
+var `merged` names its merged netlist, and is left empty for the extraction that writes it.
+
+`make views` writes the integrator's views into `build/views/` (`layout/views.py`), each pin in the top
+netlist's order, and `views/` holds the committed copies, which `signoff/top.toml` compares with them:
+
+| View | File | Made by |
+|---|---|---|
+| LEF abstract (CLASS BLOCK, pins on met3 at the lower edge with direction and use, the rest as OBS) | `views/ale_output_driver.lef` | Magic, `lef write -hide` |
+| Verilog stub, power pins included, no behaviour | `views/ale_output_driver.v` | `layout/views.py` |
+| xschem symbol, inputs left, the rest right | `views/ale_output_driver.sym` | `layout/views.py` |
+
+`tests/test_views.py` netlists the symbol in xschem and reads the stub in Yosys, each with the top's
+twelve pins in order.
 
 ### Diffusion stress
 
@@ -329,20 +402,26 @@ extents of every drawn finger and the mean stress of each matched group; `tests/
 the schematics equal to the drawing, finger by finger, and each copy's mean stress within 0.04 per um of
 what it copies: outside LP against the whole arrays, in LP against their LP segments. `signoff/stress.toml` stands in for the extraction there: it simulates the schematics
 with their drawn extents at the five corners, with limits of its own equal to those of the rows it
-copies (test_mode_stress, tpin_screen_stress, core_iq_stress). Its planted fault
+copies (test_mode_stress, tpin_screen_stress, core_iq_stress, their LP copies, and the offset at the
+mismatch row's three input levels, offset_low_stress, offset_mid_stress and offset_high_stress, which a
+stress difference between the halves of the input pairs, the summing mirror or its sources would show
+as a systematic offset). Its planted fault
 `tests/faults/replica_own_diffusion.patch` moves the replica into a row of its own, in the drawing and in
 the schematic's extents alike. On a patched copy LVS still matched and the extracted test_mode read as
 before (0.05 % at tt and 0.23 % at ss_cold, `signoff sim signoff/driver.toml testmode`), but
 test_mode_stress fails.
 
-`doc/core_layout.png` (aod_output left, aod_classab right) is drawn by `make layout-png`, which runs
-`klayout -zz -r layout/plot_core.py`.
+`doc/layout.png`, the top cell with its six leaves, is drawn by `make layout-png`, which runs
+`klayout -zz -r layout/plot_layout.py`.
+
+![The drawn top cell](doc/layout.png)
 
 Sizes live in the tables at the top of `layout/draw_core.py`: `DEVICES` holds each schematic device as
 (kind, w, l, fingers, d, g, s, b), `ROWS` the rows of each cell from the bottom (the shorted dummies at
 each end, then the fingers in order; `name:k` takes k of a device's fingers), `MATCHED` the copies and
-what they copy, `MIMS` the capacitor units, `RESISTORS` the poly resistors and `PORTS` the .subckt lines. A change of the schematic is a
-change of these tables, and of the extents that tests/test_stress.py compares.
+what they copy, `MIMS` the capacitor units, `RESISTORS` the poly resistors (ends, width, one segment's
+length, segments) and `PORTS` the .subckt lines. A change of the schematic is a change of these tables,
+and of the extents that tests/test_stress.py compares.
 
 ## Model
 
@@ -398,11 +477,13 @@ sweep as a check. It takes a few minutes, too long for CI, and writes `doc/sweep
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3.11 with venv, and
 `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to
 the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. The drawn core needs
-Magic, netgen and KLayout. `make layout` runs `$PYTHON_EXE` (else the `python3` of `build/venv`, which
-`requirements.txt` gives KLayout's module); `make merged` draws, runs `signoff extract signoff/core.toml`
-on both cells and merges each extracted netlist's parallel fingers into `build/merged/CELL.spice`
-(`layout/merge_parallel.py`); `make sim` and `make signoff` run it first, since the driver's rows
-simulate the extracted core.
+Magic, netgen and KLayout, and the views' tests xschem and Yosys. `make layout` runs `$PYTHON_EXE`
+(else the `python3` of `build/venv`, which `requirements.txt` gives KLayout's module); `make merged`
+draws, runs `signoff extract signoff/core.toml` on the six leaves and merges each extracted netlist's
+parallel fingers into `build/merged/CELL.spice` (`layout/merge_parallel.py`); `make sim` and `make
+signoff` run it first, since the driver's rows simulate the extracted cells. `make merged-top` does the
+same for the top cell, and `make views` writes the LEF, the Verilog stub and the symbol into
+`build/views/`; `make signoff` runs both.
 
 On a fresh machine these two commands do all the set-up (each makes the Python environment in `build/venv`
 from `requirements.txt` when it is missing):
@@ -427,6 +508,7 @@ at the crossed corners (about 11 minutes). While designing, `signoff sim signoff
 | `measure/` | raw-file reader, THD, settling, loop margins, efficiency, worst-case picker and the check of probe copies |
 | `model/` | the Python model of the driver, its command bench (`bench.py`, `blocks.sp`) and the sweeps (`sweeps.py`, `thd_point.sp`) |
 | `tests/` | pytest cases with known answers; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| `signoff/` | `driver.toml`, the locked `driver.limits.toml`, `core.toml` for the drawn core, `stress.toml` for the drawn core's diffusion stress, and `pending` |
-| `layout/` | `draw_core.py`, the drawing of the core, `merge_parallel.py`, the merge of the extracted netlist's parallel fingers, and `plot_core.py`, the picture |
+| `signoff/` | `driver.toml`, the locked `driver.limits.toml`, `core.toml` for the six drawn leaves, `top.toml` for the top cell and its views, `stress.toml` for the drawn cells' diffusion stress, and `pending` |
+| `layout/` | `draw_core.py`, the drawing of the six leaves, `draw_top.py`, the top cell, `views.py`, the integrator's views, `merge_parallel.py`, the merge of the extracted netlist's parallel fingers, and `plot_layout.py`, the picture |
+| `views/` | the integrator's views of the top cell, as `make views` writes them: LEF, Verilog stub, xschem symbol |
 | `doc/` | datasheet with its generator `datasheet.py` and plots, crossed corners, sweeps, failures, design review, picture of the layout |

@@ -8,10 +8,9 @@ output gate from cutting off, and a common-source push-pull stage with Miller ca
 In test mode a 1:50 replica pair inside the output NMOS array's diffusion carries its share of the
 quiescent current to a test pin, so a production tester can read the output stage's current directly.
 
-The output stage (aod_output) and its class-AB control (aod_classab) are drawn, and the figures below are
-simulated on their extracted netlists. Extraction carries no diffusion lengths, so the test-pin error with
-the drawn lengths of every finger is held apart in the README (signoff/stress.toml): 0.29 to 0.49 %. The bias (aod_bias), the input pairs (aod_inpair), the summing
-stage (aod_summing) and the test block (aod_test) are schematics with estimated wire loads.
+All six blocks are drawn, and the figures below are simulated on their extracted netlists (capacitance
+only). Extraction carries no diffusion lengths, so the test-pin error and the offset with the drawn
+lengths of every finger are held apart in the README (signoff/stress.toml).
 
 ## Pins
 
@@ -127,10 +126,12 @@ Corner figures from the driver run in build/signoff/driver, a whole `signoff run
 *THD against output amplitude at 10 kHz, the model as lines and the transistors as points (extracted core, other blocks schematic). From doc/sweeps.csv, written by make sweeps, which doc/sweeps.md describes.*
 <!-- end curves -->
 
-![Layout of the core](core_layout.png)
+![Layout of the driver](layout.png)
 
-*The core as drawn, aod_output on the left and aod_classab on the right. The picture is made by
-`make layout-png` from the layout that the extracted netlists come from.*
+*The top cell as drawn: from the left aod_bias, aod_inpair, aod_summing, aod_classab, aod_output (the
+MIM units and the output arrays) and aod_test, joined by the met4 tracks below them, the ports on the
+lower edge. The picture is made by `make layout-png` from the layout that the extracted netlists come
+from.*
 
 ## Test mode
 

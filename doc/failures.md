@@ -583,6 +583,7 @@ perimeter on one finger passes 1000 um, and Magic writes it with SPICE's k suffi
 
 Fix: layout/merge_parallel.py reads SPICE's scale suffixes (k, meg, m, u, n, p, f, g, t), tested on
 that line and on garbled suffixes that must fail.
+
 ## Summing sources in one long diffusion (tests/test_stress.py)
 
 Symptom: the first row of the summing stage's PMOS sources, both sides as a b b a b a a b on one
@@ -633,6 +634,7 @@ and diffusion extents among them.
 Fix: the probes are one finger of w 10 by 2 um, and the check finds the mirror by its nets (DPM, BL, SML
 and DPP, BL, SMR, drain and source in either order) and holds model, w and l of every finger equal to
 the probe's; a probe of its own with m, mult or sa fails it (tests/test_probes.py).
+
 ## The bias diodes' copies read less once the diodes were drawn in narrow fingers (aod_bias)
 
 Symptom: the first drawing of aod_bias split the VBP diode (64/2) into eight fingers of 8 um, VBPT's
@@ -662,3 +664,27 @@ Cause: the sign-off simulates with the kit's combined models, whose fixed-width 
 Fix: segments of 8.515 um, sized in the sign-off's own header: two read 18.87 kOhm at 0.2 V, as the old
 resistor. Four for the LP resistor give 37.74 kOhm, exactly twice (the old one was 36.78 kOhm, 1.95
 times), which is what keeps VCP's drop in LP at a third of the current.
+
+## Resistor rows: a bridged pair of ground ends with no track, and psdm against the tap ring
+
+Symptom: the first resistor row, tried on a cell of two resistor pairs laid A B B A, failed LVS with one
+resistor 45 um long against 30 um, and KLayout's deck found psdm.1 (0.38 um) at every segment's top.
+
+Cause: a segment's end bridged to its neighbour was left off the tracks whenever its neighbour had the
+same net, so two ground ends joined only to each other floated, and the dummy's far end put a segment in
+series. The tap ring's top side sat 1.01 um above the heads, as in a finger row, which leaves 0.36 um
+between the ring's psdm and the resistors'.
+
+Fix: only a joint inside one resistor that its bridge alone carries stays off the tracks; every other
+end reaches its net's track. The ring stands 1.24 um from the heads on both sides (tests/test_draw_core.py).
+
+## The top cell's extraction named a merged netlist that did not exist yet
+
+Symptom: `signoff extract signoff/top.toml ale_output_driver` stopped at once: the configuration's
+`extracted` file, the merged netlist, was not there, and it is the extraction that gives it.
+
+Cause: the leaves are extracted through signoff/core.toml, which names no merged netlist, while the top
+cell has a configuration of its own.
+
+Fix: `extracted` is the configuration's var `merged`, which `make merged-top` sets empty for the
+extraction and leaves at the merged netlist for the sign-off.
