@@ -14,8 +14,8 @@ xdut inp out out tpin ibias pd test lp vdd vss vddo vsso ale_output_driver
 
 * tolerances proven by tests/test_thd_floor.py on a linear network
 .options reltol=1e-5
-* one period to settle, two measured
-.tran 50n 300u 90u 50n
+* 50 us to settle, two periods measured
+.tran 50n 250u 40u 50n
 
 .control
 set num_threads=1

@@ -299,7 +299,7 @@ RESISTORS = {
     # the hand-over divider as 18 equal units, so vref sits at the joint five units above its foot;
     # the switch's degeneration in a row of its own, of shorter units
     "aod_inpair": {"rrh": ("VDD", "VREF", 0.35, 15, 13), "rrl": ("VREF", "RRS", 0.35, 15, 5),
-                   "rsw": ("TP", "SWS", 0.35, 20, 2)},
+                   "rsw": ("TP", "SWS", 0.35, 15, 2)},
     # two segments of 5.01 um a side in series, for the 713 ohm of one 11.3 um resistor at tt
     "aod_summing": {"rml": ("SML", "VSS", 5.73, 5.01, 2), "rmr": ("SMR", "VSS", 5.73, 5.01, 2)},
     # aod_bias: 19 kOhm under vcp's diode and the 38 kOhm that lp adds, two and four segments of one

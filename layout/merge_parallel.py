@@ -13,14 +13,18 @@ equal to the group's size:
 - mult is the kit's multiplier of the mismatch area, so one draw of the group has the spread of the
   mean of its fingers' draws.
 
-Every other line (capacitors, MIM units, the subcircuit's lines) is kept as it is. A transistor line
-that cannot be read is an error, never a line dropped.
+A dummy whose terminals are all one net (a transistor's four, a poly resistor segment's three) carries
+no current and its capacitances end on that net, so it is dropped, as the sign-off's LVS drops shorted
+dummies. Every other line (capacitors, MIM units, the
+subcircuit's lines) is kept as it is. A transistor line that cannot be read is an error, never a line
+dropped.
 """
 import re
 import sys
 from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+RESISTOR = re.compile(r"sky130_fd_pr__res_\w+$")
 JUNCTION = ("ad", "as", "pd", "ps")
 SIZES = ("w", "l")
 
@@ -69,6 +73,9 @@ def merge(text):
     """The netlist text with parallel fingers merged, and (fingers read, instances written)."""
     out, groups, order, fingers, instances = [], {}, [], 0, 0
     for line in text.splitlines():
+        words = line.split()
+        if len(words) > 4 and words[0][:1] in "Xx" and RESISTOR.match(words[4]) and words[1] == words[2] == words[3]:
+            continue  # a shorted dummy segment of a poly resistor
         mos = parse_mos(line)
         if mos is None:
             if line.lower().startswith(".ends") and order:
@@ -79,6 +86,8 @@ def merge(text):
             continue
         fingers += 1
         name, d, g, s, b, model, params = mos
+        if d == g == s == b:
+            continue  # a shorted dummy: no current, and its capacitances end on its own net
         key = (model, g, b, frozenset((d, s)), params["w"], params["l"])
         if key not in groups:
             groups[key] = {"name": name, "d": d, "g": g, "s": s, "b": b, "model": model, "params": params,

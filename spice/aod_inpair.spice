@@ -90,11 +90,11 @@ xmpt_2 TP VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 mult=2 m=2 sa=3.35 sb=4.
 * the switch is lvt so that its vsg tracks the pair's: the pair's finger, 16 of them in pairs about a
 * drain in a well on the tail node like the pair's, one row beside it, their diffusion carried on past
 * two dummies at each end to 5.75 um, which gives them the pair's mean stress.
-* its degeneration, 42 kOhm, spreads the hand-over over about 1 V, most of the 1 Vpp signal's range,
-* which turns the random offset step between the pairs into gain error: at 21 kOhm (0.7 V) the kinks
-* at the ends of the hand-over fell inside the signal and three of 50 mismatch samples at ff_cold read
-* -58.4 to -60.0 dBc of thd. two segments of 20 um in a row of their own, two dummies at each end:
-* their second pair of ends adds about 1 kOhm, 2.4 % (41.7 kOhm at tt, where 40 um in one piece read 40.8)
+* its degeneration, 31.8 kOhm at tt (two segments of 15 um in a row of their own, two dummies at each
+* end), spreads the hand-over so that the random offset step between the pairs turns into gain error
+* more than into distortion. the thd on mismatch sets it from both sides: at 21 kOhm the kinks at the
+* ends of the hand-over fell inside the signal at ff_cold (-58.4 dBc on the worst of 50 samples), at
+* 42 kOhm the drawn stage's worst sample at ss_cold read -59.5 dBc and at 63 kOhm -55.8 dBc
 xmsw_1 SWD VREF SWS TP sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 mult=2 m=2 sa=7.35 sb=19.35 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmsw_2 SWD VREF SWS TP sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 mult=2 m=2 sa=8.15 sb=18.55 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmsw_3 SWD VREF SWS TP sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 mult=2 m=2 sa=8.95 sb=17.75 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -103,8 +103,8 @@ xmsw_5 SWD VREF SWS TP sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 mult=2 m=2 sa=10.
 xmsw_6 SWD VREF SWS TP sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 mult=2 m=2 sa=11.35 sb=15.35 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmsw_7 SWD VREF SWS TP sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 mult=2 m=2 sa=12.15 sb=14.55 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmsw_8 SWD VREF SWS TP sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 mult=2 m=2 sa=12.95 sb=13.75 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrsw_1 TP RSW_1 VSS sky130_fd_pr__res_high_po_0p35 l=20
-xrsw_2 RSW_1 SWS VSS sky130_fd_pr__res_high_po_0p35 l=20
+xrsw_1 TP RSW_1 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrsw_2 RSW_1 SWS VSS sky130_fd_pr__res_high_po_0p35 l=15
 * wide tail mirror: its low vgs leaves the switch room to saturate when the nmos is slow and hot.
 * eight fingers a side in one row, pairs about a drain laid a b b a b a a b with two dummies at each
 * end: each finger's mirror image about the middle is the other device's

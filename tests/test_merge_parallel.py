@@ -24,7 +24,8 @@ def instances(text):
 
 def test_three_fingers_become_one_instance_with_the_same_sums():
     text, fingers, count = merge_parallel.merge(CASE.read_text())
-    assert (fingers, count) == (5, 3)
+    # X5, the shorted dummy, is dropped
+    assert (fingers, count) == (5, 2)
     by_width = {(p["w"], d, s): p for _, d, g, s, b, model, p in instances(text)}
     merged = by_width[(6.0, "Y", "VSS")]
     assert merged["m"] == 3 and merged["mult"] == 3
@@ -38,9 +39,8 @@ def test_three_fingers_become_one_instance_with_the_same_sums():
 def test_other_widths_and_nets_stay_apart():
     text, _, _ = merge_parallel.merge(CASE.read_text())
     found = instances(text)
-    assert sorted((p["w"], p.get("m", 1)) for *_, p in found) == [(6.0, 1), (6.0, 3), (12.0, 1)]
-    dummy = [p for name, d, g, s, b, model, p in found if d == g == s == b == "VSS"]
-    assert len(dummy) == 1 and dummy[0]["as"] == 50
+    assert sorted((p["w"], p.get("m", 1)) for *_, p in found) == [(6.0, 3), (12.0, 1)]
+    assert not [p for name, d, g, s, b, model, p in found if d == g == s == b == "VSS"]
 
 
 def test_other_lines_are_kept():
@@ -84,3 +84,26 @@ def test_a_garbled_suffix_fails():
     for text in ("1.294q", "1.2.3", "k", ""):
         with pytest.raises(ValueError):
             merge_parallel.number(text)
+
+
+def test_a_shorted_dummy_is_dropped_and_one_on_another_body_kept():
+    text = (".subckt cell A VSS\n"
+            "X0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+            "X1 A A A VSS sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+            "X2 A VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+            ".ends\n")
+    merged, fingers, count = merge_parallel.merge(text)
+    assert (fingers, count) == (3, 2)
+    assert [words[:5] for *words, _ in instances(merged)] == [["X1", "A", "A", "A", "VSS"], ["X2", "A", "VSS", "VSS", "VSS"]]
+
+
+def test_a_shorted_resistor_segment_is_dropped_and_a_joined_one_kept():
+    text = (".subckt cell A B VSS\n"
+            "X0 VSS VSS VSS sky130_fd_pr__res_high_po_0p35 l=15\n"
+            "X1 A B VSS sky130_fd_pr__res_high_po_0p35 l=15\n"
+            "X2 A A VSS sky130_fd_pr__res_high_po_0p35 l=15\n"
+            "X3 A VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+            ".ends\n")
+    merged, _, _ = merge_parallel.merge(text)
+    kept = [line.split()[0] for line in merged.splitlines() if line.startswith("X")]
+    assert kept == ["X1", "X2", "X3"]

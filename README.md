@@ -283,7 +283,8 @@ In the four blocks drawn after the core:
   pair's finger (16 of them) in the same TP well, with the pair's mean stress (0.161 per um against
   0.161); the tail mirror is one row, A B B A B A A B. The hand-over divider is 18 equal segments of
   15 um, VREF at the joint five segments above its foot, which keeps its 5/18 exactly; the switch's
-  degeneration is two 20 um segments (41.7 kOhm at tt, against 40.8 kOhm drawn as one piece).
+  degeneration is two 15 um segments, 31.8 kOhm at tt (doc/failures.md: the THD on mismatch set it
+  once the stage was drawn).
 - aod_summing: the NMOS mirror, the PMOS sources and both cascode pairs are common-centroid rows,
   A B B A B A A B, with dummies. The floating current source sits in rows like those of the class-AB
   pair it copies (four PMOS fingers on one diffusion with two dummies at each end, each NMOS finger on a
@@ -349,7 +350,8 @@ model, size, gate, body, and drain and source in either order) written as one in
 equal to the group's size, its junction areas the mean of its fingers' (`layout/merge_parallel.py`,
 tests/test_merge_parallel.py). The sign-off matches that netlist against the schematic as it does its
 own. Magic writes MN's 100 fingers, MP's 32, the dummies and the switches as 161 transistors in
-aod_output, and the merged netlist holds 26 instances, the segments of MP and MN apart by their gates; unmerged, a THD run of the whole driver on the first re-drawing (then
+aod_output, and the merged netlist holds 34 instances (shorted dummies dropped, as LVS drops them), the
+segments of MP and MN apart by their gates; unmerged, a THD run of the whole driver on the first re-drawing (then
 with twenty dummies at each end of the stack row) took 2.4 times as long as on the drawing of 50 wider
 fingers before it. The merged and the unmerged netlists gave the same THD, test-pin error and screen
 current at tt, and the same phase margin and loop gain at tt and ff_cold, to every printed digit.

@@ -688,3 +688,22 @@ cell has a configuration of its own.
 
 Fix: `extracted` is the configuration's var `merged`, which `make merged-top` sets empty for the
 extraction and leaves at the merged netlist for the sign-off.
+
+## THD on mismatch with the four blocks drawn (project row thd_mismatch)
+
+Symptom: the first sign-off run of the driver with all six cells extracted missed thd_mismatch by one
+sample: -59.54 dBc at ss_cold, sample 18 (second harmonic -60.8 dBc), where the run before the drawing
+read -61.1 dBc at worst. Every other row was met.
+
+Cause: the drawn schematics' finger groups are separate instances, so every mismatch sample draws anew,
+and the hand-over's offset step between the pairs, traced by the signal, had kept only 1.1 dB at ss_cold.
+The tail switch's degeneration sets where the hand-over's kinks fall: the tries, each on the same 50
+samples, extracted:
+- 42 kOhm (two segments of 20 um, as drawn first): ss_cold -59.5 dBc, one sample outside.
+- 63 kOhm (three segments of 20 um): ss_cold -55.8 dBc, nine samples outside; nominal thd there fell
+  from -71.0 to -68.9 dBc.
+- 31.8 kOhm (two segments of 15 um): worst -63.2 dBc at ss_cold, -62.1 at fs_hot, -66.1 at ss_hot,
+  -71.3 at ff_cold.
+
+Fix: 31.8 kOhm. The LP phase margin's worst level at ff_cold fell from 55.6 to 52.6 deg with it (limit
+50).
