@@ -124,10 +124,11 @@ def netlist(folder):
     cells = re.findall(r"(?m)^\* (\w+)(, extracted by .+)?$", path.read_text(errors="replace"))
     if not cells:
         raise Missing(f"{show(path)} names no cell")
+    # an extracted netlist may open with a comment of its cell's name, which reads like a cell of its own
     drawn = {name for name, extracted in cells if extracted}
     if not drawn:
         return "schematic"
-    if len(drawn) == len(cells):
+    if drawn == {name for name, _ in cells}:
         return "extracted"
     if drawn == CORE:
         return "extracted core, other blocks schematic"

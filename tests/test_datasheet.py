@@ -202,3 +202,15 @@ def test_temperature_sweep_must_reach_both_ends(case, capsys):
     shutil.rmtree(case / "datasheet-idd" / "spec" / "idd" / "tt_temp_-40.0")
     assert generate(case) == 1
     assert "not -40 to 85 C" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("cells, kind", [
+    ("* The cells of bench x\n* aod_bias, extracted by the project\n* aod_bias\n* aod_test, extracted by the project\n* aod_test\n",
+     "extracted"),
+    ("* The cells of bench x\n* aod_bias, extracted by the project\n* aod_bias\n* aod_test\n",
+     "extracted aod_bias, other blocks schematic"),
+    ("* The cells of bench x\n* aod_bias\n* aod_test\n", "schematic"),
+])
+def test_netlist_kind_of_a_run_with_extracted_netlists_that_open_with_their_name(tmp_path, cells, kind):
+    (tmp_path / "cells.spice").write_text(cells)
+    assert datasheet.netlist(tmp_path) == kind

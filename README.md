@@ -52,41 +52,41 @@ configuration of their own (`signoff/stress.toml`).
 
 ## Results
 
-Figures from `bash .ci/run` (`signoff run` on `signoff/driver.toml`, `signoff/core.toml` and
-`signoff/stress.toml`) in a fresh clone, on commit 6bb143b; later commits change only text. In the
-driver's rows aod_classab and aod_output are Magic's extracted
-netlists (capacitance only, parallel fingers merged, see Layout); aod_bias, aod_inpair, aod_summing and
-aod_test are schematics with estimated wire loads. The load, bias and stimulus are the specification's,
+Figures from `bash .ci/run` (`signoff run` on `signoff/core.toml`, `signoff/driver.toml`,
+`signoff/stress.toml` and `signoff/top.toml`) in a fresh clone, on commit a85a43e; later commits change
+only text and the datasheet. In the driver's rows all six cells are Magic's extracted netlists
+(capacitance only, parallel fingers merged, shorted dummies dropped, see Layout). The load, bias and
+stimulus are the specification's,
 through 1 kOhm with 1 ns edges, LP low. Every limit is the specification's; rows marked as the project's
 own come from the design reviews.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| swing_low (mV above VSS, 1.6 V) | at most 150 | 15.5 | 10.8 | 17.0 | 13.2 | 35.8 | met |
-| swing_high (mV below VDD, 1.6 V) | at most 150 | 73.4 | 71.8 | 89.8 | 56.1 | 73.5 | met |
-| thd (dBc, 1.0 Vpp, 10 kHz) | at most -60 | -73.6 | -71.2 | -69.6 | -77.5 | -72.2 | met |
-| phase_margin (deg, worst of five levels) | at least 50 | 65.0 | 76.5 | 69.0 | 60.3 | 66.9 | met |
-| settle_rise (us, 0.1 %) | at most 1.0 | 0.60 | 0.74 | 0.72 | 0.52 | 0.65 | met |
-| settle_fall (us, 0.1 %) | at most 1.0 | 0.62 | 0.70 | 0.75 | 0.52 | 0.73 | met |
-| supply_current (uA, 1.8 V, 27 C) | at most 450 | 206.1 |  |  |  |  | met |
+| swing_low (mV above VSS, 1.6 V) | at most 150 | 15.5 | 10.9 | 17.1 | 13.3 | 36.8 | met |
+| swing_high (mV below VDD, 1.6 V) | at most 150 | 73.0 | 71.3 | 89.0 | 56.0 | 73.0 | met |
+| thd (dBc, 1.0 Vpp, 10 kHz) | at most -60 | -73.5 | -71.2 | -69.4 | -78.1 | -71.6 | met |
+| phase_margin (deg, worst of five levels) | at least 50 | 63.7 | 73.2 | 68.0 | 58.6 | 65.5 | met |
+| settle_rise (us, 0.1 %) | at most 1.0 | 0.61 | 0.70 | 0.71 | 0.52 | 0.65 | met |
+| settle_fall (us, 0.1 %) | at most 1.0 | 0.61 | 0.69 | 0.75 | 0.51 | 0.72 | met |
+| supply_current (uA, 1.8 V, 27 C) | at most 450 | 202.2 |  |  |  |  | met |
 | mismatch_yield (share of 50 samples) | at least 0.96 |  | 1.00 |  |  |  | met |
-| test_mode (%) | at most 15 | 0.04 | 0.21 | 0.08 | 0.03 | 0.12 | met |
+| test_mode (%) | at most 15 | 0.04 | 0.20 | 0.08 | 0.03 | 0.12 | met |
 | function_tt (mV) | at most 10 | 0.05 |  |  |  |  | met |
-| function (mV) | at most 10 | 0.05 | 0.12 | 0.08 | 0.02 | 0.14 | met |
-| startup (us, worst of three events) | at most 10 | 0.57 | 0.94 | 0.60 | 0.77 | 0.57 | met |
-| model_agreement (dB, model against transistors at the thd row's condition) | at most 6 | 3.00 |  |  |  |  | met |
-| noise (nV/rtHz, stretch) | at most 40 | 29.8 | 25.7 | 35.7 | 24.0 | 37.7 | met |
-| efficiency (%, stretch, model, 1.4 Vpp, 1 kHz) | at least 25 | 33.8 |  |  |  |  | met |
-| thd_mismatch (dBc, worst of 50 samples, project's own) | at most -60 | -71.3 | -61.1 | -67.6 | -73.2 | -63.5 | met |
-| test_mode_mismatch (%, worst of 50 samples, project's own) | at most 15 |  | 10.7 |  |  | 7.8 | met |
-| tpin_leak (nA, TEST low, pin at VSS, mid-supply, VDD, project's own) | at most 10 | 0.004 | 0.002 | 0.049 | 0.011 | 0.040 | met |
-| loop_gain (dB, lowest of five levels, project's own) | at least 60 | 73.9 | 75.9 | 68.1 | 79.0 | 66.0 | met |
-| tpin_screen (uA, 50 x I(TPIN) at 1.8 V, 27 C, project's own) | 50 to 200 | 95.5 | 82.3 | 82.3 | 110.9 | 109.9 | met |
-| tpin_screen_mismatch (uA, 50 samples at 1.8 V, 27 C, project's own) | 50 to 200 | 82.9 to 107.8 | 70.9 to 93.6 |  | 96.9 to 124.2 | 96.1 to 123.0 | met |
-| model_agreement_all (dB, project's own) | at most 6 | 3.00 | 1.95 | 2.93 | 1.18 | 1.26 | met |
-| pd_current (uA, VDD plus VDDO with PD high, project's own) | at most 1 | 0.002 | 0.000 | 0.007 | 0.001 | 0.619 | met |
-| noise_all (nV/rtHz, project's own, binding) | at most 40 | 29.8 | 25.7 | 35.7 | 24.0 | 37.7 | met |
-| short_circuit (mA, larger of sink and source, project's own) | at most 20 | 11.8 | 13.9 | 12.9 | 11.5 | 12.0 | met |
+| function (mV) | at most 10 | 0.05 | 0.12 | 0.09 | 0.02 | 0.15 | met |
+| startup (us, worst of three events) | at most 10 | 0.57 | 0.95 | 0.62 | 0.85 | 0.58 | met |
+| model_agreement (dB, model against transistors at the thd row's condition) | at most 6 | 3.21 |  |  |  |  | met |
+| noise (nV/rtHz, stretch) | at most 40 | 29.2 | 25.2 | 35.2 | 23.3 | 37.3 | met |
+| efficiency (%, stretch, model, 1.4 Vpp, 1 kHz) | at least 25 | 34.1 |  |  |  |  | met |
+| thd_mismatch (dBc, worst of 50 samples, project's own) | at most -60 | -69.7 | -64.7 | -66.1 | -69.7 | -62.6 | met |
+| test_mode_mismatch (%, worst of 50 samples, project's own) | at most 15 |  | 8.4 |  |  | 6.1 | met |
+| tpin_leak (nA, TEST low, pin at VSS, mid-supply, VDD, project's own) | at most 10 | 0.006 | 0.004 | 0.053 | 0.013 | 0.044 | met |
+| loop_gain (dB, lowest of five levels, project's own) | at least 60 | 72.7 | 74.3 | 66.6 | 78.1 | 64.2 | met |
+| tpin_screen (uA, 50 x I(TPIN) at 1.8 V, 27 C, project's own) | 50 to 200 | 91.5 | 79.0 | 79.0 | 106.0 | 104.0 | met |
+| tpin_screen_mismatch (uA, 50 samples at 1.8 V, 27 C, project's own) | 50 to 200 | 79.5 to 106.4 | 68.2 to 92.5 |  | 92.7 to 122.4 | 91.3 to 119.9 | met |
+| model_agreement_all (dB, project's own) | at most 6 | 3.21 | 4.58 | 3.45 | 0.61 | 0.73 | met |
+| pd_current (uA, VDD plus VDDO with PD high, project's own) | at most 1 | 0.002 | 0.001 | 0.007 | 0.001 | 0.619 | met |
+| noise_all (nV/rtHz, project's own, binding) | at most 40 | 29.2 | 25.2 | 35.2 | 23.3 | 37.3 | met |
+| short_circuit (mA, larger of sink and source, project's own) | at most 20 | 11.7 | 13.8 | 12.8 | 11.5 | 11.9 | met |
 
 The rows of the second load range, LP high, in the same run: the project's own, each with LP at the
 pin through 1 kOhm and 10 kOhm to mid-supply, with 2 pF and 10 pF where the row says so, set by the
@@ -94,20 +94,20 @@ row's `at`. lp_switch and lp_switch_test toggle the pin themselves (low, high, l
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| lp_supply_current (uA, 1.8 V, 27 C, 10 kOhm) | at most 100 | 91.1 |  |  |  |  | met |
-| lp_swing_low (mV above VSS, 1.6 V, 10 kOhm) | at most 150 | 7.9 | 5.2 | 8.6 | 6.8 | 28.0 | met |
-| lp_swing_high (mV below VDD, 1.6 V, 10 kOhm) | at most 150 | 20.6 | 19.7 | 25.3 | 15.6 | 20.8 | met |
-| lp_thd (dBc, 1.0 Vpp, 10 kHz, worse of 2 and 10 pF) | at most -60 | -77.3 | -77.7 | -76.3 | -77.9 | -73.4 | met |
-| lp_phase_margin (deg, five levels, worse of 2 and 10 pF) | at least 50 | 63.3 | 69.6 | 71.0 | 59.1 | 67.8 | met |
-| lp_loop_gain (dB, lowest of five levels) | at least 60 | 81.1 | 83.2 | 77.7 | 83.7 | 69.9 | met |
-| lp_settle_rise (us, 0.1 %, 10 pF) | at most 1.0 | 0.67 | 0.67 | 0.67 | 0.59 | 0.58 | met |
-| lp_settle_fall (us, 0.1 %, 10 pF) | at most 1.0 | 0.61 | 0.72 | 0.74 | 0.51 | 0.70 | met |
-| lp_switch (us, LP toggled, both directions, two input levels) | at most 10 | 0.24 | 0.26 | 0.30 | 0.20 | 0.29 | met |
-| lp_switch_test (us, the same with TEST high) | at most 10 | 0.20 | 0.24 | 0.24 | 0.13 | 0.24 | met |
-| lp_startup (us, worst of three events) | at most 10 | 0.97 | 1.10 | 0.93 | 0.97 | 0.90 | met |
-| lp_test_mode (%, 17 x I(TPIN) against the active MN) | at most 15 | 0.05 | 0.21 | 0.09 | 0.03 | 0.13 | met |
-| lp_tpin_screen (uA, 17 x I(TPIN) at 1.8 V, 27 C) | 17 to 70 | 33.3 | 28.2 |  | 39.3 | 38.1 | met |
-| lp_pd_current (uA, PD high in LP) | at most 1 | 0.003 | 0.000 | 0.008 | 0.001 | 0.647 | met |
+| lp_supply_current (uA, 1.8 V, 27 C, 10 kOhm) | at most 100 | 91.8 |  |  |  |  | met |
+| lp_swing_low (mV above VSS, 1.6 V, 10 kOhm) | at most 150 | 7.8 | 5.1 | 8.4 | 6.7 | 28.2 | met |
+| lp_swing_high (mV below VDD, 1.6 V, 10 kOhm) | at most 150 | 20.6 | 19.8 | 25.4 | 15.6 | 20.8 | met |
+| lp_thd (dBc, 1.0 Vpp, 10 kHz, worse of 2 and 10 pF) | at most -60 | -79.5 | -78.9 | -76.8 | -80.5 | -73.3 | met |
+| lp_phase_margin (deg, five levels, worse of 2 and 10 pF) | at least 50 | 59.6 | 63.3 | 69.1 | 52.6 | 60.9 | met |
+| lp_loop_gain (dB, lowest of five levels) | at least 60 | 79.0 | 81.3 | 75.4 | 81.7 | 68.4 | met |
+| lp_settle_rise (us, 0.1 %, 10 pF) | at most 1.0 | 0.54 | 0.64 | 0.64 | 0.45 | 0.55 | met |
+| lp_settle_fall (us, 0.1 %, 10 pF) | at most 1.0 | 0.59 | 0.69 | 0.72 | 0.50 | 0.67 | met |
+| lp_switch (us, LP toggled, both directions, two input levels) | at most 10 | 0.24 | 0.26 | 0.30 | 0.20 | 0.28 | met |
+| lp_switch_test (us, the same with TEST high) | at most 10 | 0.17 | 0.24 | 0.24 | 0.13 | 0.24 | met |
+| lp_startup (us, worst of three events) | at most 10 | 0.95 | 1.09 | 0.98 | 0.95 | 0.94 | met |
+| lp_test_mode (%, 17 x I(TPIN) against the active MN) | at most 15 | 0.05 | 0.21 | 0.09 | 0.03 | 0.12 | met |
+| lp_tpin_screen (uA, 17 x I(TPIN) at 1.8 V, 27 C) | 17 to 70 | 32.8 | 28.0 |  | 38.4 | 37.1 | met |
+| lp_pd_current (uA, PD high in LP) | at most 1 | 0.003 | 0.001 | 0.008 | 0.001 | 0.647 | met |
 | lp_mismatch_yield (share of 50 samples, 10 pF) | at least 0.96 |  | 1.00 |  |  |  | met |
 
 lp_supply_current splits by block at tt (one operating point of the same netlists, each block's VDD and
@@ -123,43 +123,49 @@ The tpin_screen columns name the lock's corners, whose process is taken at the t
 27 C), so ss_cold and ss_hot are the same part; tpin_screen_mismatch runs its 50 samples at tt, ss, ff and
 fs there, since the tester screens every part whatever process it landed at. The two planted faults of a
 class-AB loop off by three (`tests/faults/classab_stack_one_finger.patch`, `classab_stack_nine_fingers.patch`,
-each a slip in the NMOS stack's finger count, in the schematic and the drawing alike) read 299 to 378 uA
-and 21.7 to 29.9 uA there, outside the window at every process corner; their second entries, with LP
-high, read 96 to 124 uA and 7.8 to 11.2 uA against lp_tpin_screen's window of 17 to 70 uA, which holds the
-good parts' 28.2 to 39.3 uA. The third planted circuit fault, `tests/faults/miller_gn_one_unit.patch`,
+each a slip in the NMOS stack's finger count, in the schematic and the drawing alike) read 289 to 363 uA
+and 20.8 to 28.4 uA there, outside the window at every process corner; their second entries, with LP
+high, read 95 to 121 uA and 7.7 to 10.8 uA against lp_tpin_screen's window of 17 to 70 uA, which holds the
+good parts' 28.0 to 38.4 uA. The third planted circuit fault, `tests/faults/miller_gn_one_unit.patch`,
 leaves one MIM unit of four on GN in the schematic and the drawing; phase_margin catches it at ff_cold
-(47.6 deg against 60.3). The LP range's own planted fault, `tests/faults/lp_segment_switch_polarity.patch`,
+(44.7 deg against 58.6). The LP range's own planted fault, `tests/faults/lp_segment_switch_polarity.patch`,
 drives the N segment's pass NMOS from LP where LPB is meant: with LP high the pass gate and the segment's
 pull-down are on together and hold GN at VSSO, and lp_swing_low reads 1575 to 1585 mV.
 
 `signoff run signoff/core.toml` in the same run: zero DRC errors in KLayout's deck and in Magic's full
-rules, LVS match for both cells, the planted layout fault caught by LVS, and the one row on the core
-(Magic's netlists as extracted, unmerged):
+rules, LVS match for the six leaves, both planted layout faults caught by LVS, core_iq on the whole driver
+(Magic's netlists as extracted, unmerged) and one row on each block drawn after the core, on that block
+alone (see Layout):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| core_iq (uA, output quiescent current, extracted core) | 40 to 250 | 95.5 | 53.9 | 79.0 | 114.7 | 104.4 | met |
+| core_iq (uA, output quiescent current, six extracted cells) | 40 to 250 | 91.5 | 50.5 | 76.1 | 108.7 | 98.7 | met |
+| inpair_offset (mV, aod_inpair alone, worst of 50 samples) | at most 8 | 1.84 | 1.96 | 2.05 | 1.80 | 2.18 | met |
+| summing_mirror (uA, aod_summing alone) | 22.5 to 26.7 | 24.93 |  |  |  |  | met |
+| bias_vbp_current (uA, aod_bias alone) | 9 to 11 | 9.93 | 9.59 | 9.85 | 9.98 | 9.88 | met |
+| test_pin_isolation (nA, aod_test alone) | at most 10 | 0.008 | 0.004 | 0.043 | 0.013 | 0.035 | met |
 
-`signoff run signoff/stress.toml` in the same run: the drawn cells' schematics with each finger's drawn
-sa, sb and sd, the other blocks as schematics, limits of its own equal to the rows it copies (see Layout,
-Diffusion stress):
+`signoff run signoff/stress.toml` in the same run: the six cells' schematics with each finger's drawn
+sa, sb and sd, limits of its own equal to the rows it copies (see Layout, Diffusion stress):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| test_mode_stress (%) | at most 15 | 0.42 | 0.36 | 0.33 | 0.49 | 0.29 | met |
-| tpin_screen_stress (uA, 1.8 V, 27 C) | 50 to 200 | 90.1 | 77.4 | 77.4 | 105.0 | 104.0 | met |
-| core_iq_stress (uA) | 40 to 250 | 89.7 | 49.3 | 74.5 | 106.7 | 99.1 | met |
-| lp_test_mode_stress (%, LP) | at most 15 | 0.03 | 0.17 | 0.07 | 0.01 | 0.10 | met |
-| lp_tpin_screen_stress (uA, LP, 1.8 V, 27 C) | 17 to 70 | 31.7 | 26.8 | 26.8 | 37.5 | 36.3 | met |
-| lp_core_iq_stress (uA, LP) | 10 to 80 | 31.7 | 16.9 | 25.3 | 39.5 | 33.8 | met |
+| test_mode_stress (%) | at most 15 | 0.41 | 0.30 | 0.32 | 0.49 | 0.27 | met |
+| tpin_screen_stress (uA, 1.8 V, 27 C) | 50 to 200 | 87.6 | 75.6 | 75.6 | 101.6 | 100.1 | met |
+| core_iq_stress (uA) | 40 to 250 | 87.3 | 47.2 | 73.0 | 102.6 | 95.4 | met |
+| lp_test_mode_stress (%, LP) | at most 15 | 0.04 | 0.24 | 0.09 | 0.02 | 0.12 | met |
+| lp_tpin_screen_stress (uA, LP, 1.8 V, 27 C) | 17 to 70 | 31.5 | 26.9 | 26.9 | 36.8 | 35.8 | met |
+| lp_core_iq_stress (uA, LP) | 10 to 80 | 31.5 | 16.7 | 25.4 | 38.4 | 33.3 | met |
+| offset_low_stress (mV, 0.2 V) | -8 to 8 | 0.20 | 0.20 | 0.17 | 0.24 | 0.35 | met |
+| offset_mid_stress (mV, mid-supply) | -8 to 8 | 0.09 | 0.12 | 0.04 | 0.12 | -0.04 | met |
+| offset_high_stress (mV, VDD - 0.2 V) | -8 to 8 | 0.05 | 0.12 | 0.01 | 0.08 | -0.14 | met |
 
-So test_mode reads 0.29 to 0.49 % with the drawn diffusion lengths and 0.03 to 0.21 % without them (the
-driver's row, extracted), and in LP, where the replica copies the 34 middle fingers, 0.01 to 0.17 % and
-0.03 to 0.21 %; the first drawing's replica read 15.6 % at tt and 18.7 % at ss_cold with its drawn
-lengths. The stress lowers the quiescent current by about 6 %. On the first re-drawing, removing
-the extents of msc, the stacks' source, alone brought the stressed Iq at tt to within 0.3 % of the
-extracted one: its drawn surroundings (sa 2.9 um, sb 5.35 um) are not quite the reference surroundings
-of the undrawn bias diode it copies. The
+So test_mode reads 0.27 to 0.49 % with the drawn diffusion lengths and 0.03 to 0.20 % without them (the
+driver's row, extracted), and in LP, where the replica copies the 34 middle fingers, 0.02 to 0.24 % and
+0.03 to 0.21 %; the offsets with the drawn lengths stay within 0.35 mV at the three levels; the first drawing's replica read 15.6 % at tt and 18.7 % at ss_cold with its drawn
+lengths. msc, the stacks' source, and the VBP diode it copies in aod_bias now have the same drawn
+surroundings (0.414 per um each); before the diode was drawn, msc's extents alone had set the stress's
+share of the quiescent current (6 %). The
 planted fault `tests/faults/replica_own_diffusion.patch` (the replica on a diffusion of its own again)
 reads 19.5 to 26.1 % there and is caught by test_mode_stress; LVS and every extracted row pass it.
 
@@ -167,30 +173,44 @@ Other figures of the same driver run, nominal devices:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | fs_hot |
 |---|---|---|---|---|---|
-| output quiescent current (uA) | 96 | 54 | 79 | 115 | 104 |
-| lowest unity-gain frequency over five levels (MHz) | 3.34 | 2.96 | 2.37 | 4.82 | 2.70 |
-| slew rate, rising step (V/us) | 1.74 | 1.53 | 1.50 | 2.03 | 1.65 |
-| start-up after IBIAS arrives last (us) | 0.57 | 0.94 | 0.60 | 0.77 | 0.57 |
-| sink current into a short to VDD (mA) | 11.8 | 13.9 | 12.9 | 11.0 | 12.0 |
-| source current into a short to VSS (mA) | 6.9 | 4.3 | 4.1 | 11.5 | 6.1 |
-| loop gain at 0.3 V input (dB, noise bench) | 79.6 | 83.6 | 76.2 | 82.5 | 66.4 |
-| summing mirror's VDS - VDSAT at 0.3 V input (mV, noise bench) | 53.0 | 56.0 | 54.4 | 51.4 | 55.0 |
+| output quiescent current (uA) | 92 | 51 | 76 | 109 | 99 |
+| lowest unity-gain frequency over five levels (MHz) | 3.36 | 3.45 | 2.36 | 4.87 | 2.69 |
+| slew rate, rising step (V/us) | 1.71 | 1.51 | 1.47 | 2.00 | 1.61 |
+| start-up after IBIAS arrives last (us) | 0.57 | 0.95 | 0.62 | 0.85 | 0.58 |
+| sink current into a short to VDD (mA) | 11.7 | 13.8 | 12.8 | 10.9 | 11.9 |
+| source current into a short to VSS (mA) | 6.9 | 4.3 | 4.0 | 11.5 | 6.1 |
+| loop gain at 0.3 V input (dB, noise bench) | 77.5 | 81.4 | 74.0 | 80.5 | 65.1 |
+| summing mirror's VDS - VDSAT at 0.3 V input (mV, noise bench) | 47.1 | 48.5 | 46.7 | 46.4 | 46.6 |
 | IBIAS's own current in power-down, through its diode (uA) | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 |
-| output quiescent current (uA, LP) | 33.3 | 18.2 | 26.6 | 41.9 | 35.4 |
-| lowest unity-gain frequency over five levels (MHz, LP, 10 pF) | 3.20 | 4.82 | 3.26 | 4.38 | 2.57 |
-| slew rate, rising step (V/us, LP, 10 pF) | 1.81 | 1.60 | 1.65 | 2.01 | 1.78 |
+| output quiescent current (uA, LP) | 32.8 | 17.7 | 26.3 | 40.7 | 34.2 |
+| lowest unity-gain frequency over five levels (MHz, LP, 10 pF) | 3.45 | 5.16 | 3.62 | 4.32 | 3.35 |
+| slew rate, rising step (V/us, LP, 10 pF) | 1.82 | 1.62 | 1.66 | 2.03 | 1.79 |
 
-Against the run before the LP range (commit 5b6485c, the previous version of these tables), the tail
-switch's wider hand-over (42 kOhm under it, doc/failures.md) moved the tail's split at mid-supply: the
-quiescent current fell from 105 to 96 uA at tt (59 to 54 uA at ss_cold), the nominal THD by 1 to 5 dB
-(-76.6 to -73.6 dBc at tt), while the worst of thd_mismatch rose from -60.2 dBc (ff_cold) to -61.1 dBc
-(ss_cold); the worst phase margin rose from 58.2 to 60.3 deg (ff_cold) and the noise at fs_hot from 35.9
-to 37.7 nV/rtHz. The LP range's switches in series with the Miller units outside LP (a few hundred ohms)
-left the phase margin and settling within these shifts.
+What the extraction of the four blocks drawn last changed was measured on the same commit against their
+own schematics (`signoff sim` of loop, thd, step, noise and mc with aod_bias, aod_inpair, aod_summing and
+aod_test as schematics, the core extracted; outside CI). The schematics carry the drawn sa, sb and sd and
+no longer any estimated wire loads, so the difference is the drawn wiring. In the specification's range
+the phase margin fell by 1.3 to 2.7 deg (worst 58.6 against 61.4 deg at ff_cold), THD rose by 0.1 to
+0.3 dB, the loop gain rose by 0.2 to 0.4 dB, settling moved by at most 0.04 us, and the input noise fell
+by 0.7 to 0.8 nV/rtHz. In LP the phase margin fell by 5.6 to 7.9 deg (worst 52.6 against 58.8 deg at
+ff_cold, 10 pF); the extraction puts its largest loads on the input stage's tail node (455 fF, where
+40 fF was estimated) and fold nodes (121 fF each, where 30 fF was); THD and settling
+moved by at most 0.4 dB and 0.04 us. At ss_cold the 50 mismatch samples' offsets at the three levels
+span -2.85 to 4.22 mV extracted and -5.19 to 4.55 mV on the schematics, and the LP range's worst sample
+margin is 48.7 against 51.2 deg; the two sets of samples are not the same draws (a finger group of the
+schematic is an instance of its own, the extraction's merged fingers one instance with mult), so these
+compare as spreads only.
 
-The verdicts of the driver, core and stress runs are SIGNOFF PASS: every binding row and every row of the
-project's own is met, the six planted circuit faults of the driver (two of them the loop faults' LP
-entries), the layout fault and the stress fault are caught, and
+Against the run before this drawing (commit 6bb143b, the previous version of these tables, where the four
+blocks were schematics with estimated wire loads), the quiescent current fell from 96 to 92 uA at tt, the
+worst phase margin from 60.3 to 58.6 deg and the worst LP phase margin from 59.1 to 52.6 deg (both at
+ff_cold), and the worst of thd_mismatch went from -61.1 dBc (ss_cold) to -62.6 dBc (fs_hot) with the tail
+switch's degeneration at 31.8 kOhm (doc/failures.md). The noise at fs_hot went from 37.7 to 37.3
+nV/rtHz.
+
+The verdicts of the core, driver, stress and top runs are SIGNOFF PASS: every binding row and every row of
+the project's own is met, the six planted circuit faults of the driver (two of them the loop faults' LP
+entries), the two layout faults and the stress fault are caught, and
 `signoff/pending` is empty. The sign-off notes that some operating points come from ngspice's transient
 fallback; the loop, noise and mc benches check each such point (output within 20 mV of the input, both
 output devices conducting) before they give a figure, and func settles for 4 us before its first pixel.
@@ -200,11 +220,15 @@ testmode bench takes the replica's ratio the same way (1:50, or 1:17 in LP). The
 LP low, high and low with PD low, in three copies of the driver (input at mid-supply, at 0.5 V, and at
 mid-supply with TEST high), and times each edge until the output stays within 1 mV of its hold's final
 value.
-`bash .ci/run` took 18.9 minutes of wall time on 8 cores in that run (the driver's rows 15.1 minutes).
-To keep it within 30 minutes with the LP rows, the THD bench measures two periods after one to settle (the
-same figures to the printed digit as four), the test pin's leakage has a deck of its own and the
-test-mode deck runs 10 us (the same figures as with 20 us at tt, ss_cold and fs_hot); an earlier run of
-the LP rows with the longer decks took 28.3 minutes, with other simulations sharing the machine.
+`bash .ci/run` took 26.9 minutes of wall time on 8 cores in that run (the driver's rows 19.3 minutes).
+The four drawn blocks made each simulation of the driver about half as long again as with their
+schematics (one THD run at tt: 14.7 s of analysis against 9.9 s), and the first whole run of the
+driver's rows with them took 22.7 minutes. Two changes that leave every figure as it was brought it
+back: the merge drops the shorted dummies, which carry no current, as LVS drops them, and the THD bench
+settles 50 us before its two measured periods where it settled one period (the same figures to the
+printed digit at the five corners, both ranges). Before, the THD bench went from four measured periods
+to two, the test pin's leakage got a deck of its own and the test-mode deck runs 10 us, each with the
+same figures.
 
 `make crossed` runs every bench once, outside CI, at the 37 crossings of the specification's ranges that
 the lock leaves out (`bench/crossed.toml`: process, 1.6 or 1.98 V, -40 or 85 C, passives low or high). On
@@ -227,6 +251,18 @@ In the LP range, met but open:
   divider's 6.1 uA does not scale;
 - the model and the datasheet do not cover the LP range yet (the model's and the datasheet's next
   change), and the crossed corners and the sweeps were not run with it.
+
+Of the drawing, met but open:
+- the LP range's phase margin lost room to the drawn input stage (its tail node TP carries about 455 fF,
+  a third of it the pair's well junction, where 40 fF was estimated) and to the shorter tail
+  degeneration: its worst level at ff_cold reads 52.6 deg against the row's 50 (59.1 before the drawing,
+  55.6 with the first degeneration), and the worst mismatch sample at ss_cold 48.7 deg against the yield
+  row's 45 deg;
+- the summing sources and the cascode bias diodes are copies across two cells that keep different
+  surroundings (see Layout): their currents and headrooms are within a few percent of the design, and
+  no row depends on those ratios within its margin, but their stress is not matched;
+- aod_bias (30422 um2) is a third wider than it needs: the mirror row's and the limit copy's diffusion
+  ends (20 um and 46 um) set its width, and shorter ends would hold the stress tolerance;
 
 The model's THD sweeps (`doc/sweeps.md`) record where it parts from the transistors by more than 6 dB. At
 0.2 Vpp it reads 6 to 15 dB more distortion than they show, because its pulses cut off more sharply than
@@ -327,13 +363,19 @@ kOhm at ss_hot and 11.08 kOhm at ff_cold (one-resistor ngspice runs).
 
 | Cell | KLayout DRC | Magic DRC | LVS | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|
-@CELLTABLE@
+| aod_bias | 0 | 0 | match | 30422 | 815 |
+| aod_inpair | 0 | 0 | match | 15615 | 942 |
+| aod_summing | 0 | 0 | match | 13083 | 752 |
+| aod_classab | 0 | 0 | match | 15043 | 392 |
+| aod_output | 0 | 0 | match | 35218 | 1640 |
+| aod_test | 0 | 0 | match | 708 | 56 |
+| ale_output_driver (top) | 0 | 0 | match | 183267 | 5284 |
 
 The re-drawing for diffusion stress and the 20 mA metal took aod_output from 12474 to 22995 um2 and
 aod_classab from 5548 to 12590 um2 (most of it the long stack rows and the wide tracks). The LP range's
 segments, switches, two more MIM groups and resistors then took aod_output to 35218 um2 (eight more nets
 and their tracks and spines, and two rows of small devices as tall as their 7.5 um OUT and rail tracks),
-and aod_classab to 15043 um2 (msc2's row and the longer PMOS stack row). On this drawing `signoff run
+and aod_classab to 15043 um2 (msc2's row and the longer PMOS stack row). On that drawing `signoff run
 signoff/core.toml` passes: both DRC decks clean, LVS matched, replica_on_out caught, and core_iq 104.6,
 59.0, 84.6, 129.0 and 109.0 uA at tt, ss_cold, ss_hot, ff_cold and fs_hot.
 
@@ -454,20 +496,19 @@ model_agreement.
   `measure/efficiency.py`, at 1.4 Vpp and 1 kHz.
 - Offset is read at mid-supply, gain error is 1/(1 + T) at 1 Hz, and noise is the .noise run at 10 kHz.
 
-Model figures of the same driver run (model; the transistors' THD from the extracted core and the other
-blocks as schematics):
+Model figures of the same driver run (model; the transistors' THD from the six extracted cells):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | fs_hot |
 |---|---|---|---|---|---|
-| THD, model (dBc, 1.0 Vpp, 10 kHz) | -76.7 | -77.5 | -73.4 | -78.6 | -71.3 |
-| THD, transistors in the same bench (dBc) | -76.5 | -73.1 | -71.1 | -82.5 | -73.3 |
-| crossover term alone (dBc) | -77.9 | -79.2 | -74.9 | -81.1 | -75.5 |
-| input-stage terms alone (dBc) | -86.2 | -86.4 | -80.6 | -83.5 | -74.6 |
-| conduction angle, MP and MN (deg) | 192, 187 | 189, 181 | 190, 185 | 195, 190 | 189, 190 |
-| efficiency (%, 1.4 Vpp, 1 kHz) | 33.5 | 43.8 | 41.5 | 29.0 | 39.2 |
-| offset at mid-supply (mV) | -0.02 | -0.02 | -0.05 | -0.01 | -0.07 |
-| gain error (%) | 0.016 | 0.014 | 0.032 | 0.008 | 0.043 |
-| input noise at 10 kHz (nV/rtHz) | 28.0 | 24.1 | 34.0 | 22.2 | 35.9 |
+| THD, model (dBc, 1.0 Vpp, 10 kHz) | -76.8 | -75.8 | -72.8 | -78.7 | -70.9 |
+| THD, transistors in the same bench (dBc) | -73.5 | -71.2 | -69.4 | -78.1 | -71.6 |
+| crossover term alone (dBc) | -78.0 | -78.7 | -74.1 | -82.1 | -74.7 |
+| input-stage terms alone (dBc) | -85.8 | -81.0 | -80.8 | -82.4 | -74.5 |
+| conduction angle, MP and MN (deg) | 190, 186 | 187, 182 | 188, 186 | 191, 187 | 188, 191 |
+| efficiency (%, 1.4 Vpp, 1 kHz) | 34.1 | 44.1 | 41.9 | 29.8 | 39.6 |
+| offset at mid-supply (mV) | -0.04 | -0.03 | -0.08 | -0.02 | -0.12 |
+| gain error (%) | 0.023 | 0.019 | 0.047 | 0.012 | 0.061 |
+| input noise at 10 kHz (nV/rtHz) | 29.2 | 25.2 | 35.2 | 23.3 | 37.3 |
 
 `make sweeps` runs the model bench at every corner and takes the model's THD against amplitude (0.1 to
 1.4 Vpp at 10 kHz) and frequency (1 to 100 kHz at 1.0 Vpp), with transistor runs at the ends of each
