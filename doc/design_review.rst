@@ -167,10 +167,13 @@ binding row fails, medium where yield or a later step is at risk, low where only
      - high
      - MN as 100 fingers of 6 um with the replica pair (VSSO-NREP-VSSO) in the middle of the same
        diffusion; stack rows common-centroid in pairs (A B B A A B) with dummies enough for the arrays'
-       mean stress; the stack's source msc near the reference surroundings of the bias diode it copies.
-       The schematics carry every finger's drawn sa, sb and sd.
-     - tests/test_stress.py (schematic against drawing, matched fingers' mean stress); signoff/stress.toml,
-       rows test_mode_stress, tpin_screen_stress and core_iq_stress at every corner; planted fault
+       mean stress; the stack's source msc with the surroundings of the bias diode it copies, drawn alike
+       in aod_bias. Once the other blocks were drawn, the input pairs cross-coupled over two rows, the
+       summing mirror, sources and cascodes and the bias mirror common-centroid, each copy with the mean
+       stress of what it copies. The schematics of all six cells carry every finger's drawn sa, sb and sd.
+     - tests/test_stress.py (schematic against drawing, matched fingers' mean stress, six cells);
+       signoff/stress.toml, rows test_mode_stress, tpin_screen_stress, core_iq_stress, their LP copies
+       and offset_low_stress, offset_mid_stress and offset_high_stress at every corner; planted fault
        replica_own_diffusion, caught by test_mode_stress
    * - R9
      - Nothing limited the sink current: with the input at VSS and OUT through 1 Ohm to VDD, 158 mA flowed
