@@ -330,6 +330,7 @@ L = {
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
     "met3_label": (70, 5), "met3_pin": (70, 16), "polyres": (66, 13), "rpm": (86, 20),
+    "subcut": (81, 53),
 }
 SD = 0.45  # source/drain strip between gates
 GRID = 0.005
@@ -418,6 +419,22 @@ def islands_of(row_fingers):
     return islands
 
 
+def stack_tracks(ring, above, below):
+    """Met2 tracks a net, stacked above and below a row's tap ring: (tracks, bottom, top)."""
+    tracks, y = {}, ring[3] + 0.5
+    for net in above:
+        tw = TRACK.get(net, 0.4)
+        tracks.setdefault(net, []).append((y, y + tw))
+        y += tw + 0.4
+    top = y - 0.4
+    y = ring[1] - 0.5
+    for net in below:
+        tw = TRACK.get(net, 0.4)
+        tracks.setdefault(net, []).append((y - tw, y))
+        y -= tw + 0.4
+    return tracks, y + 0.4, top
+
+
 def finger_row(c, y0, row_fingers, body, dummies, extents=None, extend=SD, carry=False):
     # extents, when given, gets each finger's (device, sa, sb), the distances from its gate to its
     # diffusion's ends. extend is the width of the row's two outermost strips, the body's diffusion
@@ -482,18 +499,7 @@ def finger_row(c, y0, row_fingers, body, dummies, extents=None, extend=SD, carry
     above = list(dict.fromkeys([n for _, n, _ in strips] + [body]))
     below = list(dict.fromkeys(n for _, n, _, _ in gates))
     ring = (-1.2, y0 - 1.24, x1 + 1.2, y0 + wmax + 1.01)
-    tracks, y = {}, ring[3] + 0.5
-    for net in above:
-        tw = TRACK.get(net, 0.4)
-        tracks.setdefault(net, []).append((y, y + tw))
-        y += tw + 0.4
-    top = y - 0.4
-    y = ring[1] - 0.5
-    for net in below:
-        tw = TRACK.get(net, 0.4)
-        tracks.setdefault(net, []).append((y - tw, y))
-        y -= tw + 0.4
-    bottom = y + 0.4
+    tracks, bottom, top = stack_tracks(ring, above, below)
     # strips of short gates keep the narrow met1 that leaves 0.14 um between neighbours
     m1 = min(STRIP_M1, SD + min(i["l"] for i in islands) - 0.3)
     for sx, net, w in strips:
@@ -620,18 +626,7 @@ def resistor_row(c, y0, cell, tokens, dummies):
     ring = (-1.2, y0 - 1.24, x1 + 1.2, y0 + h + 1.24)
     above = list(dict.fromkeys([n for _, side, n, _, _ in loose if side == 1] + [ground]))
     below = list(dict.fromkeys(n for _, side, n, _, _ in loose if side == 0))
-    tracks, y = {}, ring[3] + 0.5
-    for net in above:
-        tw = TRACK.get(net, 0.4)
-        tracks.setdefault(net, []).append((y, y + tw))
-        y += tw + 0.4
-    top = y - 0.4
-    y = ring[1] - 0.5
-    for net in below:
-        tw = TRACK.get(net, 0.4)
-        tracks.setdefault(net, []).append((y - tw, y))
-        y -= tw + 0.4
-    bottom = y + 0.4
+    tracks, bottom, top = stack_tracks(ring, above, below)
     for x0, side, net, h0, h1 in loose:
         t0, t1 = tracks[net][0] if side == 1 else tracks[net][-1]
         c.box("met1", x0, min(h0 + 0.03, t0), x0 + w, max(h1 - 0.03, t1))
@@ -662,26 +657,23 @@ def draw(name, extents=None):
     in_rows = set()
     for dummies, tokens, *options in ROWS[name]:
         if tokens[0].partition(":")[0] in RESISTORS[name]:
-            _, bottom, _, _, _ = resistor_row(Cell(db.Layout(), "probe"), 0.0, name, tokens, dummies)
-            x1, bottom, top, row_tracks, ring = resistor_row(c, y - bottom, name, tokens, dummies)
             in_rows |= {t.partition(":")[0] for t in tokens}
-            guard_ring(c, *ring, False, bottom, top)
-            for net, ts in row_tracks.items():
-                tracks.setdefault(net, []).extend((t0, t1, x1 + 0.3) for t0, t1 in ts)
-                if net == ground_net(name):
-                    for t0, t1 in ts:
-                        c.cuts("via", ring[0] + 0.03, t0 + 0.085, ring[0] + 0.38, t1 - 0.085, 0.15, 0.17)
-            y = top + 1.5
-            continue
-        extend = options[0] if options else SD
-        carry = options[1] if len(options) > 1 else False
-        rf, body = fingers(name, tokens, left)
-        kind = rf[0][1]
+            body, nwell = ground_net(name), False
+
+            def place(cell, y0, extents, tokens=tokens, dummies=dummies):
+                return resistor_row(cell, y0, name, tokens, dummies)
+        else:
+            extend = options[0] if options else SD
+            carry = options[1] if len(options) > 1 else False
+            rf, body = fingers(name, tokens, left)
+            nwell = next(f for f in rf if f)[1].startswith("p")
+
+            def place(cell, y0, extents, rf=rf, body=body, dummies=dummies, extend=extend, carry=carry):
+                return finger_row(cell, y0, rf, body, dummies, extents, extend, carry)
         # lay out once to learn the depth under the diffusion
-        _, bottom, _, _, _ = finger_row(Cell(db.Layout(), "probe"), 0.0, rf, body, dummies, None, extend, carry)
-        row_y = y - bottom
-        x1, bottom, top, row_tracks, ring = finger_row(c, row_y, rf, body, dummies, extents, extend, carry)
-        guard_ring(c, *ring, kind.startswith("p"), bottom, top)
+        _, bottom, _, _, _ = place(Cell(db.Layout(), "probe"), 0.0, None)
+        x1, bottom, top, row_tracks, ring = place(c, y - bottom, extents)
+        guard_ring(c, *ring, nwell, bottom, top)
         for net, ts in row_tracks.items():
             tracks.setdefault(net, []).extend((t0, t1, x1 + 0.3) for t0, t1 in ts)
             if net == body:

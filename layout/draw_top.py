@@ -23,8 +23,9 @@ TRACK_SPACE = 0.8
 EDGE = 2.0  # the channel's clearance from the leaves and from the top cell's lower edge
 PIN_DEPTH = 2.0  # each top port's pin, at the lower edge
 
-L = {"met3": (70, 20), "met3_pin": (70, 16), "met3_label": (70, 5), "via3": (70, 44), "met4": (71, 20),
-     "subcut": (81, 53)}
+# the drawing's layers and its box and cut helpers, as the leaves are drawn
+sys.path.insert(0, str(ROOT / "layout"))
+from draw_core import L, Cell  # noqa: E402
 
 
 def subckt_ports(text, name):
@@ -67,28 +68,12 @@ def pins(layout, cell):
     return out
 
 
-def cuts(shapes, layer, box, size=0.2, space=0.2, margin=0.1):
-    x0, y0, x1, y1 = box.left + margin, box.bottom + margin, box.right - margin, box.top - margin
-    pitch = size + space
-    nx, ny = int((x1 - x0 - size) / pitch + 1e-6) + 1, int((y1 - y0 - size) / pitch + 1e-6) + 1
-    if nx < 1 or ny < 1:
-        raise ValueError(f"no room for a cut in {box}")
-    ox = round(((x0 + x1) - (nx * pitch - space)) / 2 / 0.005) * 0.005
-    oy = round(((y0 + y1) - (ny * pitch - space)) / 2 / 0.005) * 0.005
-    for i in range(nx):
-        for j in range(ny):
-            shapes(layer).insert(db.DBox(ox + i * pitch, oy + j * pitch, ox + i * pitch + size, oy + j * pitch + size))
-
-
 def draw():
     nets_of, top_ports = connections()
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell(TOP)
-    layer = {name: layout.layer(*ld) for name, ld in L.items()}
-
-    def shapes(name):
-        return top.shapes(layer[name])
+    c = Cell(layout, TOP)
+    top = c.cell
 
     # leaves side by side, lower edges on y = 0
     x, stubs = 0.0, []  # stubs: (net, x0, x1)
@@ -113,8 +98,8 @@ def draw():
             stubs.append((nets_of[leaf][port], pin.left, pin.right))
         if leaf == SUBSTRATE:
             outline = box.moved(shift)
-            shapes("subcut").insert(db.DBox(outline.left - GAP / 2, outline.bottom - EDGE / 2,
-                                            outline.right + GAP / 2, outline.top + GAP / 2))
+            c.box("subcut", outline.left - GAP / 2, outline.bottom - EDGE / 2,
+                  outline.right + GAP / 2, outline.top + GAP / 2)
         x += box.width() + GAP
 
     # tracks from the top down, each as long as its stubs' spread
@@ -131,7 +116,7 @@ def draw():
     bottom = y + TRACK_SPACE - EDGE - PIN_DEPTH
     for net, (t0, t1) in tracks.items():
         left, right = min(a for a, _ in joined[net]), max(b for _, b in joined[net])
-        shapes("met4").insert(db.DBox(left, t0, right, t1))
+        c.box("met4", left, t0, right, t1)
 
     # stubs: down to the track, or, for the first stub of a top port, to the lower edge
     missing = [p for p in top_ports if p not in joined]
@@ -145,14 +130,14 @@ def draw():
         if net in top_ports and net not in pinned:
             pinned.add(net)
             end = bottom
-            shapes("met3_pin").insert(db.DBox(x0, bottom, x1, bottom + PIN_DEPTH))
-            shapes("met3_label").insert(db.DText(net, (x0 + x1) / 2, bottom + PIN_DEPTH / 2))
+            c.box("met3_pin", x0, bottom, x1, bottom + PIN_DEPTH)
+            top.shapes(layout.layer(*L["met3_label"])).insert(db.DText(net, (x0 + x1) / 2, bottom + PIN_DEPTH / 2))
         if end is None:
             continue  # a top port's second stub on a net of one leaf
-        shapes("met3").insert(db.DBox(x0, end, x1, 0.0))
+        c.box("met3", x0, end, x1, 0.0)
         if net in tracks:
             t0, t1 = tracks[net]
-            cuts(shapes, "via3", db.DBox(x0, t0, x1, t1))
+            c.cuts("via3", x0 + 0.1, t0 + 0.1, x1 - 0.1, t1 - 0.1, 0.2, 0.2)
     # the outline's lower left corner at the origin
     box = top.dbbox()
     top.transform(db.DTrans(db.DVector(-box.left, -box.bottom)))
