@@ -54,7 +54,7 @@ configuration of their own (`signoff/stress.toml`).
 
 Figures from `bash .ci/run` (`signoff run` on `signoff/core.toml`, `signoff/driver.toml`,
 `signoff/stress.toml` and `signoff/top.toml`) in a fresh clone, on commit a85a43e; later commits change
-only text and the datasheet. In the driver's rows all six cells are Magic's extracted netlists
+only text, the datasheet, and the drawing scripts' structure (every GDS the same). In the driver's rows all six cells are Magic's extracted netlists
 (capacitance only, parallel fingers merged, shorted dummies dropped, see Layout). The load, bias and
 stimulus are the specification's,
 through 1 kOhm with 1 ns edges, LP low. Every limit is the specification's; rows marked as the project's
