@@ -1,5 +1,5 @@
 from figures import emit, refuse, run_folder, waves
-from measure import margins, point_faults, run_in_lp, worst
+from measure import break_response, closed_response, margins, peaking, point_faults, run_in_lp, worst
 
 LEVELS = 5
 MID = 2
@@ -20,11 +20,19 @@ for n in range(LEVELS):
     emit(f"isink{n}_ua", 1e6 * i_sink)
     emit(f"isource{n}_ua", 1e6 * i_source)
     faults += [f"level {v_in:.3f} V: {fault}" for fault in point_faults(v_out, v_in, i_sink, i_source, idle=n == MID, lp=lp)]
-    response = waves(folder, f"loop_ac{n}.raw")
-    found = margins(response["frequency"], -response["v(out)"] / response["v(inn)"])
+
+    # margins of the return ratio by double injection, peaking of the follower itself
+    try:
+        found = margins(*break_response(lambda name: waves(folder, name), "loop", n))
+        found.update(peaking(*closed_response(lambda name: waves(folder, name), "loop", n)))
+    except ValueError as exc:
+        refuse([f"level {v_in:.3f} V: {exc}"])
     emit(f"pm{n}_deg", found["pm_deg"])
     emit(f"ugf{n}_mhz", 1e-6 * found["ugf_hz"])
     emit(f"a0{n}_db", found["a0_db"])
+    emit(f"gm{n}_db", found["gm_db"])
+    emit(f"peak{n}_db", found["peak_db"])
+    emit(f"peak{n}_mhz", 1e-6 * found["peak_hz"])
     results.append(found)
 
 if faults:
@@ -32,6 +40,5 @@ if faults:
 emit("pm_deg", worst([r["pm_deg"] for r in results], "min")[1])
 emit("ugf_mhz", 1e-6 * worst([r["ugf_hz"] for r in results], "min")[1])
 emit("a0_db", worst([r["a0_db"] for r in results], "min")[1])
-gain_margins = [r["gm_db"] for r in results if r["gm_db"] is not None]
-if gain_margins:
-    emit("gm_db", worst(gain_margins, "min")[1])
+emit("gm_db", worst([r["gm_db"] for r in results], "min")[1])
+emit("peak_db", worst([r["peak_db"] for r in results], "max")[1])

@@ -1,17 +1,15 @@
-unity-gain loop of the driver at five input levels, broken by series voltage injection
+unity-gain loop of the driver at five input levels, broken for double injection
 
 .include ../spice/ale_output_driver.spice
 .include common.inc
+.include breakpoint.inc
 
-vin inx 0 {vdd/2}
+vin inx 0 dc {vdd/2} ac 0
 rin inx inp 1k
 vpd pdx 0 0
 rpd pdx pd 1k
 vtest testx 0 0
 rtest testx test 1k
-
-* injection in the feedback wire: the dc loop stays closed
-vinject inn out dc 0 ac 1
 
 xdut inp inn out tpin ibias pd test lp vdd vss vddo vsso ale_output_driver
 
@@ -31,8 +29,22 @@ foreach n 0 1 2 3 4
   let point = 0
   setscale point
   write loop_op{$n}.raw v(inp) v(out) i(vsso) i(vddo) v(lp) v(vdd)
+
+  * return ratio: voltage injection, then current injection
+  alter vinject ac = 1
   ac dec 40 1 1g
   write loop_ac{$n}.raw v(out) v(inn)
+  alter vinject ac = 0
+  alter iinject ac = 1
+  ac dec 40 1 1g
+  write loop_aci{$n}.raw i(vinject)
+  alter iinject ac = 0
+
+  * the follower closed, driven at its input
+  alter vin ac = 1
+  ac dec 40 1 1g
+  write loop_cl{$n}.raw v(out) v(inp)
+  alter vin ac = 0
 end
 .endc
 

@@ -1,7 +1,7 @@
 import re
 
 from figures import emit, refuse, run_folder, waves
-from measure import iq_window, margins, point_faults, run_in_lp, worst
+from measure import break_response, iq_window, margins, point_faults, run_in_lp, worst
 
 VOS_LIMIT_MV = 8
 PM_LIMIT_DEG = 45
@@ -37,8 +37,11 @@ for n, name in enumerate(NAMES):
     faults = point_faults(v_out, v_in, i_sink, -i_source, idle=False, lp=lp)
     for fault in faults:
         print(f"sample fault at {name}: {fault}")
-    response = waves(folder, f"mc_ac{n}.raw")
-    loop = margins(response["frequency"], -response["v(out)"] / response["v(inn)"])
+    # the return ratio by double injection, as the loop bench reads it
+    try:
+        loop = margins(*break_response(lambda name: waves(folder, name), "mc", n))
+    except ValueError as exc:
+        refuse([f"{name}: {exc}"])
     margins_deg.append(loop["pm_deg"])
     passed = passed and not faults and abs(vos_mv) <= VOS_LIMIT_MV and loop["pm_deg"] >= PM_LIMIT_DEG
 emit("pm_deg", worst(margins_deg, "min")[1])

@@ -2,6 +2,7 @@ one mismatch sample of the driver: offset at three input levels, quiescent curre
 
 .include ../spice/ale_output_driver.spice
 .include common.inc
+.include breakpoint.inc
 
 vin inx 0 {vdd/2}
 rin inx inp 1k
@@ -9,9 +10,6 @@ vpd pdx 0 0
 rpd pdx pd 1k
 vtest testx 0 0
 rtest testx test 1k
-
-* injection in the feedback wire: zero at dc, so the offsets are the closed loop's
-vinject inn out dc 0 ac 1
 
 xdut inp inn out tpin ibias pd test lp vdd vss vddo vsso ale_output_driver
 
@@ -38,8 +36,16 @@ foreach n 0 1 2
   let point = 0
   setscale point
   write mc_op{$n}.raw v(inp) v(out) i(vsso) i(vddo) v(lp) v(vdd)
+
+  * return ratio: voltage injection, then current injection
+  alter vinject ac = 1
   ac dec 40 1 1g
   write mc_ac{$n}.raw v(out) v(inn)
+  alter vinject ac = 0
+  alter iinject ac = 1
+  ac dec 40 1 1g
+  write mc_aci{$n}.raw i(vinject)
+  alter iinject ac = 0
 end
 .endc
 

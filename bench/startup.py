@@ -7,9 +7,19 @@ OUT_BAND_V = 10e-3
 IQ_BAND = 0.10
 FINAL_S = 2e-6
 INPUT_TOLERANCE_V = 10e-3
+# the deck: every event at about 10 us, each followed by 30 us of steady conditions
+HOLD_S = 30e-6
+COPIES = "abc"
+WAVES = [f"{kind}({name}_{copy})" for copy in COPIES for kind, name in
+         (("v", "out"), ("i", "vsso"), ("i", "vddo"), ("v", "inp"), ("v", "lp"), ("v", "vdd"))] + ["v(pd_a)", "i(vib_c)"]
 
 record = waves(run_folder(), "startup.raw")
-t = record["time"]
+missing = [name for name in ["time"] + WAVES if name not in record]
+if missing:
+    refuse([f"startup.raw holds no {', '.join(missing)}"])
+t = np.real(record["time"])
+if len(t) < 2 or (np.diff(t) <= 0).any():
+    refuse(["startup.raw's time is empty or not increasing"])
 end = t[-1]
 faults = []
 
@@ -18,7 +28,7 @@ def first_crossing(signal, level, rising=False):
     """Time at which a signal first passes level (falling unless rising), interpolated."""
     past = np.flatnonzero(signal >= level if rising else signal <= level)
     if not past.size or past[0] == 0:
-        raise SystemExit(f"the event signal does not {'rise' if rising else 'fall'} through {level:.3g} during the run")
+        refuse([f"the event signal does not {'rise' if rising else 'fall'} through {level:.3g} during the run"])
     k = past[0]
     share = (signal[k - 1] - level) / (signal[k - 1] - signal[k])
     return float(t[k - 1] + share * (t[k] - t[k - 1]))
@@ -48,11 +58,18 @@ def event_time(name, origin, out, i_sink, i_source, v_in, v_lp, v_dd):
     return value
 
 
-vdd = float(np.max(record["v(vdd_b)"]))
-t_pd = first_crossing(record["v(pd_a)"], vdd / 2)
-t_ramp = float(t[np.argmax(record["v(vdd_b)"] >= vdd)])
-bias = record["i(vib_c)"]
-t_bias = first_crossing(bias, np.max(bias) / 2, rising=True)
+# each event's origin: PD falling through half supply, the ramped supply reaching its final value,
+# the bias current rising through half its final value
+supply = np.real(record["v(vdd_b)"])
+vdd = window_mean(t, supply, end - FINAL_S, end)
+t_pd = first_crossing(np.real(record["v(pd_a)"]), vdd / 2)
+t_ramp = first_crossing(supply, vdd * (1 - 1e-6), rising=True)
+bias = np.real(record["i(vib_c)"])
+t_bias = first_crossing(bias, window_mean(t, bias, end - FINAL_S, end) / 2, rising=True)
+late = [f"{name} at {1e6 * at:.3f} us leaves {1e6 * (end - at):.3f} us of the record, under {1e6 * HOLD_S:.0f} us"
+        for name, at in (("pd", t_pd), ("ramp", t_ramp), ("bias", t_bias)) if end - at < HOLD_S * (1 - 1e-6)]
+if late:
+    refuse(late)
 times = [
     event_time("pd", t_pd, record["v(out_a)"], record["i(vsso_a)"], -record["i(vddo_a)"], record["v(inp_a)"], record["v(lp_a)"], record["v(vdd_a)"]),
     event_time("ramp", t_ramp, record["v(out_b)"], record["i(vsso_b)"], -record["i(vddo_b)"], record["v(inp_b)"], record["v(lp_b)"], record["v(vdd_b)"]),

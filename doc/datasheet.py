@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from matplotlib.figure import Figure
 
-from measure import RawFileError, read, worst
+from measure import RawFileError, break_response, read, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -354,9 +354,10 @@ def loop_plot(runs, path):
         found = float(vector(point, "v(inp)", folder / f"loop_op{n}.raw")[0])
         if abs(found - level) > 0.01:
             raise Missing(f"{show(folder / f'loop_op{n}.raw')} is at {found:.3f} V, not {level:.3f} V")
-        response = waves(folder, f"loop_ac{n}.raw")
-        f = vector(response, "frequency", folder / f"loop_ac{n}.raw")
-        gain = -vector(response, "v(out)", folder / f"loop_ac{n}.raw") / vector(response, "v(inn)", folder / f"loop_ac{n}.raw")
+        try:
+            f, gain = break_response(lambda name: waves(folder, name), "loop", n)
+        except ValueError as exc:
+            raise Missing(f"{show(folder)}: level {n}: {exc}") from None
         magnitude.semilogx(f, 20 * np.log10(np.abs(gain)), label=f"input at {found:.2f} V")
         phase.semilogx(f, np.degrees(np.unwrap(np.angle(gain))))
     magnitude.axhline(0, color="0.5", linewidth=0.8)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import RawFileError, in_lp, point_faults, read, window_mean
+from measure import RawFileError, break_response, in_lp, point_faults, read, window_mean
 
 LOOP_LEVELS = 5
 LOOP_MID = 2
@@ -110,8 +110,11 @@ def load(folder, vdd, load_ohm):
     loops = []
     for n in range(LOOP_LEVELS):
         level = _point(folder / "loop" / f"loop_op{n}.raw", idle=n == LOOP_MID)
-        frequency, out, inn = _vectors(folder / "loop" / f"loop_ac{n}.raw", ["frequency", "v(out)", "v(inn)"])
-        loops.append(Loop(level, np.real(frequency), -out / inn))
+        try:
+            frequency, gain = break_response(lambda name: read(folder / "loop" / name), "loop", n)
+        except ValueError as exc:
+            raise BlockRunError(f"{folder / 'loop'}: level {n}: {exc}") from None
+        loops.append(Loop(level, frequency, gain))
 
     _point(folder / "noise" / "noise_op.raw", idle=True)
     noise_hz, density = _vectors(folder / "noise" / "noise.raw", ["frequency", "inoise_spectrum"])

@@ -1,6 +1,7 @@
 import numpy as np
 
 from model import BlockRuns, Loop
+from breakwrite import write_break
 from rawwrite import write_raw
 
 VDD = 1.8
@@ -73,7 +74,7 @@ def write_folder(folder, fault=None):
         v_out = value + (0.05 if fault == "offset" and n == 2 else 0.0)
         write_raw(folder / "loop" / f"loop_op{n}.raw", {"v(inp)": np.array([value]), "v(out)": np.array([v_out]), "i(vsso)": np.array([idle]), "i(vddo)": np.array([-idle]), "v(lp)": np.array([0.0]), "v(vdd)": np.array([VDD])}, "Operating Point")
         gain = loop_gain(frequency, 4e6, 1e4)
-        write_raw(folder / "loop" / f"loop_ac{n}.raw", {"frequency": frequency + 0j, "v(out)": -gain, "v(inn)": np.ones_like(gain)}, "AC Analysis")
+        write_break(folder / "loop", "loop", n, frequency, gain)
     write_raw(folder / "noise" / "noise_op.raw", {"v(inp)": np.array([MID]), "v(out)": np.array([MID]), "i(vsso)": np.array([100e-6]), "i(vddo)": np.array([-100e-6]), "v(lp)": np.array([0.0]), "v(vdd)": np.array([VDD])}, "Operating Point")
     noise_hz = np.logspace(2, 6, 81)
     write_raw(folder / "noise" / "noise.raw", {"frequency": noise_hz, "inoise_spectrum": np.full_like(noise_hz, 50e-9), "onoise_spectrum": np.full_like(noise_hz, 50e-9)}, "Noise Spectral Density Curves")

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
+from breakwrite import write_break
 from rawwrite import write_raw
 
 sys.path.insert(0, str(ROOT / "doc"))
@@ -85,8 +86,7 @@ def curve_runs(root):
     for n, level in enumerate((0.3, 0.6, 0.9, 1.2, 1.5)):
         write_raw(folder / f"loop_op{n}.raw", {"v(inp)": [level], "v(out)": [level]}, plotname="Operating Point")
         loop = 1e4 / (1 + 1j * f / 300) / (1 + 1j * f / 8e6)
-        write_raw(folder / f"loop_ac{n}.raw", {"frequency": f + 0j, "v(out)": -loop, "v(inn)": np.ones_like(loop)},
-                  plotname="AC Analysis")
+        write_break(folder, "loop", n, f, loop)
 
     for temperature in TEMPERATURES:
         folder = run_folder(root / "datasheet-idd" / "spec" / "idd" / f"tt_temp_{temperature}.0",
