@@ -26,7 +26,7 @@ if t[0] > 0 or t[-1] < end * (1 - 1e-6):
 
 faults, found = [], {}
 for name, edge, level in EDGES:
-    stop = edge + HOLD_S
+    stop = min(edge + HOLD_S, t[-1])
     final = window_mean(t, v_out, stop - FINAL_S, stop)
     found[f"{name}_final_v"] = final
     if abs(final - level) > FINAL_TOLERANCE_V:

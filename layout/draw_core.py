@@ -280,8 +280,8 @@ MATCHED_REFERENCE = [(("aod_bias", ["dioc"]), 0.04), (("aod_bias", ["dion"]), 0.
 
 # mim: (top, bottom, side um, units), units of at most 30 um a side
 MIMS = {
-    "aod_output": {"ccp": ("GP", "ZP", 20, 2), "ccn": ("GN", "ZN", 20, 2),
-                   "ccps": ("GP", "KP", 20, 2), "ccns": ("GN", "KN", 20, 2)},
+    "aod_output": {"ccp": ("GP", "ZP", 20, 2), "ccn": ("GN", "ZN", 20, 3),
+                   "ccps": ("GP", "KP", 20, 2), "ccns": ("GN", "KN", 20, 1)},
     "aod_classab": {},
     "aod_inpair": {},
     "aod_summing": {},
@@ -294,7 +294,7 @@ MIMS = {
 # entry names is drawn there as unit segments among dummies; the others (one segment each) upright
 # over the mims
 RESISTORS = {
-    "aod_output": {"rzp": ("ZP", "OUT", 0.35, 12, 1), "rzn": ("ZN", "OUT", 0.35, 12, 1)},
+    "aod_output": {"rzp": ("ZP", "OUT", 0.35, 12, 1), "rzn": ("ZN", "OUT", 0.35, 3, 1)},
     "aod_classab": {},
     # the hand-over divider as 18 equal units, so vref sits at the joint five units above its foot;
     # the switch's degeneration in a row of its own, of shorter units

@@ -86,24 +86,30 @@ xmn_50 OUT GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=74.4 s
 * 12 um2 in all keeps it within 15 % of the array on every mismatch sample at -40 C
 xmnr NREP GN VSSO VSSO sky130_fd_pr__nfet_01v8_lvt w=6 l=1 mult=2 m=2 sa=75.85 sb=77.3 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* miller capacitors, 3.2 pF a side outside lp: four 20 um units, since magic's mim unit stops at 30 um.
-* in lp two units a side stay, in series with about 12.9 kOhm: at a third of the output stage's current
-* the summing stage's and the output's poles sit near 10 MHz, and the zero of that resistor with 1.6 pF
-* gives back the phase (57 deg at 10 pF, ff and -40 C, against 46 without it). the fixed-width card,
-* which is the one magic extracts for a 0.35 um res_high_po
+* miller capacitors
+* 3.2 pF a side outside lp: four 20 um units, since magic's mim unit stops at 30 um
+* in lp each side keeps part of it behind a zero resistor, the fixed-width card that magic extracts
+* gp side in lp: two units and 12.9 kOhm, a zero near the crossover
+* gn side in lp: three units and 3.4 kOhm. mn's 34 active fingers have four times mp's gate area, and
+* through a large resistor that gate turns mn into an inductive load that rings with the load
+* capacitance where the loop's phase reaches -180 deg; the short resistor keeps that ring damped and
+* the third unit keeps its zero near the crossover
 xccp GP ZP sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2
-xccn GN ZN sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2
+xccn GN ZN sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=3
 xrzp ZP OUT VSSO sky130_fd_pr__res_high_po_0p35 l=12
-xrzn ZN OUT VSSO sky130_fd_pr__res_high_po_0p35 l=12
-* outside lp transmission gates short the resistors
+xrzn ZN OUT VSSO sky130_fd_pr__res_high_po_0p35 l=3
+
+* resistor shorts outside lp
 xzpn ZP LPB OUT VSSO sky130_fd_pr__nfet_01v8 w=5 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xzpp ZP LP OUT VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xznn ZN LPB OUT VSSO sky130_fd_pr__nfet_01v8 w=5 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xznp ZN LP OUT VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* the other two units a side: outside lp transmission gates join them to out; in lp the gates open
-* and a switch ties each to its own gate line, so they hold no charge and load neither out nor the gate
+
+* switched units, two on gp and one on gn
+* outside lp transmission gates join them to out; in lp the gates open and a switch ties each to its
+* own gate line, so they hold no charge and load neither out nor the gate
 xccps GP KP sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2
-xccns GN KN sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2
+xccns GN KN sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
 xkpn KP LPB OUT VSSO sky130_fd_pr__nfet_01v8 w=5 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xkpp KP LP OUT VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xkpt KP LPB GP VDDO sky130_fd_pr__pfet_01v8 w=2 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58

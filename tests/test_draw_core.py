@@ -32,8 +32,10 @@ def test_resistor_marker_is_its_length_and_heads_take_one_slot():
 
 
 def test_the_output_cell_draws_both_zero_resistors():
+    # gp's 12 um and gn's 3 um, as the schematic's xrzp and xrzn
     markers = boxes(draw_core.draw("aod_output"), "polyres")
-    assert markers == [(0.35, 12.0)] * len(draw_core.RESISTORS["aod_output"]) == [(0.35, 12.0)] * 2
+    assert sorted(markers) == [(0.35, 3.0), (0.35, 12.0)]
+    assert len(markers) == len(draw_core.RESISTORS["aod_output"])
 
 
 def test_a_resistor_of_no_card_width_fails():

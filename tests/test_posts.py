@@ -388,8 +388,8 @@ def test_post_without_a_run_folder_fails(tmp_path):
     assert done.returncode != 0
 
 
-def mc_case(folder, vos_mv=(1.0, -2.0, 3.0), iq_ua=60.0, margin_deg=70.0, lp_v=(0.0, 0.0, 0.0), loading=1e-3):
-    loop_case(folder, margin_deg=margin_deg, loading=loading)
+def mc_case(folder, vos_mv=(1.0, -2.0, 3.0), iq_ua=60.0, margin_deg=70.0, lp_v=(0.0, 0.0, 0.0), loading=1e-3, levels=None):
+    loop_case(folder, margin_deg=margin_deg, loading=loading, levels=levels)
     for n, level in enumerate((0.2, 0.8, 1.4)):
         write_raw(folder / f"mc_op{n}.raw", {"v(inp)": [level], "v(out)": [level + 1e-3 * vos_mv[n]],
                                              "i(vsso)": [100e-6], "i(vddo)": [-100e-6], "v(lp)": [lp_v[n]], "v(vdd)": [1.8]},
@@ -414,6 +414,31 @@ def test_mc_sample_verdict(tmp_path, case, passed):
     code, figures, text = post("mc.py", tmp_path)
     assert code == 0, text
     assert figures["pass"] == passed
+
+
+@pytest.mark.parametrize("worst", [0, 2])
+def test_mc_prints_each_level_and_the_least_margin(tmp_path, worst):
+    # the three levels' margins differ; the figure is the least, first or last
+    levels = [(4e6, 0.15, 0.6)] * 5
+    levels[worst] = (4e6, 0.35, 0.6)
+    levels[2 - worst] = (4e6, 0.25, 0.6)
+    expected = loop_case(tmp_path, levels=levels)
+    mc_case(tmp_path, levels=levels)
+    code, figures, text = post("mc.py", tmp_path)
+    assert code == 0, text
+    assert figures["pm_deg"] == pytest.approx(expected[worst]["pm_deg"], abs=0.05)
+    assert figures["vos_lo_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["vos_mid_mv"] == pytest.approx(-2.0, abs=1e-6)
+    assert figures["vos_hi_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["isink_mid_ua"] == pytest.approx(100, rel=1e-6)
+
+
+@pytest.mark.parametrize("record", ["mc_aci1.raw", "mc_ac1.raw"])
+def test_mc_refuses_a_missing_injection_run(tmp_path, record):
+    mc_case(tmp_path)
+    (tmp_path / record).unlink()
+    code, figures, text = post("mc.py", tmp_path)
+    assert code != 0 and "pass" not in figures
 
 
 LP_HIGH = (1.8, 1.8, 1.8)
