@@ -707,3 +707,17 @@ samples, extracted:
 
 Fix: 31.8 kOhm. The LP phase margin's worst level at ff_cold fell from 55.6 to 52.6 deg with it (limit
 50).
+
+## LP compensation by gain margin
+
+Runs of `signoff sim` on the extracted cells with the Miller network of the extracted aod_output edited in
+place (units and zero resistors), loop bench by double injection at ss_cold and ff_cold, step bench at
+ss_hot, LP with 10 kOhm and 2 or 10 pF. Each attempt in the order it was run.
+
+| attempt | symptom | cause | fix |
+|---|---|---|---|
+| two units a side behind 12.9 kOhm (the LP network before this change) | lp_gain_margin 4.1 dB at ss_cold with 2 pF, 0.3 V input; closed-loop peaking 6.3 dB at 26.6 MHz | above the zero the loop's gain stays near the input stage's gm times the zero resistor, and MN's gate behind that resistor makes the output inductive, ringing with the load capacitance where the phase reaches -180 deg | a smaller zero resistor on the side whose gate carries the larger capacitance |
+| two units a side behind 6.5 kOhm | lp_gain_margin 9.1 dB and lp_phase_margin 46.7 deg at ff_cold, 10 pF, mid-supply | the zero moved up to 15 MHz, past the crossover, and took its phase lead with it | more capacitance behind the shorter resistor |
+| four units a side behind 3.4 kOhm | lp_gain_margin 14.8 dB and lp_phase_margin 60.9 deg, but lp_settle_fall 1.28 us at ss_hot (limit 1.0) | 3.2 pF slews at 0.95 V/us from the half tail current of LP | fewer units where the margin allows |
+| three units a side behind 4.8 kOhm | lp_settle_fall 0.98 us at ss_hot, lp_gain_margin 12.4 dB | the gp side's third unit costs slew and buys no margin: the ringing gate is MN's | the third unit and the short resistor on the gn side alone |
+| two units on gn behind 4.8 kOhm, gp as before | lp_phase_margin 46.8 deg and lp_gain_margin 9.2 dB at ff_cold, 10 pF, 0.55 V | with two units the gn zero sits above the 7 MHz crossover of the PMOS pair's levels | three units on gn behind 3.4 kOhm, gp two behind 12.9 kOhm: lp_gain_margin 12.3 dB, lp_phase_margin 56.2 deg, lp_settle_fall 0.82 us (ss_cold and ff_cold loop, ss_hot step) |
