@@ -1,5 +1,5 @@
 from figures import emit, refuse, run_folder, waves
-from measure import hold_settling, in_lp, level_edges, window_mean, worst
+from measure import hold_excursion, hold_settling, in_lp, level_edges, window_mean, worst
 
 BAND_V = 1e-3
 FINAL_S = 1e-6
@@ -10,6 +10,8 @@ FIRST_HOLD_S = 10e-6
 # before, so that a slow tail cannot pass for the final value
 DRIFT_V = 0.1e-3
 DRIFT_LOOKBACK_S = 4e-6
+# the mode change's kick: the largest excursion from each hold's final value this soon after its edge
+GLITCH_S = 5e-6
 # a driver that lost its working point sits away from its input, settled but wrong
 INPUT_TOLERANCE_V = 10e-3
 # copies of the driver in the deck: the name of its figures and the suffix of its nodes
@@ -19,6 +21,10 @@ EDGES = (("enter", 1), ("leave", -1))
 HOLD_MODES = (False, True, False)
 
 record = waves(run_folder(), "lp_switch.raw")
+wanted = ["v(lpx)", "v(vdd)", "v(test_c)"] + [f"v({name}_{node})" for _, node in COPIES for name in ("out", "lp", "inp")]
+missing = [name for name in wanted if name not in record]
+if missing:
+    refuse([f"no wave {name} in the record" for name in missing])
 t = record["time"]
 v_dd = window_mean(t, record["v(vdd)"], t[0], t[-1])
 edges = level_edges(t, record["v(lpx)"], v_dd / 2)
@@ -37,7 +43,7 @@ if faults:
 
 if window_mean(t, record["v(test_c)"], t[0], t[-1]) < 0.8 * v_dd:
     faults.append("test: TEST is not high")
-found = {}
+found, kicks = {}, {}
 for copy, node in COPIES:
     out, pin, v_in = (record[f"v({name}_{node})"] for name in ("out", "lp", "inp"))
     trouble = []
@@ -61,17 +67,22 @@ for copy, node in COPIES:
             trouble.append(f"the output still moves {1e3 * drift:.3f} mV in the last {1e6 * DRIFT_LOOKBACK_S:.0f} us of the hold ending at {1e6 * stop:.2f} us")
     try:
         settled = hold_settling(t, out, times, BAND_V, FINAL_S)
+        kicked = hold_excursion(t, out, times, FINAL_S, GLITCH_S)
     except ValueError as exc:
         trouble.append(str(exc))
     if trouble:
         faults += [f"{copy}: {reason}" for reason in trouble]
         continue
-    for (name, _), result in zip(EDGES, settled):
+    for (name, _), result, kick in zip(EDGES, settled, kicked):
         found[(copy, name)] = result["time"]
+        kicks[(copy, name)] = kick["excursion"]
         emit(f"{copy}_{name}_final_v", result["final"])
         emit(f"{copy}_{name}_us", 1e6 * result["time"])
+        emit(f"{copy}_{name}_glitch_mv", 1e3 * kick["excursion"])
+        emit(f"{copy}_{name}_glitch_at_us", 1e6 * kick["time"])
 
 if faults:
     refuse(faults)
 emit("switch_us", 1e6 * worst([found[(copy, name)] for copy in ("mid", "lo") for name, _ in EDGES], "max")[1])
 emit("switch_test_us", 1e6 * worst([found[("test", name)] for name, _ in EDGES], "max")[1])
+emit("glitch_mv", 1e3 * worst([abs(kick) for kick in kicks.values()], "max")[1])

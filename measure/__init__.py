@@ -4,8 +4,8 @@ from .loop import margins
 from .operating import in_lp, iq_window, point_faults, run_in_lp
 from .probes import headroom, probe_faults
 from .rawfile import RawFileError, read
-from .settling import hold_settling, level_edges, settling_time
+from .settling import hold_excursion, hold_settling, level_edges, settling_time
 from .thd import harmonics, thd_dbc
 from .worst import worst
 
-__all__ = ["RawFileError", "efficiency", "harmonics", "headroom", "hold_settling", "in_lp", "iq_window", "level_edges", "margins", "point_faults", "probe_faults", "read", "run_in_lp", "settling_time", "thd_dbc", "window_mean", "worst"]
+__all__ = ["RawFileError", "efficiency", "harmonics", "headroom", "hold_excursion", "hold_settling", "in_lp", "iq_window", "level_edges", "margins", "point_faults", "probe_faults", "read", "run_in_lp", "settling_time", "thd_dbc", "window_mean", "worst"]

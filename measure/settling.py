@@ -82,3 +82,39 @@ def hold_settling(t, v, edges, band, final_s):
         hold = t <= stop
         found.append({"final": final, "time": settling_time(t[hold], v[hold], edge, band, final=final)})
     return found
+
+
+def hold_excursion(t, v, edges, final_s, window_s):
+    """Largest excursion of v after each edge of a stimulus that is held between its edges.
+
+    The hold after edges[k] ends at edges[k + 1], the last one at the end of the record; its final
+    value is the mean of v over its last final_s. Returns one dict an edge: final (V), excursion (V,
+    v less final at the sample of largest magnitude within window_s after the edge, signed) and time
+    (s, from the edge to that sample).
+    """
+    t, v = record(t, v)
+    final_s = number(final_s, "final_s")
+    window_s = number(window_s, "window_s")
+    if final_s <= 0 or window_s <= 0:
+        raise ValueError(f"final_s and window_s must be positive, got {final_s} and {window_s}")
+    edges = [number(edge, "edge") for edge in edges]
+    if not edges:
+        raise ValueError("no edges")
+    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise ValueError(f"edges are not in increasing order: {edges}")
+    if not t[0] <= edges[0] or not edges[-1] < t[-1]:
+        raise ValueError(f"edges {edges} lie outside the record ({t[0]}, {t[-1]})")
+    found = []
+    for edge, stop in zip(edges, edges[1:] + [float(t[-1])]):
+        # the final value's window lies after the excursion's, so that a kick cannot move its own reference
+        if stop - edge < window_s + final_s:
+            raise ValueError(f"the hold after {edge:.6g} s lasts {stop - edge:.3g} s, less than the "
+                             f"{window_s:.3g} s window and the {final_s:.3g} s final value")
+        final = window_mean(t, v, stop - final_s, stop)
+        inside = (t > edge) & (t <= edge + window_s)
+        if not inside.any():
+            raise ValueError(f"no sample within {window_s:.3g} s after the edge at {edge:.6g} s")
+        deviation = v[inside] - final
+        k = int(np.argmax(np.abs(deviation)))
+        found.append({"final": final, "excursion": float(deviation[k]), "time": float(t[inside][k] - edge)})
+    return found
