@@ -112,13 +112,46 @@ xknp KN LP OUT VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 
 xknt KN LP GN VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * lp segment switches: outside lp the segments' gates follow gp and gn through transmission gates;
-* in lp the gates open and the segments' gates go to their own rails
-xsgpp GP LP GPS VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsgpn GP LPB GPS VSSO sky130_fd_pr__nfet_01v8 w=5 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsgpu GPS LPB VDDO VDDO sky130_fd_pr__pfet_01v8 w=2 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsgnn GN LPB GNS VSSO sky130_fd_pr__nfet_01v8 w=5 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsgnp GN LP GNS VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsgnd GNS LP VSSO VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* in lp the gates open and the segments' gates go to their own rails. the two never conduct together:
+* park drives the rail switches and pass the transmission gates, in the order the sequence below gives
+xsgpp GP PASSB GPS VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsgpn GP PASS GPS VSSO sky130_fd_pr__nfet_01v8 w=5 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsgpu GPS PARKB VDDO VDDO sky130_fd_pr__pfet_01v8 w=2 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsgnn GN PASS GNS VSSO sky130_fd_pr__nfet_01v8 w=5 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsgnp GN PASSB GNS VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsgnd GNS PARK VSSO VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* segment sequence, on vddo from lp alone. leaving lp, park falls at once and opens the rail switches;
+* pass rises only then, and slowly, so that gns follows it as a source follower and takes the segments'
+* charge from gn over about half a microsecond (gps likewise from gp as passb falls), not 20 ns.
+* entering lp, pass falls at once and park rises only once passb is high again
+* pass: nor of lp and park
+* the ramp's pull-up, about 0.7 uA into passc
+xpassu1 PULL LP VDDO VDDO sky130_fd_pr__pfet_01v8 w=0.42 l=16 sa=0.45 sb=0.45 sd=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum size
+xpassu2 PASS PARK PULL VDDO sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* opens the transmission gates within nanoseconds of entering lp
+xpassd1 PASS LP VSSO VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=0.45 sb=2.25 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpassd2 PASS PARK VSSO VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=1.05 sb=1.65 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.85 pF, inverted where gns moves: pass rises in about 2 us at tt
+xpassc VSSO PASS VSSO VSSO sky130_fd_pr__nfet_01v8 w=5 l=20 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* passb: pass inverted, fast up and slow down
+* fast up, so that the rail switches wait no longer than a gate delay
+xpassbu PASSB PASS VDDO VDDO sky130_fd_pr__pfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the slow pull-down, two in series: 16 um is the longest 0.42 um nfet_01v8 with a model at ss
+xpassbd1 PASSB PASS SINK VSSO sky130_fd_pr__nfet_01v8 w=0.42 l=16 sa=0.45 sb=16.9 sd=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpassbd2 SINK PASS VSSO VSSO sky130_fd_pr__nfet_01v8 w=0.42 l=16 sa=16.9 sb=0.45 sd=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1 pF, inverted where gps moves
+xpassbc VDDO PASSB VDDO VDDO sky130_fd_pr__pfet_01v8 w=10 l=12 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* parkb: nand of lp and passb; park: parkb inverted. minimum logic
+xparkbu1 PARKB LP VDDO VDDO sky130_fd_pr__pfet_01v8 w=1 l=0.15 sa=0.45 sb=1.65 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparkbu2 PARKB PASSB VDDO VDDO sky130_fd_pr__pfet_01v8 w=1 l=0.15 sa=1.05 sb=1.05 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparkbd1 PARKB LP STACK VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=2.25 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparkbd2 STACK PASSB VSSO VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=1.65 sb=1.05 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparku PARK PARKB VDDO VDDO sky130_fd_pr__pfet_01v8 w=1 l=0.15 sa=1.65 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparkd PARK PARKB VSSO VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down clamps, each a diffusion of its own
 xclp GP PDB VDDO VDDO sky130_fd_pr__pfet_01v8 w=2 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
