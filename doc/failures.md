@@ -707,3 +707,55 @@ samples, extracted:
 
 Fix: 31.8 kOhm. The LP phase margin's worst level at ff_cold fell from 55.6 to 52.6 deg with it (limit
 50).
+
+## One slow edge for the segments' pass gates (aod_output, a trial on a scratch copy)
+
+Symptom: with the segments' transmission gates driven through a 1 us RC from LP and LPB and the rail
+switches still straight from the pins, entering LP kicked the output by +1273 mV (lp_switch, tt,
+schematic).
+
+Cause: entering LP the rail switch closes at once while the slow pass gate is still on, so GN is held
+towards VSSO through both switches for most of a microsecond (design review P6).
+
+Fix: a sequence of two phases that cannot overlap, each waiting on the other: park opens the rail
+switches at once on leaving LP and pass ramps only after it; entering LP pass falls at once and park
+closes the rail switches only once passb is high again.
+
+## A 0.42 by 20 um nfet_01v8 has no model at ss
+
+Symptom: the first sizes of the sequence stopped ngspice at ss_cold and ss_hot with "Pclm is not
+positive" in parameter checking; tt, ff_cold and fs_hot ran.
+
+Cause: the kit's bin for that width and length gives a negative Pclm at the ss corner.
+
+Fix: passb's pull-down is two 0.42 by 16 um fingers in series.
+
+## Passb fell in 300 ns and gps followed it
+
+Symptom: with 0.4 pF on pass and one 0.42 by 16 um pull-down on passb, the output moved by 6 mV while
+gps joined gp, and the worst excursion on leaving LP was 18.7 mV (lp_switch, tt, schematic, a scratch
+copy with the switched Miller units held on OUT so that the segments' share shows alone).
+
+Cause: passb fell from 1.74 to 0.27 V in 300 ns, and gps follows passb as a source follower.
+
+Fix: 0.85 pF on pass, two pull-down fingers in series on passb and 1 pF on it: 7 mV on leaving LP at tt
+on the same scratch copy, at most 9 mV over the five corners.
+
+## The segments sequenced, leaving LP still kicks the output (row lp_switch_glitch)
+
+Symptom: with the segments in sequence, lp_switch_glitch reads 92.9 mV at tt, 83.6 at ss_cold, 70.8 at
+ss_hot, 117.0 at ff_cold and 95.4 at fs_hot (lp_switch, extracted), against 188.6, 105.2, 138.6, 236.0
+and 198.4 before. The worst is on leaving LP, 10 to 30 ns after the edge, negative with the input at
+mid-supply and positive at 0.5 V.
+
+Cause: the two switched Miller units a side. In LP each sits tied to its gate line with no charge;
+leaving LP its transmission gate joins it to OUT at once, and the step from the gate line's level to
+OUT's divides between the unit and the gate line. On scratch copies at tt, schematic: with the segments
+held on GP and GN throughout, the switched units alone kick the output by 108.7 mV; with the switched
+units held on OUT and the sequence in, the worst excursion is 15.6 mV (at most 17.7 mV over the five
+corners, at most 9.2 mV of it on leaving LP).
+
+Fix: not in the segment switching. Driving xkpn and xknn from pass, xkpp and xknp from passb, xkpt from
+parkb and xknt from park, so that the units join OUT on the same ramp, reads 29.4 mV at tt, 23.0 at
+ss_cold, 20.1 at ss_hot, 42.4 at ff_cold and 22.0 at fs_hot (lp_switch, schematic, a scratch copy). The
+row stands in signoff/pending until the Miller network takes it.
