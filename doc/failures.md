@@ -710,7 +710,7 @@ Fix: 31.8 kOhm. The LP phase margin's worst level at ff_cold fell from 55.6 to 5
 
 ## One slow edge for the segments' pass gates (aod_output, a trial on a scratch copy)
 
-Symptom: with the segments' transmission gates driven through a 1 us RC from LP and LPB and the rail
+Symptom: with the segments' transmission gates driven through an ideal 1 us RC from LP and LPB and the rail
 switches still straight from the pins, entering LP kicked the output by +1273 mV (lp_switch, tt,
 schematic).
 
@@ -738,8 +738,8 @@ copy with the switched Miller units held on OUT so that the segments' share show
 
 Cause: passb fell from 1.74 to 0.27 V in 300 ns, and gps follows passb as a source follower.
 
-Fix: 0.85 pF on pass, two pull-down fingers in series on passb and 1 pF on it: 7 mV on leaving LP at tt
-on the same scratch copy, at most 9 mV over the five corners.
+Fix: 0.85 pF on pass, two pull-down fingers in series on passb and 1 pF on it: 8.4 mV on leaving LP at
+tt on the same scratch copy, at most 9.2 mV over the five corners.
 
 ## The segments sequenced, leaving LP still kicks the output (row lp_switch_glitch)
 
