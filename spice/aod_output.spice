@@ -137,20 +137,22 @@ xpassd2 PASS PARK VSSO VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=1.05 sb=1.65 s
 xpassc VSSO PASS VSSO VSSO sky130_fd_pr__nfet_01v8 w=5 l=20 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * passb: pass inverted, fast up and slow down
-* fast up, so that the rail switches wait no longer than a gate delay
-xpassbu PASSB PASS VDDO VDDO sky130_fd_pr__pfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fast up, so that the rail switches wait tens of nanoseconds; 0.5 um for its leakage, as the nand's
+xpassbu PASSB PASS VDDO VDDO sky130_fd_pr__pfet_01v8 w=1 l=0.5 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the slow pull-down, two in series: 16 um is the longest 0.42 um nfet_01v8 with a model at ss
 xpassbd1 PASSB PASS SINK VSSO sky130_fd_pr__nfet_01v8 w=0.42 l=16 sa=0.45 sb=16.9 sd=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpassbd2 SINK PASS VSSO VSSO sky130_fd_pr__nfet_01v8 w=0.42 l=16 sa=16.9 sb=0.45 sd=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 1 pF, inverted where gps moves
 xpassbc VDDO PASSB VDDO VDDO sky130_fd_pr__pfet_01v8 w=10 l=12 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* parkb: nand of lp and passb; park: parkb inverted. minimum logic
-xparkbu1 PARKB LP VDDO VDDO sky130_fd_pr__pfet_01v8 w=1 l=0.15 sa=0.45 sb=1.65 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xparkbu2 PARKB PASSB VDDO VDDO sky130_fd_pr__pfet_01v8 w=1 l=0.15 sa=1.05 sb=1.05 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* parkb: nand of lp and passb; park: parkb inverted
+* pmos at 0.5 um: two of them are held off in either state, and their leakage at fs and 85 C counts in
+* the power-down rows
+xparkbu1 PARKB LP VDDO VDDO sky130_fd_pr__pfet_01v8 w=1 l=0.5 sa=0.45 sb=2.35 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparkbu2 PARKB PASSB VDDO VDDO sky130_fd_pr__pfet_01v8 w=1 l=0.5 sa=1.4 sb=1.4 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xparkbd1 PARKB LP STACK VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=2.25 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xparkbd2 STACK PASSB VSSO VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=1.65 sb=1.05 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xparku PARK PARKB VDDO VDDO sky130_fd_pr__pfet_01v8 w=1 l=0.15 sa=1.65 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparku PARK PARKB VDDO VDDO sky130_fd_pr__pfet_01v8 w=1 l=0.5 sa=2.35 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xparkd PARK PARKB VSSO VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down clamps, each a diffusion of its own
