@@ -741,10 +741,21 @@ Cause: passb fell from 1.74 to 0.27 V in 300 ns, and gps follows passb as a sour
 Fix: 0.85 pF on pass, two pull-down fingers in series on passb and 1 pF on it: 8.4 mV on leaving LP at
 tt on the same scratch copy, at most 9.2 mV over the five corners.
 
+## The sequence's logic leaked in power-down at fs_hot
+
+Symptom: with the sequence drawn, pd_current read 0.653 uA at fs_hot against 0.619 uA before, and
+lp_pd_current 0.681 against 0.647 uA (idd, extracted); lp_test_mode there read 0.22 % against 0.12 %.
+
+Cause: in either state of LP two of the sequence's PMOS, 1 by 0.15 um, are held off, and at fs and 85 C
+they leak about 17 nA each from VDDO to VSSO (an operating point of the sequence alone).
+
+Fix: the four logic PMOS at 0.5 um, which leaves about 10 pA; pd_current reads 0.619 uA and
+lp_pd_current 0.647 uA at fs_hot again, lp_test_mode 0.12 %.
+
 ## The segments sequenced, leaving LP still kicks the output (row lp_switch_glitch)
 
-Symptom: with the segments in sequence, lp_switch_glitch reads 92.9 mV at tt, 83.6 at ss_cold, 70.8 at
-ss_hot, 117.0 at ff_cold and 95.4 at fs_hot (lp_switch, extracted), against 188.6, 105.2, 138.6, 236.0
+Symptom: with the segments in sequence, lp_switch_glitch reads 92.8 mV at tt, 82.2 at ss_cold, 70.1 at
+ss_hot, 116.8 at ff_cold and 95.5 at fs_hot (lp_switch, extracted), against 188.6, 105.2, 138.6, 236.0
 and 198.4 before. The worst is on leaving LP, 10 to 30 ns after the edge, negative with the input at
 mid-supply and positive at 0.5 V.
 
