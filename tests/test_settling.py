@@ -197,3 +197,48 @@ def test_hold_settling_refuses_a_hold_that_never_settles():
     v = 1e4 * t
     with pytest.raises(ValueError, match="never settles"):
         hold_settling(t, v, [5e-6], BAND, 1e-6)
+
+
+def kicked_holds():
+    # two holds: at 5 us a kick of -25 mV onto 0.52 V, at 12 us one of +10 mV back onto 0.5 V
+    t = np.arange(0, 20e-6 + 1e-12, 1e-9)
+    v = np.full_like(t, 0.5)
+    first, second = (t > 5e-6) & (t <= 12e-6), t > 12e-6
+    v[first] = 0.52 - 0.025 * np.exp(-(t[first] - 5e-6) / TAU)
+    v[second] = 0.5 + 0.01 * np.exp(-(t[second] - 12e-6) / TAU)
+    return t, v
+
+
+def test_hold_excursion_reads_each_kick_with_its_sign():
+    from measure import hold_excursion
+
+    t, v = kicked_holds()
+    found = hold_excursion(t, v, [5e-6, 12e-6], 1e-6, 5e-6)
+    assert found[0]["final"] == pytest.approx(0.52, abs=1e-6)
+    assert found[0]["excursion"] == pytest.approx(-0.025 * math.exp(-1e-9 / TAU), rel=1e-4)
+    assert found[1]["excursion"] == pytest.approx(0.01 * math.exp(-1e-9 / TAU), rel=1e-4)
+    assert found[1]["time"] == pytest.approx(1e-9, rel=1e-3)
+
+
+def test_hold_excursion_looks_only_within_its_window():
+    from measure import hold_excursion
+
+    t, v = kicked_holds()
+    # a larger kick 3 us after the second edge lies outside a 2 us window and inside a 5 us one
+    late = t > 15e-6
+    v[late] += 0.03 * np.exp(-(t[late] - 15e-6) / TAU)
+    narrow = hold_excursion(t, v, [5e-6, 12e-6], 1e-6, 2e-6)
+    wide = hold_excursion(t, v, [5e-6, 12e-6], 1e-6, 5e-6)
+    assert narrow[1]["excursion"] == pytest.approx(0.01 * math.exp(-1e-9 / TAU), rel=1e-4)
+    assert wide[1]["excursion"] == pytest.approx(0.03 * math.exp(-1e-9 / TAU), rel=1e-3)
+
+
+@pytest.mark.parametrize("edges, final_s, window_s", [([], 1e-6, 5e-6), ([12e-6, 5e-6], 1e-6, 5e-6),
+                                                      ([5e-6, 16e-6], 1e-6, 5e-6), ([5e-6], 0, 5e-6),
+                                                      ([5e-6], 1e-6, -1e-6), (["x"], 1e-6, 5e-6)])
+def test_hold_excursion_refuses_bad_edges_and_windows(edges, final_s, window_s):
+    from measure import hold_excursion
+
+    t, v = kicked_holds()
+    with pytest.raises(ValueError):
+        hold_excursion(t, v, edges, final_s, window_s)
