@@ -21,7 +21,8 @@ EDGES = (("enter", 1), ("leave", -1))
 HOLD_MODES = (False, True, False)
 
 record = waves(run_folder(), "lp_switch.raw")
-wanted = ["v(lpx)", "v(vdd)", "v(test_c)"] + [f"v({name}_{node})" for _, node in COPIES for name in ("out", "lp", "inp")]
+wanted = ["v(lpx)", "v(vdd)", "v(test_c)"] + [f"v({name}_{node})" for _, node in COPIES
+                                              for name in ("out", "lp", "inp")]
 missing = [name for name in wanted if name not in record]
 if missing:
     refuse([f"no wave {name} in the record" for name in missing])

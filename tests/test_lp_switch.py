@@ -15,8 +15,8 @@ BAND = 1e-3
 LP_SHIFT_V = 2e-3
 
 
-def lp_case(folder, taus, kick_v=10e-3, inputs=(0.9, 0.5, 0.9), stop=STOP_S, lp_level=1.0, drop=(), test_v=VDD, out_shift=(0, 0, 0),
-            kicks=None):
+def lp_case(folder, taus, kick_v=10e-3, inputs=(0.9, 0.5, 0.9), stop=STOP_S, lp_level=1.0, drop=(), test_v=VDD,
+            out_shift=(0, 0, 0), kicks=None):
     """A record of the deck's vectors: each output leaves its final value by kick_v at each LP edge
     (up on entering, down on leaving, or by kicks[(copy, edge)] where given) and returns exponentially
     with its tau (copy, edge) from taus."""
