@@ -708,6 +708,69 @@ samples, extracted:
 Fix: 31.8 kOhm. The LP phase margin's worst level at ff_cold fell from 55.6 to 52.6 deg with it (limit
 50).
 
+## One slow edge for the segments' pass gates (aod_output, a trial on a scratch copy)
+
+Symptom: with the segments' transmission gates driven through an ideal 1 us RC from LP and LPB and the rail
+switches still straight from the pins, entering LP kicked the output by +1273 mV (lp_switch, tt,
+schematic).
+
+Cause: entering LP the rail switch closes at once while the slow pass gate is still on, so GN is held
+towards VSSO through both switches for most of a microsecond (design review P6).
+
+Fix: a sequence of two phases that cannot overlap, each waiting on the other: park opens the rail
+switches at once on leaving LP and pass ramps only after it; entering LP pass falls at once and park
+closes the rail switches only once passb is high again.
+
+## A 0.42 by 20 um nfet_01v8 has no model at ss
+
+Symptom: the first sizes of the sequence stopped ngspice at ss_cold and ss_hot with "Pclm is not
+positive" in parameter checking; tt, ff_cold and fs_hot ran.
+
+Cause: the kit's bin for that width and length gives a negative Pclm at the ss corner.
+
+Fix: passb's pull-down is two 0.42 by 16 um fingers in series.
+
+## Passb fell in 300 ns and gps followed it
+
+Symptom: with 0.4 pF on pass and one 0.42 by 16 um pull-down on passb, the output moved by 6 mV while
+gps joined gp, and the worst excursion on leaving LP was 18.7 mV (lp_switch, tt, schematic, a scratch
+copy with the switched Miller units held on OUT so that the segments' share shows alone).
+
+Cause: passb fell from 1.74 to 0.27 V in 300 ns, and gps follows passb as a source follower.
+
+Fix: 0.85 pF on pass, two pull-down fingers in series on passb and 1 pF on it: 8.4 mV on leaving LP at
+tt on the same scratch copy, at most 9.2 mV over the five corners.
+
+## The sequence's logic leaked in power-down at fs_hot
+
+Symptom: with the sequence drawn, pd_current read 0.653 uA at fs_hot against 0.619 uA before, and
+lp_pd_current 0.681 against 0.647 uA (idd, extracted); lp_test_mode there read 0.22 % against 0.12 %.
+
+Cause: in either state of LP two of the sequence's PMOS, 1 by 0.15 um, are held off, and at fs and 85 C
+they leak about 17 nA each from VDDO to VSSO (an operating point of the sequence alone).
+
+Fix: the four logic PMOS at 0.5 um, which leaves about 10 pA; pd_current reads 0.619 uA and
+lp_pd_current 0.647 uA at fs_hot again, lp_test_mode 0.12 %.
+
+## The segments sequenced, leaving LP still kicks the output (row lp_switch_glitch)
+
+Symptom: with the segments in sequence, lp_switch_glitch reads 92.8 mV at tt, 82.2 at ss_cold, 70.1 at
+ss_hot, 116.8 at ff_cold and 95.5 at fs_hot (lp_switch, extracted), against 188.6, 105.2, 138.6, 236.0
+and 198.4 before. The worst is on leaving LP, 10 to 30 ns after the edge, negative with the input at
+mid-supply and positive at 0.5 V.
+
+Cause: the two switched Miller units a side. In LP each sits tied to its gate line with no charge;
+leaving LP its transmission gate joins it to OUT at once, and the step from the gate line's level to
+OUT's divides between the unit and the gate line. On scratch copies at tt, schematic: with the segments
+held on GP and GN throughout, the switched units alone kick the output by 108.7 mV; with the switched
+units held on OUT and the sequence in, the worst excursion is 15.6 mV (at most 17.7 mV over the five
+corners, at most 9.2 mV of it on leaving LP).
+
+Fix: not in the segment switching. Driving xkpn and xknn from pass, xkpp and xknp from passb, xkpt from
+parkb and xknt from park, so that the units join OUT on the same ramp, reads 29.4 mV at tt, 23.0 at
+ss_cold, 20.1 at ss_hot, 42.4 at ff_cold and 22.0 at fs_hot (lp_switch, schematic, a scratch copy). The
+row stands in signoff/pending until the Miller network takes it.
+
 ## LP compensation by gain margin
 
 Runs of `signoff sim` on the extracted cells with the Miller network of the extracted aod_output edited in
@@ -719,5 +782,5 @@ ss_hot, LP with 10 kOhm and 2 or 10 pF. Each attempt in the order it was run.
 | two units a side behind 12.9 kOhm (the LP network before this change) | lp_gain_margin 4.1 dB at ss_cold with 2 pF, 0.3 V input; closed-loop peaking 6.3 dB at 26.6 MHz | above the zero the loop's gain stays near the input stage's gm times the zero resistor, and MN's gate behind that resistor makes the output inductive, ringing with the load capacitance where the phase reaches -180 deg | a smaller zero resistor on the side whose gate carries the larger capacitance |
 | two units a side behind 6.5 kOhm | lp_gain_margin 9.1 dB and lp_phase_margin 46.7 deg at ff_cold, 10 pF, mid-supply | the zero moved up to 15 MHz, past the crossover, and took its phase lead with it | more capacitance behind the shorter resistor |
 | four units a side behind 3.4 kOhm | lp_gain_margin 14.8 dB and lp_phase_margin 60.9 deg, but lp_settle_fall 1.28 us at ss_hot (limit 1.0) | 3.2 pF slews at 0.95 V/us from the half tail current of LP | fewer units where the margin allows |
-| three units a side behind 4.8 kOhm | lp_settle_fall 0.98 us at ss_hot, lp_gain_margin 12.4 dB | the gp side's third unit costs slew and buys no margin: the ringing gate is MN's | the third unit and the short resistor on the gn side alone |
+| three units a side behind 4.8 kOhm | lp_settle_fall 0.98 us at ss_hot, lp_gain_margin 12.4 dB | the gp side's third unit costs slew for about 1 dB of gain margin: the ringing gate is MN's | the third unit and the short resistor on the gn side alone |
 | two units on gn behind 4.8 kOhm, gp as before | lp_phase_margin 46.8 deg and lp_gain_margin 9.2 dB at ff_cold, 10 pF, 0.55 V | with two units the gn zero sits above the 7 MHz crossover of the PMOS pair's levels | three units on gn behind 3.4 kOhm, gp two behind 12.9 kOhm: lp_gain_margin 12.3 dB, lp_phase_margin 56.2 deg, lp_settle_fall 0.82 us (ss_cold and ff_cold loop, ss_hot step) |
