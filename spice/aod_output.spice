@@ -107,15 +107,16 @@ xznp ZN LP OUT VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 
 
 * switched units, two on gp and one on gn
 * outside lp transmission gates join them to out; in lp the gates open and a switch ties each to its
-* own gate line, so they hold no charge and load neither out nor the gate
+* own gate line, so they hold no charge and load neither out nor the gate. the segments' sequence
+* drives both, so that leaving lp the ties open at once and the units join out on pass's ramp
 xccps GP KP sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2
 xccns GN KN sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
-xkpn KP LPB OUT VSSO sky130_fd_pr__nfet_01v8 w=5 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xkpp KP LP OUT VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xkpt KP LPB GP VDDO sky130_fd_pr__pfet_01v8 w=2 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xknn KN LPB OUT VSSO sky130_fd_pr__nfet_01v8 w=5 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xknp KN LP OUT VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xknt KN LP GN VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkpn KP PASS OUT VSSO sky130_fd_pr__nfet_01v8 w=5 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkpp KP PASSB OUT VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkpt KP PARKB GP VDDO sky130_fd_pr__pfet_01v8 w=2 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xknn KN PASS OUT VSSO sky130_fd_pr__nfet_01v8 w=5 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xknp KN PASSB OUT VDDO sky130_fd_pr__pfet_01v8 w=10 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xknt KN PARK GN VSSO sky130_fd_pr__nfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * lp segment switches: outside lp the segments' gates follow gp and gn through transmission gates;
 * in lp the gates open and the segments' gates go to their own rails. the two never conduct together:

@@ -768,8 +768,9 @@ corners, at most 9.2 mV of it on leaving LP).
 
 Fix: not in the segment switching. Driving xkpn and xknn from pass, xkpp and xknp from passb, xkpt from
 parkb and xknt from park, so that the units join OUT on the same ramp, reads 29.4 mV at tt, 23.0 at
-ss_cold, 20.1 at ss_hot, 42.4 at ff_cold and 22.0 at fs_hot (lp_switch, schematic, a scratch copy). The
-row stands in signoff/pending until the Miller network takes it.
+ss_cold, 20.1 at ss_hot, 42.4 at ff_cold and 22.0 at fs_hot (lp_switch, schematic, a scratch copy).
+With the gn side's switched units cut to one for the gain margin, the same drive reads 33.4 mV at tt,
+22.7 at ss_cold, 25.0 at ss_hot, 40.6 at ff_cold and 28.7 at fs_hot (lp_switch, extracted).
 
 ## LP compensation by gain margin
 
