@@ -6,32 +6,46 @@
 
 * floating pair. the pmos fingers sit in a well tied to gp, so they have no body effect, and run
 * at half the density of the stack's floating finger to leave vsg to mp at -40 C.
+* 1 um long, like the stack's floating fingers: the pair's vds (gp - gn) follows the supply while the
+* stack's copies sit at vds = vgs, and a shorter lvt finger's barrier lowering carries that into iq.
 * one diffusion with two dummies at each end. their drains reach gn through the power-down switch below
-xmap1 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=2.35 sb=5.2 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmap2 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmap3 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmap4 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=2.35 sb=5.2 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmap1 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=24 l=1 sa=3.35 sb=7.7 sd=0.45 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmap2 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=24 l=1 sa=4.8 sb=6.25 sd=0.45 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmap3 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=24 l=1 sa=4.8 sb=6.25 sd=0.45 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmap4 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=24 l=1 sa=3.35 sb=7.7 sd=0.45 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * nmos fingers each on a diffusion of its own, like the stack's floating finger beside them
-xman1 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 sd=0.45 ad=2.18 as=2.18 pd=15.6 ps=15.6
-xman2 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 sd=0.45 ad=2.18 as=2.18 pd=15.6 ps=15.6
+xman1 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=1 sa=0.45 sb=0.45 sd=0.45 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xman2 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=1 sa=0.45 sb=0.45 sd=0.45 ad=6.525 as=6.525 pd=45.58 ps=45.58
 
 * pmos stack: a pair of mp's fingers about one drain, two dummies and 16.05 um of the body's diffusion
 * beyond them at each end, halfway between mp's mean stress over all its fingers and over lp's 12,
 * over two floating fingers in a well of their own, three dummies at each end for the floating pair's
 xmsp1 SP SP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=18.95 sb=20.4 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsp2 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmsp3 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmsp2 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=24 l=1 sa=4.8 sb=6.25 sd=0.45 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmsp3 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=24 l=1 sa=4.8 sb=6.25 sd=0.45 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * pmos stack sink: six mn fingers copying the nmos stack, so one source sets both stacks.
-* in weak inversion they stay saturated with vabp at 0.15 V, slow and cold.
+* vabp follows the supply, so the sink sits under a cascode that holds its drain kc near 0.15 V,
+* where it stays saturated in weak inversion; with its drain on vabp its current rose 14 % from 1.6
+* to 1.98 V and iq with it.
 * one row with the nmos stack, in pairs about a drain, sink and stack as a b b a a b, two dummies and
 * 26.55 um of the body's diffusion beyond them at each end for mn's mean stress
-xmsk_1 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=29.45 sb=45.4 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmsk_2 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=30.9 sb=43.95 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmsk_3 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=36.7 sb=38.15 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmsk_4 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=35.25 sb=39.6 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmsk_5 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=33.8 sb=41.05 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmsk_6 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=32.35 sb=42.5 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsk_1 KC SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=29.45 sb=45.4 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsk_2 KC SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=30.9 sb=43.95 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsk_3 KC SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=36.7 sb=38.15 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsk_4 KC SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=35.25 sb=39.6 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsk_5 KC SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=33.8 sb=41.05 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsk_6 KC SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=32.35 sb=42.5 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* sink cascode: wide, in weak inversion, gate on kb. the diode xmkd runs at about 30 times its
+* density, so kc sits a few kt/q above vss at every corner. slow and cold at 1.6 V vabp falls below
+* that, and the cascode leaves saturation before the sink does.
+* one diffusion with a dummy at each end; the diode and its source are single fingers
+xmkc_1 VABP KB KC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 mult=2 m=2 sa=0.45 sb=3.3 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkc_2 VABP KB KC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 mult=2 m=2 sa=1.4 sb=2.35 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkd KB KB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.6 uA, a sixteenth of the vbp diode; off in power-down with vbp at vdd
+xmkb KB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 sa=0.45 sb=0.45 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nmos stack: six mn fingers under one floating finger, fed from vbp
 xmsn_1 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=32.35 sb=42.5 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -40,11 +54,11 @@ xmsn_3 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=35.25 sb=39.6 sd=0.4
 xmsn_4 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=36.7 sb=38.15 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsn_5 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=30.9 sb=43.95 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsn_6 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=29.45 sb=45.4 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmsn4 VABN VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 sd=0.45 ad=2.18 as=2.18 pd=15.6 ps=15.6
+xmsn4 VABN VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=1 sa=0.45 sb=0.45 sd=0.45 ad=6.525 as=6.525 pd=45.58 ps=45.58
 
 * the stack's source, a copy of the bias diode: two fingers about one drain with a dummy at each end,
 * the surroundings of each pair of the vbp diode's fingers in aod_bias
-xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.3 l=2 mult=2 m=2 sa=2.9 sb=5.35 sd=0.45 ad=3.86 as=3.86 pd=27.18 ps=27.18
+xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=15.5 l=2 mult=2 m=2 sa=2.9 sb=5.35 sd=0.45 ad=4.5 as=4.5 pd=31.58 ps=31.58
 
 * lp: vbp falls to a half, and this copy, switched in beside msc, brings the stacks' current to about
 * two thirds: the output stage keeps a third of its fingers and iq should fall to about a third with
