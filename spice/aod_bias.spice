@@ -48,7 +48,7 @@ xspsw VBP LP SP2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 sa=0.45 sb=0.45 sd=0.45 
 * its drain on a diffusion of its own with a shorted dummy at each end, which are the surroundings of
 * aod_classab's msc, the stack's source that copies this diode (the same stress, 0.414 per um). the
 * diode's two pairs at the ends, the copies' between them. 16 um: narrower fingers carry more current
-* per um (8 um 9 % more than the 134 um summing sources at one vsg, 16 um 4.4 %, msc's 13.3 um 1 % less)
+* per um (8 um 9 % more than the 134 um summing sources at one vsg, 16 um 4.4 %)
 xdiop VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 mult=4 m=4 sa=2.9 sb=5.35 sd=0.45 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xoffp VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

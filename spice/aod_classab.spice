@@ -6,28 +6,25 @@
 
 * floating pair. the pmos fingers sit in a well tied to gp, so they have no body effect, and run
 * at half the density of the stack's floating finger to leave vsg to mp at -40 C.
-* 1 um long, like the stack's floating fingers: the pair's vds (gp - gn) follows the supply while the
-* stack's copies sit at vds = vgs, and a shorter lvt finger's barrier lowering carries that into iq.
 * one diffusion with two dummies at each end. their drains reach gn through the power-down switch below
-xmap1 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=24 l=1 sa=3.35 sb=7.7 sd=0.45 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmap2 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=24 l=1 sa=4.8 sb=6.25 sd=0.45 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmap3 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=24 l=1 sa=4.8 sb=6.25 sd=0.45 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmap4 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=24 l=1 sa=3.35 sb=7.7 sd=0.45 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmap1 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=2.35 sb=5.2 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmap2 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmap3 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmap4 DP VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=2.35 sb=5.2 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * nmos fingers each on a diffusion of its own, like the stack's floating finger beside them
-xman1 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=1 sa=0.45 sb=0.45 sd=0.45 ad=6.525 as=6.525 pd=45.58 ps=45.58
-xman2 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=1 sa=0.45 sb=0.45 sd=0.45 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xman1 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 sd=0.45 ad=2.18 as=2.18 pd=15.6 ps=15.6
+xman2 GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 sd=0.45 ad=2.18 as=2.18 pd=15.6 ps=15.6
 
 * pmos stack: a pair of mp's fingers about one drain, two dummies and 16.05 um of the body's diffusion
 * beyond them at each end, halfway between mp's mean stress over all its fingers and over lp's 12,
 * over two floating fingers in a well of their own, three dummies at each end for the floating pair's
 xmsp1 SP SP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 mult=2 m=2 sa=18.95 sb=20.4 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsp2 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=24 l=1 sa=4.8 sb=6.25 sd=0.45 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmsp3 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=24 l=1 sa=4.8 sb=6.25 sd=0.45 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmsp2 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmsp3 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * pmos stack sink: six mn fingers copying the nmos stack, so one source sets both stacks.
-* vabp follows the supply, so the sink sits under a cascode that holds its drain kc near 0.15 V,
-* where it stays saturated in weak inversion; with its drain on vabp its current rose 14 % from 1.6
-* to 1.98 V and iq with it.
+* vabp follows the supply, and an lvt finger's drain conductance would carry it into iq, so the
+* sink sits under a cascode that holds its drain kc near 0.15 V, saturated in weak inversion.
 * one row with the nmos stack, in pairs about a drain, sink and stack as a b b a a b, two dummies and
 * 26.55 um of the body's diffusion beyond them at each end for mn's mean stress
 xmsk_1 KC SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=29.45 sb=45.4 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -54,15 +51,15 @@ xmsn_3 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=35.25 sb=39.6 sd=0.4
 xmsn_4 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=36.7 sb=38.15 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsn_5 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=30.9 sb=43.95 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsn_6 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=29.45 sb=45.4 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmsn4 VABN VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=1 sa=0.45 sb=0.45 sd=0.45 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xmsn4 VABN VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 sd=0.45 ad=2.18 as=2.18 pd=15.6 ps=15.6
 
 * the stack's source, a copy of the bias diode: two fingers about one drain with a dummy at each end,
 * the surroundings of each pair of the vbp diode's fingers in aod_bias
-xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=15.5 l=2 mult=2 m=2 sa=2.9 sb=5.35 sd=0.45 ad=4.5 as=4.5 pd=31.58 ps=31.58
+xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 mult=2 m=2 sa=2.9 sb=5.35 sd=0.45 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * lp: vbp falls to a half, and this copy, switched in beside msc, brings the stacks' current to about
 * two thirds: the output stage keeps a third of its fingers and iq should fall to about a third with
-* it (the stacks' own ratio; 33 uA at tt, 18 to 42 uA over the corners). the
+* it (the stacks' own ratio; 29 uA at tt, 21 to 34 uA over the corners). the
 * switch sits in the drain, off outside lp, where the source's drain rises to vdd and carries nothing.
 * one finger on a diffusion of its own, both strips carried on to 3 um: the models' reference surroundings
 xmsc2 SC2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 mult=1 m=1 sa=3 sb=3 sd=0.45 ad=2.32 as=2.32 pd=16.58 ps=16.58

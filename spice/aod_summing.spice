@@ -41,12 +41,12 @@ xmcr_3 GP VCP DNP VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 mult=4 m=4 sa=0.45 sb
 * floating current source, a copy of the class-ab pair on the same gate lines, drawn in that pair's
 * rows: the pmos fingers on one diffusion with two dummies at each end, in a well tied to al, and
 * the nmos fingers each on a diffusion of its own, a dummy between them
-xmfp1 BL VABP AL AL sky130_fd_pr__pfet_01v8_lvt w=24 l=1 sa=3.35 sb=7.7 sd=0.45 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmfp2 BL VABP AL AL sky130_fd_pr__pfet_01v8_lvt w=24 l=1 sa=4.8 sb=6.25 sd=0.45 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmfp3 BL VABP AL AL sky130_fd_pr__pfet_01v8_lvt w=24 l=1 sa=4.8 sb=6.25 sd=0.45 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmfp4 BL VABP AL AL sky130_fd_pr__pfet_01v8_lvt w=24 l=1 sa=3.35 sb=7.7 sd=0.45 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmfn1 AL VABN BL VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=1 sa=0.45 sb=0.45 sd=0.45 ad=6.525 as=6.525 pd=45.58 ps=45.58
-xmfn2 AL VABN BL VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=1 sa=0.45 sb=0.45 sd=0.45 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xmfp1 BL VABP AL AL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=2.35 sb=5.2 sd=0.45 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfp2 BL VABP AL AL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfp3 BL VABP AL AL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfp4 BL VABP AL AL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=2.35 sb=5.2 sd=0.45 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfn1 AL VABN BL VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 sd=0.45 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmfn2 AL VABN BL VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 sd=0.45 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * nmos cascodes, 10 to 20 uA; 30 um a side as eight fingers of 3.75 um, drawn as the pmos cascodes
 xmkl_1 BL VCN DPM VSS sky130_fd_pr__nfet_01v8 w=3.75 l=1 mult=4 m=4 sa=0.45 sb=1.9 sd=0.45 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
