@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before and during the first circuit, by readers who had only the
 specification and the plan, and the first whole circuit was reviewed once more at corners beyond
 the limits file's four and with further benches (R1 to R7). The drawn core was reviewed a third time,
-with runs beyond the specification (R8 to R14), and the plan of the next phase once (P1 to P4; P1 and
+with runs beyond the specification (R8 to R14, and R18 after the drawing), and the plan of the next phase once (P1 to P4; P1 and
 P2 concern the second load range, LP high, and are covered by its rows). Each case below held for the plan or the
 circuit as written. Severity is high where a
 binding row fails, medium where yield or a later step is at risk, low where only a check is weakened.
@@ -218,6 +218,23 @@ binding row fails, medium where yield or a later step is at risk, low where only
      - low
      - Text corrected: each entry gives the sizes of its time and the later changes.
      - reading of doc/failures.md and S5 above
+   * - R18
+     - Output Iq rose with the supply: 75.9, 91.5 and 106.7 uA at 1.6, 1.8 and 1.98 V at tt, a span of
+       34 % of Iq at 1.8 V (43 % at ss_cold, 38 and 48 % in LP), and the supply current by 19 to 22 %.
+     - medium
+     - A scratch deck held one device's VDS at its 1.8 V value with a bench source and copied its current
+       back (tt, schematic). Of the 34 points, 13 come from the floating pair, whose VDS (GP - GN, 0.58 to
+       0.93 V) follows the supply while the stacks' copies sit at VDS = VGS; 9 from the PMOS stack's sink,
+       whose drain is VABP (0.59 to 0.95 V) and whose current rose 14 %; 4 from MN's and MP's own drain;
+       about 1 from the stacks' source msc and 2 from the VBP line's sink in aod_bias. The sink now
+       sits under a cascode (40 um of LVT, its gate on a diode of its own at about 45 times its density),
+       which holds the sink's drain at 0.18 V at tt and 0.15 V at ss_cold (schematic); msc's fingers went
+       to 15 um for the current the sink gives up there. Extracted, the span is 24.5 % at tt and 31.6 % at
+       ss_cold (28.8 and 36.6 % in LP), and the supply current rises 14 to 17 %. Open: the 20 % aim. The
+       floating pair at 1 um reached 18.9 % at tt but cost the LP phase margin (doc/failures.md), and the
+       output devices' share needs longer MN and MP in aod_output.
+     - idd bench at 1.6, 1.8 and 1.98 V (iq_ua, idd_ua) at tt and ss_cold in both ranges; tpin_screen
+       83.3 to 101.2 uA over the processes at 1.8 V, 27 C
    * - P1
      - In LP, scaling the bias alone leaves no Miller capacitance that meets both phase margin and
        settling at 10 pF: a third of the bias with the whole output stage gave 39.4 deg at tt with a third

@@ -34,7 +34,7 @@ xmsk_4 KC SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=35.25 sb=39.6 sd=0.4
 xmsk_5 KC SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=33.8 sb=41.05 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsk_6 KC SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=32.35 sb=42.5 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* sink cascode: wide, in weak inversion, gate on kb. the diode xmkd runs at about 30 times its
+* sink cascode: wide, in weak inversion, gate on kb. the diode xmkd runs at about 45 times its
 * density, so kc sits a few kt/q above vss at every corner. slow and cold at 1.6 V vabp falls below
 * that, and the cascode leaves saturation before the sink does.
 * one diffusion with a dummy at each end; the diode and its source are single fingers

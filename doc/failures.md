@@ -707,3 +707,32 @@ samples, extracted:
 
 Fix: 31.8 kOhm. The LP phase margin's worst level at ff_cold fell from 55.6 to 52.6 deg with it (limit
 50).
+
+## A sink cascode biased from the nmos stack (aod_classab, R18)
+
+Symptom: a cascode between VABP and the pmos stack's sink, its gate on SN, held the sink's drain at
+88 to 93 mV at tt and 57 to 71 mV at sf_cold (1.6 to 1.98 V) even at 480 um wide (eight LVT fingers
+of 60 by 0.5 um). Iq's rise from 1.6 to 1.98 V fell from 33.9 to 25.5 % of Iq at 1.8 V at tt, and
+Iq at 1.8 V from 87.3 to 70.0 uA (scratch deck, idle I(VSSO), schematic).
+
+Cause: SN is the stack diode's own VGS, so the cascode can sit below it only by what a lower density
+gives in weak inversion, n kT/q per factor e: 0.1 V takes 20 to 50 times the diode's width.
+
+Fix: the cascode's gate from a diode of its own, 1 by 4 um at 0.6 uA from a copy of the VBP diode,
+about 45 times the cascode's density. With 40 um of cascode the sink's drain sits at 0.18 V at tt.
+
+## The floating pair at 1 um (aod_classab, aod_summing, R18)
+
+Symptom: with the floating pair and the stacks' floating fingers at L = 1 um and three times as wide,
+and the summing stage's floating source with them, Iq's rise from 1.6 to 1.98 V fell to 18.9 % of Iq
+at 1.8 V at tt (23.3 % in LP, schematic), but lp_phase_margin fell to 46.2 deg at ff_cold with 10 pF at mid-supply
+and to 47.2 deg at ss_cold at 0.3 V (52.6 and 63.3 deg before; loop bench, extracted). At 2 um, six
+times as wide, the LP span was still 21.3 % (schematic).
+
+Cause: the pair passes the drive between GP and GN, and at twice the length and three times the width
+its transit frequency falls about fourfold. The NMOS half gained little in any case: in weak inversion
+an LVT NMOS carries 18 % more current at 0.9 V than at 0.4 V at 1 um and 15 % at 2 um (21 % at 0.5 um),
+where the PMOS falls from 49 % to 21 % and 10 %.
+
+Fix: the pair back at 0.5 um. Its drain voltage, which follows the supply, remains the largest part of
+Iq's rise with the supply (design_review.rst, R18).
