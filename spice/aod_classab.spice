@@ -23,15 +23,26 @@ xmsp2 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.
 xmsp3 VABP VABP SP SP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 sa=3.3 sb=4.25 sd=0.45 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * pmos stack sink: six mn fingers copying the nmos stack, so one source sets both stacks.
-* in weak inversion they stay saturated with vabp at 0.15 V, slow and cold.
+* vabp follows the supply, and an lvt finger's drain conductance would carry it into iq, so the
+* sink sits under a cascode that holds its drain kc near 0.15 V, saturated in weak inversion.
 * one row with the nmos stack, in pairs about a drain, sink and stack as a b b a a b, two dummies and
 * 26.55 um of the body's diffusion beyond them at each end for mn's mean stress
-xmsk_1 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=29.45 sb=45.4 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmsk_2 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=30.9 sb=43.95 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmsk_3 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=36.7 sb=38.15 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmsk_4 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=35.25 sb=39.6 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmsk_5 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=33.8 sb=41.05 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmsk_6 VABP SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=32.35 sb=42.5 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsk_1 KC SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=29.45 sb=45.4 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsk_2 KC SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=30.9 sb=43.95 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsk_3 KC SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=36.7 sb=38.15 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsk_4 KC SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=35.25 sb=39.6 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsk_5 KC SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=33.8 sb=41.05 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsk_6 KC SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=32.35 sb=42.5 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* sink cascode: wide, in weak inversion, gate on kb. the diode xmkd runs at about 45 times its
+* density, so kc sits a few kt/q above vss at every corner. slow and cold at 1.6 V vabp falls below
+* that, and the cascode leaves saturation before the sink does.
+* one diffusion with a dummy at each end; the diode and its source are single fingers
+xmkc_1 VABP KB KC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 mult=2 m=2 sa=0.45 sb=3.3 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkc_2 VABP KB KC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 mult=2 m=2 sa=1.4 sb=2.35 sd=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkd KB KB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 sa=0.45 sb=0.45 sd=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.6 uA, a sixteenth of the vbp diode; off in power-down with vbp at vdd
+xmkb KB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 sa=0.45 sb=0.45 sd=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nmos stack: six mn fingers under one floating finger, fed from vbp
 xmsn_1 SN SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 sa=32.35 sb=42.5 sd=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -44,11 +55,11 @@ xmsn4 VABN VABN SN VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 sa=0.45 sb=0.45 s
 
 * the stack's source, a copy of the bias diode: two fingers about one drain with a dummy at each end,
 * the surroundings of each pair of the vbp diode's fingers in aod_bias
-xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.3 l=2 mult=2 m=2 sa=2.9 sb=5.35 sd=0.45 ad=3.86 as=3.86 pd=27.18 ps=27.18
+xmsc VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 mult=2 m=2 sa=2.9 sb=5.35 sd=0.45 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * lp: vbp falls to a half, and this copy, switched in beside msc, brings the stacks' current to about
 * two thirds: the output stage keeps a third of its fingers and iq should fall to about a third with
-* it (the stacks' own ratio; 33 uA at tt, 18 to 42 uA over the corners). the
+* it (the stacks' own ratio; 29 uA at tt, 21 to 34 uA over the corners). the
 * switch sits in the drain, off outside lp, where the source's drain rises to vdd and carries nothing.
 * one finger on a diffusion of its own, both strips carried on to 3 um: the models' reference surroundings
 xmsc2 SC2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 mult=1 m=1 sa=3 sb=3 sd=0.45 ad=2.32 as=2.32 pd=16.58 ps=16.58
