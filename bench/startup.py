@@ -7,8 +7,10 @@ OUT_BAND_V = 10e-3
 IQ_BAND = 0.10
 FINAL_S = 2e-6
 INPUT_TOLERANCE_V = 10e-3
-# the deck: every event at about 10 us, each followed by 30 us of steady conditions
-HOLD_S = 30e-6
+# the deck: every event at about 10 us and the record to 40 us, so each event is followed by about
+# 30 us of steady conditions (the bias edge ends at 10.001 us)
+RUN_S = 40e-6
+HOLD_S = 29e-6
 COPIES = "abc"
 WAVES = [f"{kind}({name}_{copy})" for copy in COPIES for kind, name in
          (("v", "out"), ("i", "vsso"), ("i", "vddo"), ("v", "inp"), ("v", "lp"), ("v", "vdd"))] + ["v(pd_a)", "i(vib_c)"]
@@ -21,6 +23,8 @@ t = np.real(record["time"])
 if len(t) < 2 or (np.diff(t) <= 0).any():
     refuse(["startup.raw's time is empty or not increasing"])
 end = t[-1]
+if end < RUN_S * (1 - 1e-6):
+    refuse([f"the record ends at {1e6 * end:.3f} us, before the deck's {1e6 * RUN_S:.0f} us"])
 faults = []
 
 
@@ -67,7 +71,7 @@ t_ramp = first_crossing(supply, vdd * (1 - 1e-6), rising=True)
 bias = np.real(record["i(vib_c)"])
 t_bias = first_crossing(bias, window_mean(t, bias, end - FINAL_S, end) / 2, rising=True)
 late = [f"{name} at {1e6 * at:.3f} us leaves {1e6 * (end - at):.3f} us of the record, under {1e6 * HOLD_S:.0f} us"
-        for name, at in (("pd", t_pd), ("ramp", t_ramp), ("bias", t_bias)) if end - at < HOLD_S * (1 - 1e-6)]
+        for name, at in (("pd", t_pd), ("ramp", t_ramp), ("bias", t_bias)) if end - at < HOLD_S]
 if late:
     refuse(late)
 times = [

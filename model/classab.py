@@ -5,6 +5,8 @@ import math
 
 import numpy as np
 
+FLOOR_TOLERANCE = 1.05
+
 
 def conduction_angle(quiescent, minimum, peak):
     """Conduction angle alpha (rad) and floor of a device that idles at quiescent and reaches peak.
@@ -14,6 +16,11 @@ def conduction_angle(quiescent, minimum, peak):
     alpha = 2 pi, and its floor is the trough 2 quiescent - peak.
     """
     quiescent, minimum, peak = (float(x) for x in (quiescent, minimum, peak))
+    # the class-AB control holds the idle device near its quiescent current, and the output stage's
+    # run can read that floor a few percent above the idle point's figure: such a floor is the idle
+    # current, a device that never dips below it
+    if quiescent < minimum <= FLOOR_TOLERANCE * quiescent:
+        minimum = quiescent
     if not minimum <= quiescent < peak:
         raise ValueError(f"currents must satisfy minimum <= quiescent < peak, got {minimum:.4g}, {quiescent:.4g}, {peak:.4g}")
     share = (quiescent - minimum) / (peak - minimum)

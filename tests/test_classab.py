@@ -84,3 +84,12 @@ def test_currents_out_of_order_fail(currents):
 def test_conduction_angle_out_of_range_fails(alpha):
     with pytest.raises(ValueError, match="conduction angle"):
         pulse_harmonics(1.0, alpha, [1])
+
+
+def test_a_floor_a_few_percent_above_idle_is_the_idle_current():
+    # ff_cold's output stage run read the sink's floor 2 % above its idle figure: a half-wave pulse on it
+    alpha, floor = conduction_angle(101.2e-6, 103.3e-6, 746e-6)
+    assert alpha == pytest.approx(math.pi)
+    assert floor == pytest.approx(101.2e-6)
+    with pytest.raises(ValueError, match="minimum <= quiescent"):
+        conduction_angle(101.2e-6, 1.2 * 101.2e-6, 746e-6)

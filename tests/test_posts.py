@@ -261,7 +261,8 @@ def test_step_refuses_a_record_without_its_output(tmp_path):
     assert "v(out)" in text
 
 
-def startup_case(folder, started=True, lp_v=0.0, tau_pd=0.2e-6, tau_ramp=None, tau_bias=0.3e-6, stop=40e-6, drop=()):
+def startup_case(folder, started=True, lp_v=0.0, tau_pd=0.2e-6, tau_ramp=None, tau_bias=0.3e-6, stop=40e-6, drop=(),
+                 bias_at=10e-6):
     """Three copies, each event at 10 us: PD released, the supply ramp's end, the bias arriving."""
     t = np.arange(0, stop + 1e-12, 5e-9)
     vdd = 1.8
@@ -277,7 +278,7 @@ def startup_case(folder, started=True, lp_v=0.0, tau_pd=0.2e-6, tau_ramp=None, t
     i_ramp = np.full_like(t, 440e-6)
     source = np.full_like(t, 50e-6)
     # the bias arrives at 10 us; the output comes back from the bottom rail
-    bias = np.where(t < 10e-6, 0.0, 10e-6)
+    bias = np.where(t < bias_at, 0.0, 10e-6)
     out_bias = np.where(on_pd, 0.5 - 0.49 * np.exp(-after / tau_bias), 0.01)
     i_bias = np.where(on_pd, 430e-6, 900e-6)
     if not started:
@@ -336,7 +337,23 @@ def test_startup_refuses_a_record_shorter_than_the_holds(tmp_path, stop):
     startup_case(tmp_path, stop=stop)
     code, figures, text = post("startup.py", tmp_path)
     assert code != 0 and not figures
-    assert "under 30 us" in text
+    assert "before the deck's 40 us" in text
+
+
+@pytest.mark.parametrize("late", [11.5e-6, 39.0e-6])
+def test_startup_refuses_an_event_without_its_hold(tmp_path, late):
+    # the bias arriving 1.5 us late, or at the record's end: its hold is under 29 us
+    startup_case(tmp_path, bias_at=late)
+    code, figures, text = post("startup.py", tmp_path)
+    assert code != 0 and not figures
+    assert "bias at" in text and "under 29 us" in text
+
+
+def test_startup_takes_the_bias_edge_of_the_deck(tmp_path):
+    # the deck's bias edge ends at 10.001 us: its event leaves 29.9995 us, which is a whole hold
+    startup_case(tmp_path, bias_at=10.001e-6)
+    code, figures, text = post("startup.py", tmp_path)
+    assert code == 0, text
 
 
 @pytest.mark.parametrize("name", ["v(vdd_b)", "i(vib_c)", "v(out_c)"])
