@@ -4,10 +4,12 @@ Design review
 The plan was reviewed twice before and during the first circuit, by readers who had only the
 specification and the plan, and the first whole circuit was reviewed once more at corners beyond
 the limits file's four and with further benches (R1 to R7). The drawn core was reviewed a third time,
-with runs beyond the specification (R8 to R14, and R18 after the drawing), and the plan of the next phase once (P1 to P4; P1 and
-P2 concern the second load range, LP high, and are covered by its rows). Each case below held for the plan or the
-circuit as written. Severity is high where a
-binding row fails, medium where yield or a later step is at risk, low where only a check is weakened.
+with runs beyond the specification (R8 to R14), and the plan of the next phase once (P1 to P4; P1 and
+P2 concern the second load range, LP high, and are covered by its rows). The signed-off product was
+reviewed a fourth time, with its views used as a chip's flow uses them (R15 to R24), and the plan of
+the product phase once (P5 to P9). Each case below held for the plan or the circuit as written. R17,
+R19 to R23, P7 and P8 stay open for the macro's and the datasheet's next changes. Severity is high where
+a binding row fails, medium where yield or a later step is at risk, low where only a check is weakened.
 
 .. list-table::
    :header-rows: 1
@@ -218,6 +220,40 @@ binding row fails, medium where yield or a later step is at risk, low where only
      - low
      - Text corrected: each entry gives the sizes of its time and the later changes.
      - reading of doc/failures.md and S5 above
+   * - R15
+     - In LP the loop's gain margin was 4.1 to 5.6 dB at the 0.3 V level (ss_cold with 2 pF worst) and the
+       follower's closed-loop response peaked by up to 6.3 dB at 26.6 MHz, which no row read. The single
+       voltage injection read the phase margin 8 deg high where the input pairs' capacitance loads OUT.
+     - high
+     - The loop and mismatch benches take the return ratio by double injection at one break
+       (bench/breakpoint.inc, measure/loop.py return_ratio), and the loop bench runs the follower itself for
+       its peaking. In LP the gn side keeps three Miller units behind 3.4 kOhm and the gp side two behind
+       12.9 kOhm: MN's active gate behind the old 12.9 kOhm made the output inductive, ringing with the
+       load where the phase reached -180 deg (doc/failures.md gives the attempts).
+     - rows gain_margin, lp_gain_margin, peaking, lp_peaking, phase_margin, lp_phase_margin, mismatch_yield
+       and lp_mismatch_yield at every level; tests/test_loop.py, tests/test_loop_deck.py (a linear loop of
+       known return ratio through the benches' own decks), tests/test_posts.py; planted fault
+       lp_zero_resistor_long
+   * - R16
+     - Leaving LP kicked the output by +168 to +276 mV under a 10 kHz sine (+105 to +236 mV in the
+       lp_switch bench with the input at 0.5 V): the off segments' gates, parked at their rails, and the
+       switched Miller units, tied to their gate lines, shared their charge with GP and GN when their
+       switches closed at once.
+     - high
+     - A sequence in aod_output, on VDDO from LP alone, drives the segments' switches and the switched
+       Miller units in two phases that cannot overlap. Leaving LP, park falls at once and opens the rail
+       switches and the units' ties; pass then ramps over about 2 us, so the segments' gates and the units
+       follow GN, GP and OUT at about a microamp. Entering LP, pass falls at once and park rises only once
+       passb is high again. lp_switch's settling grew from 0.3 to at most 4.2 us (limit 10).
+     - row lp_switch_glitch (every copy of the lp_switch bench, both edges, every corner); tests/test_lp_switch.py;
+       planted fault lp_phase_order
+   * - R17
+     - Phase margin beyond the rows' load capacitance is not stated (38.4 deg with 100 pF at ff_cold in the
+       1 kOhm range).
+     - low
+     - Open: the datasheet's curve of phase margin against load capacitance, from the double-injection
+       loop bench, comes with the datasheet for both ranges.
+     - not yet shown
    * - R18
      - Output Iq rose with the supply: 75.9, 91.5 and 106.7 uA at 1.6, 1.8 and 1.98 V at tt, a span of
        34 % of Iq at 1.8 V (43 % at ss_cold, 38 and 48 % in LP), and the supply current by 19 to 22 %.
@@ -235,6 +271,47 @@ binding row fails, medium where yield or a later step is at risk, low where only
        output devices' share needs longer MN and MP in aod_output.
      - idd bench at 1.6, 1.8 and 1.98 V (iq_ua, idd_ua) at tt and ss_cold in both ranges; tpin_screen
        83.3 to 101.2 uA over the processes at 1.8 V, 27 C
+   * - R19
+     - Distortion rises fast above 10 kHz (-53.2 dBc at 100 kHz at tt).
+     - low
+     - Open: the datasheet's THD against frequency, from transistor runs, comes with the datasheet for both
+       ranges.
+     - not yet shown
+   * - R20
+     - A chip's power grid cannot reach the supplies: they are met3 stubs under the met4 obstruction.
+     - high
+     - Open: met4 supply stripes shown as POWER and GROUND pins, with the OpenROAD placement test, come
+       with the macro's next change.
+     - not yet shown
+   * - R21
+     - Magic's antenna check finds LPB's met3 wire into aod_classab at 479 against 400 and PD's met4 track at
+       462, and nothing checks antennas.
+     - high
+     - Open: the fixes and the antenna check in CI come with the macro's next change. The sign-off does not
+       check antennas.
+     - not yet shown
+   * - R22
+     - The views trip a chip flow: supply ports not under USE_POWER_PINS, an xschem symbol without its
+       netlist, no integration note.
+     - medium
+     - Open: comes with the macro's next change.
+     - not yet shown
+   * - R23
+     - The documents disagree with each other and with the runs.
+     - medium
+     - Open: every figure once, in tables generated from a named run, comes with the datasheet for both
+       ranges.
+     - not yet shown
+   * - R24
+     - The posts were weaker than the measurements under them: the loop post's worst picks, a doubled
+       margin, the crossover in kHz, the step post's slew and a run cut short, the start-up post's ramp
+       event at the record's end all passed the tests.
+     - medium
+     - Every figure the loop, mismatch, step and start-up posts print has a known answer in the tests, every
+       worst they pick is tested with the odd value first and last, and a record shorter than the deck's
+       holds or missing a run or a wave is refused. The model's efficiency stays open for the model's next
+       change.
+     - tests/test_posts.py, tests/test_loop.py, tests/test_loop_deck.py, tests/test_lp_switch.py
    * - P1
      - In LP, scaling the bias alone leaves no Miller capacitance that meets both phase margin and
        settling at 10 pF: a third of the bias with the whole output stage gave 39.4 deg at tt with a third
@@ -274,3 +351,33 @@ binding row fails, medium where yield or a later step is at risk, low where only
      - The limit's copy and its 5 uA in aod_bias on VSS; only the clamp in aod_output, at VGS = 0 in normal
        use.
      - test_mode and test_mode_mismatch (ss_cold, fs_hot) with the clamp in place
+   * - P5
+     - Parking the off segments' gates near their off level would leave the 66 parked MN fingers carrying
+       21 to 30 % of the active current, which the replica does not see.
+     - high
+     - The segments stay at their rails in steady LP and in power-down; only the ramp of the leave sequence
+       moves them.
+     - rows lp_test_mode, lp_pd_current, lp_supply_current and pd_current with the sequence in
+   * - P6
+     - One slow edge on LP and LPB together holds GN at VSSO while both a segment's rail switch and its pass
+       gate conduct.
+     - high
+     - Two phases, each waiting on the other (park is a nand of LP and passb, pass a nor of LP and park); a
+       trial with one slow edge kicked the output by +1273 mV on entering LP (doc/failures.md).
+     - planted fault lp_phase_order, the phases swapped at the switches: lp_switch_glitch 1092 to 1475 mV
+   * - P7
+     - Met4 supply stripes over the cell's height would short the met4 straps and the MIM wiring.
+     - medium
+     - Open: comes with the macro's next change.
+     - not yet shown
+   * - P8
+     - THD curves from the model would carry its errors unchecked.
+     - medium
+     - Open: agreement rows and transistor curves come with the datasheet for both ranges.
+     - not yet shown
+   * - P9
+     - Double injection in the loop bench alone would leave the mismatch margins on the old method.
+     - medium
+     - The mismatch bench includes the same break (bench/breakpoint.inc) and its post the same function
+       (measure/loop.py break_response) as the loop bench.
+     - rows mismatch_yield and lp_mismatch_yield; tests/test_loop_deck.py runs both decks on one linear loop

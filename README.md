@@ -9,8 +9,9 @@ In test mode a 1:50 replica pair inside the output NMOS array's diffusion carrie
 quiescent current to a test pin, so a production tester can read it directly. A clamp on the NMOS gate
 limits the current into a shorted output to 20 mA, and in power-down the driver draws under 1 uA at
 every corner. A static pin LP selects a second load range for an on-chip ADC (10 kOhm in parallel with
-2 to 10 pF): the bias falls to a half or a third, two thirds of the output devices' fingers and half of the
-Miller capacitance are switched out, and the supply current falls from 206 to 91 uA at tt. The datasheet,
+2 to 10 pF): the bias falls to a half or a third, two thirds of the output devices' fingers are switched
+out, part of the Miller capacitance goes behind zero resistors, and the supply current falls to under half
+(lp_supply_current). The datasheet,
 [doc/datasheet.md](doc/datasheet.md), gives the pins, the operating conditions, the electrical
 characteristics over the corners and typical curves.
 
@@ -46,15 +47,15 @@ configuration of their own (`signoff/stress.toml`).
 | IBIAS | input | 10 uA into the chip; must be present whenever PD is low, since without it leakage drives the output gates to a rail when hot; keeps its path to VSS through its own diode in power-down, a current that is the bias source's and is not counted in the supply current |
 | PD | input | power-down, active high, static |
 | TEST | input | test mode, active high, static |
-| LP | input | load range, static. Low: the specification's range, 1 kOhm in parallel with 30 pF. High: an on-chip load, 10 kOhm in parallel with 2 to 10 pF. In LP the bias lines fall to a third (the summing sources and the input tail to a half), 66 of MN's 100 and 20 of MP's 32 fingers have their gates at their own rails, two of the four Miller units a side are tied to their gate line and the other two take 12.9 kOhm in series, and the test pin carries the active MN current over 17 (2 replica fingers against 34). It costs drive and speed: the supply current falls from 206 to 91 uA (tt), the output Iq to 18 to 42 uA over the corners, and the output is meant for 10 kOhm, not 1 kOhm. After a change of LP with PD low the output is back within 1 mV in 0.2 to 0.3 us. |
+| LP | input | load range, static. Low: the specification's range, 1 kOhm in parallel with 30 pF. High: an on-chip load, 10 kOhm in parallel with 2 to 10 pF. In LP the bias lines fall to a third (the summing sources and the input tail to a half), 66 of MN's 100 and 20 of MP's 32 fingers have their gates at their own rails, on GP two of the four Miller units are tied to their gate line and two take 12.9 kOhm in series, on GN one is tied and three take 3.4 kOhm, and the test pin carries the active MN current over 17 (2 replica fingers against 34). It costs drive and speed: the supply current falls to under half, and the output is meant for 10 kOhm, not 1 kOhm. A change of LP with PD low runs a two-phase sequence inside aod_output: the output moves by at most lp_switch_glitch and is back within 1 mV in lp_switch's time. |
 | VDD, VSS | supply | core |
 | VDDO, VSSO | supply | output stage alone, so that I(VSSO) is the output NMOS current; VDDO must be tied to VDD and VSSO to VSS, because with VDDO up and VDD at 0 V the output stage conducts through both devices |
 
 ## Results
 
 Figures from `bash .ci/run` (`signoff run` on `signoff/core.toml`, `signoff/driver.toml`,
-`signoff/stress.toml` and `signoff/top.toml`) in a fresh clone, on commit a85a43e; later commits change
-only text, the datasheet, and the drawing scripts' structure (every GDS the same). In the driver's rows all six cells are Magic's extracted netlists
+`signoff/stress.toml` and `signoff/top.toml`) in a fresh clone, on commit 3632658; later commits change
+only text. In the driver's rows all six cells are Magic's extracted netlists
 (capacitance only, parallel fingers merged, shorted dummies dropped, see Layout). The load, bias and
 stimulus are the specification's,
 through 1 kOhm with 1 ns edges, LP low. Every limit is the specification's; rows marked as the project's
@@ -62,28 +63,30 @@ own come from the design reviews.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| swing_low (mV above VSS, 1.6 V) | at most 150 | 15.5 | 10.9 | 17.1 | 13.3 | 36.8 | met |
+| swing_low (mV above VSS, 1.6 V) | at most 150 | 15.5 | 10.9 | 17.1 | 13.2 | 36.6 | met |
 | swing_high (mV below VDD, 1.6 V) | at most 150 | 73.0 | 71.3 | 89.0 | 56.0 | 73.0 | met |
-| thd (dBc, 1.0 Vpp, 10 kHz) | at most -60 | -73.5 | -71.2 | -69.4 | -78.1 | -71.6 | met |
-| phase_margin (deg, worst of five levels) | at least 50 | 63.7 | 73.2 | 68.0 | 58.6 | 65.5 | met |
-| settle_rise (us, 0.1 %) | at most 1.0 | 0.61 | 0.70 | 0.71 | 0.52 | 0.65 | met |
-| settle_fall (us, 0.1 %) | at most 1.0 | 0.61 | 0.69 | 0.75 | 0.51 | 0.72 | met |
-| supply_current (uA, 1.8 V, 27 C) | at most 450 | 202.2 |  |  |  |  | met |
-| mismatch_yield (share of 50 samples) | at least 0.96 |  | 1.00 |  |  |  | met |
-| test_mode (%) | at most 15 | 0.04 | 0.20 | 0.08 | 0.03 | 0.12 | met |
-| function_tt (mV) | at most 10 | 0.05 |  |  |  |  | met |
-| function (mV) | at most 10 | 0.05 | 0.12 | 0.09 | 0.02 | 0.15 | met |
-| startup (us, worst of three events) | at most 10 | 0.57 | 0.95 | 0.62 | 0.85 | 0.58 | met |
-| model_agreement (dB, model against transistors at the thd row's condition) | at most 6 | 3.21 |  |  |  |  | met |
+| thd (dBc, 1.0 Vpp, 10 kHz) | at most -60 | -73.2 | -72.2 | -69.9 | -76.8 | -71.1 | met |
+| phase_margin (deg, worst of five levels, double injection) | at least 50 | 64.3 | 73.4 | 68.7 | 59.0 | 66.2 | met |
+| settle_rise (us, 0.1 %) | at most 1.0 | 0.61 | 0.70 | 0.72 | 0.53 | 0.66 | met |
+| settle_fall (us, 0.1 %) | at most 1.0 | 0.62 | 0.69 | 0.75 | 0.52 | 0.73 | met |
+| supply_current (uA, 1.8 V, 27 C) | at most 450 | 203.3 | |  | |  | met |
+| mismatch_yield (share of 50 samples) | at least 0.96 | | 1.00 | |  | | met |
+| test_mode (%) | at most 15 | 0.04 | 0.23 | 0.09 | 0.03 | 0.11 | met |
+| function_tt (mV) | at most 10 | 0.05 | |  | |  | met |
+| function (mV) | at most 10 | 0.05 | 0.08 | 0.09 | 0.03 | 0.16 | met |
+| startup (us, worst of three events) | at most 10 | 0.58 | 1.50 | 1.16 | 0.86 | 0.60 | met |
+| model_agreement (dB, model against transistors at the thd row's condition) | at most 6 | 3.25 | |  | |  | met |
 | noise (nV/rtHz, stretch) | at most 40 | 29.2 | 25.2 | 35.2 | 23.3 | 37.3 | met |
-| efficiency (%, stretch, model, 1.4 Vpp, 1 kHz) | at least 25 | 34.1 |  |  |  |  | met |
-| thd_mismatch (dBc, worst of 50 samples, project's own) | at most -60 | -69.7 | -64.7 | -66.1 | -69.7 | -62.6 | met |
-| test_mode_mismatch (%, worst of 50 samples, project's own) | at most 15 |  | 8.4 |  |  | 6.1 | met |
+| efficiency (%, stretch, model, 1.4 Vpp, 1 kHz) | at least 25 | 33.9 | |  | |  | met |
+| thd_mismatch (dBc, worst of 50 samples, project's own) | at most -60 | -69.3 | -64.8 | -66.0 | -69.3 | -62.4 | met |
+| test_mode_mismatch (%, worst of 50 samples, project's own) | at most 15 | | 14.4 | |  | 10.4 | met |
 | tpin_leak (nA, TEST low, pin at VSS, mid-supply, VDD, project's own) | at most 10 | 0.006 | 0.004 | 0.053 | 0.013 | 0.044 | met |
-| loop_gain (dB, lowest of five levels, project's own) | at least 60 | 72.7 | 74.3 | 66.6 | 78.1 | 64.2 | met |
-| tpin_screen (uA, 50 x I(TPIN) at 1.8 V, 27 C, project's own) | 50 to 200 | 91.5 | 79.0 | 79.0 | 106.0 | 104.0 | met |
-| tpin_screen_mismatch (uA, 50 samples at 1.8 V, 27 C, project's own) | 50 to 200 | 79.5 to 106.4 | 68.2 to 92.5 |  | 92.7 to 122.4 | 91.3 to 119.9 | met |
-| model_agreement_all (dB, project's own) | at most 6 | 3.21 | 4.58 | 3.45 | 0.61 | 0.73 | met |
+| loop_gain (dB, lowest of five levels, project's own) | at least 60 | 73.1 | 75.7 | 67.7 | 77.7 | 63.6 | met |
+| gain_margin (dB, lowest of five levels, double injection, project's own) | at least 10 | 15.7 | 15.4 | 16.9 | 14.5 | 15.9 | met |
+| peaking (dB, closed-loop OUT/INP over its low-frequency value, project's own) | at most 3 | 0.00 | 0.00 | 0.00 | 0.18 | 0.00 | met |
+| tpin_screen (uA, 50 x I(TPIN) at 1.8 V, 27 C, project's own) | 50 to 200 | 91.7 | 83.3 | 83.3 | 101.2 | 96.2 | met |
+| tpin_screen_mismatch (uA, 50 samples at 1.8 V, 27 C, project's own) | 50 to 200 | 80.6 to 100.3 | 73.0 to 91.2 | | 89.5 to 110.7 | 85.2 to 105.4 | met |
+| model_agreement_all (dB, project's own) | at most 6 | 3.25 | 3.36 | 3.02 | 1.03 | 0.37 | met |
 | pd_current (uA, VDD plus VDDO with PD high, project's own) | at most 1 | 0.002 | 0.001 | 0.007 | 0.001 | 0.619 | met |
 | noise_all (nV/rtHz, project's own, binding) | at most 40 | 29.2 | 25.2 | 35.2 | 23.3 | 37.3 | met |
 | short_circuit (mA, larger of sink and source, project's own) | at most 20 | 11.7 | 13.8 | 12.8 | 11.5 | 11.9 | met |
@@ -94,26 +97,25 @@ row's `at`. lp_switch and lp_switch_test toggle the pin themselves (low, high, l
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| lp_supply_current (uA, 1.8 V, 27 C, 10 kOhm) | at most 100 | 91.8 |  |  |  |  | met |
-| lp_swing_low (mV above VSS, 1.6 V, 10 kOhm) | at most 150 | 7.8 | 5.1 | 8.4 | 6.7 | 28.2 | met |
-| lp_swing_high (mV below VDD, 1.6 V, 10 kOhm) | at most 150 | 20.6 | 19.8 | 25.4 | 15.6 | 20.8 | met |
-| lp_thd (dBc, 1.0 Vpp, 10 kHz, worse of 2 and 10 pF) | at most -60 | -79.5 | -78.9 | -76.8 | -80.5 | -73.3 | met |
-| lp_phase_margin (deg, five levels, worse of 2 and 10 pF) | at least 50 | 59.6 | 63.3 | 69.1 | 52.6 | 60.9 | met |
-| lp_loop_gain (dB, lowest of five levels) | at least 60 | 79.0 | 81.3 | 75.4 | 81.7 | 68.4 | met |
-| lp_settle_rise (us, 0.1 %, 10 pF) | at most 1.0 | 0.54 | 0.64 | 0.64 | 0.45 | 0.55 | met |
-| lp_settle_fall (us, 0.1 %, 10 pF) | at most 1.0 | 0.59 | 0.69 | 0.72 | 0.50 | 0.67 | met |
-| lp_switch (us, LP toggled, both directions, two input levels) | at most 10 | 0.24 | 0.26 | 0.30 | 0.20 | 0.28 | met |
-| lp_switch_test (us, the same with TEST high) | at most 10 | 0.17 | 0.24 | 0.24 | 0.13 | 0.24 | met |
-| lp_startup (us, worst of three events) | at most 10 | 0.95 | 1.09 | 0.98 | 0.95 | 0.94 | met |
-| lp_test_mode (%, 17 x I(TPIN) against the active MN) | at most 15 | 0.05 | 0.21 | 0.09 | 0.03 | 0.12 | met |
-| lp_tpin_screen (uA, 17 x I(TPIN) at 1.8 V, 27 C) | 17 to 70 | 32.8 | 28.0 |  | 38.4 | 37.1 | met |
+| lp_supply_current (uA, 1.8 V, 27 C, 10 kOhm) | at most 100 | 89.5 | |  | |  | met |
+| lp_swing_low (mV above VSS, 1.6 V, 10 kOhm) | at most 150 | 7.6 | 5.1 | 8.2 | 6.5 | 27.6 | met |
+| lp_swing_high (mV below VDD, 1.6 V, 10 kOhm) | at most 150 | 20.6 | 19.8 | 25.4 | 15.7 | 20.8 | met |
+| lp_thd (dBc, 1.0 Vpp, 10 kHz, worse of 2 and 10 pF) | at most -60 | -74.5 | -75.4 | -72.7 | -76.2 | -69.6 | met |
+| lp_phase_margin (deg, five levels, worse of 2 and 10 pF, double injection) | at least 50 | 64.1 | 65.5 | 69.4 | 54.8 | 63.8 | met |
+| lp_loop_gain (dB, lowest of five levels) | at least 60 | 78.6 | 81.4 | 75.2 | 81.2 | 67.7 | met |
+| lp_gain_margin (dB, five levels, worse of 2 and 10 pF) | at least 10 | 13.7 | 13.7 | 15.2 | 12.6 | 14.3 | met |
+| lp_peaking (dB, five levels, worse of 2 and 10 pF) | at most 3 | 0.59 | 0.00 | 0.28 | 0.65 | 0.52 | met |
+| lp_settle_rise (us, 0.1 %, 10 pF) | at most 1.0 | 0.80 | 0.73 | 0.74 | 0.68 | 0.87 | met |
+| lp_settle_fall (us, 0.1 %, 10 pF) | at most 1.0 | 0.70 | 0.80 | 0.84 | 0.58 | 0.78 | met |
+| lp_switch (us, LP toggled, both directions, two input levels) | at most 10 | 2.60 | 3.26 | 4.25 | 1.57 | 3.25 | met |
+| lp_switch_test (us, the same with TEST high) | at most 10 | 2.60 | 3.26 | 4.25 | 1.57 | 3.25 | met |
+| lp_switch_glitch (mV, largest excursion in the 5 us after either edge, every copy) | at most 50 | 27.2 | 29.3 | 29.2 | 40.6 | 24.4 | met |
+| lp_startup (us, worst of three events) | at most 10 | 0.92 | 1.27 | 0.94 | 1.03 | 0.95 | met |
+| lp_test_mode (%, 17 x I(TPIN) against the active MN) | at most 15 | 0.04 | 0.22 | 0.09 | 0.03 | 0.11 | met |
+| lp_tpin_screen (uA, 17 x I(TPIN) at 1.8 V, 27 C) | 17 to 70 | 30.4 | 27.3 | | 33.9 | 31.6 | met |
 | lp_pd_current (uA, PD high in LP) | at most 1 | 0.003 | 0.001 | 0.008 | 0.001 | 0.647 | met |
-| lp_mismatch_yield (share of 50 samples, 10 pF) | at least 0.96 |  | 1.00 |  |  |  | met |
+| lp_mismatch_yield (share of 50 samples, 10 pF) | at least 0.96 | | 1.00 | |  | | met |
 
-lp_supply_current splits by block at tt (one operating point of the same netlists, each block's VDD and
-VDDO apart): aod_bias 15.8 uA, aod_inpair 16.1 uA (the tail at half, 10 uA, and the hand-over divider,
-6.1 uA, which does not scale), aod_summing 19.9 uA, aod_classab 6.0 uA, aod_output 33.3 uA, aod_test
-under 1 nA; 91.1 uA in all, inside the row's 100 uA but over the architecture's budget of 80 uA.
 The startup bench integrates with Gear's method: with the trapezoidal rule the supply currents rang from
 step to step after PD's release (in LP at ss_cold +-1.8 uA about a steady 8.7 uA, 10 us later) and the
 current's settling read 5.16 us there (doc/failures.md).
@@ -123,14 +125,15 @@ The tpin_screen columns name the lock's corners, whose process is taken at the t
 27 C), so ss_cold and ss_hot are the same part; tpin_screen_mismatch runs its 50 samples at tt, ss, ff and
 fs there, since the tester screens every part whatever process it landed at. The two planted faults of a
 class-AB loop off by three (`tests/faults/classab_stack_one_finger.patch`, `classab_stack_nine_fingers.patch`,
-each a slip in the NMOS stack's finger count, in the schematic and the drawing alike) read 289 to 363 uA
-and 20.8 to 28.4 uA there, outside the window at every process corner; their second entries, with LP
-high, read 95 to 121 uA and 7.7 to 10.8 uA against lp_tpin_screen's window of 17 to 70 uA, which holds the
-good parts' 28.0 to 38.4 uA. The third planted circuit fault, `tests/faults/miller_gn_one_unit.patch`,
-leaves one MIM unit of four on GN in the schematic and the drawing; phase_margin catches it at ff_cold
-(44.7 deg against 58.6). The LP range's own planted fault, `tests/faults/lp_segment_switch_polarity.patch`,
-drives the N segment's pass NMOS from LP where LPB is meant: with LP high the pass gate and the segment's
-pull-down are on together and hold GN at VSSO, and lp_swing_low reads 1575 to 1585 mV.
+each a slip in the NMOS stack's finger count, in the schematic and the drawing alike) leave the window at
+every process corner, and their second entries, with LP high, leave lp_tpin_screen's window of 17 to 70 uA,
+which holds the good parts. The third planted circuit fault, `tests/faults/miller_gn_one_unit.patch`, leaves one MIM
+unit of four on GN in the schematic and the drawing; phase_margin catches it at ff_cold. The LP range's
+planted faults: `lp_segment_switch_polarity.patch` drives the N segment's pass NMOS from park where pass
+is meant, so that with LP high the pass gate and the segment's pull-down are on together and hold GN at
+VSSO (lp_swing_low); `lp_zero_resistor_long.patch` draws the GN side's zero resistor at the GP side's
+12 um (lp_gain_margin); `lp_phase_order.patch` swaps the two phases of the mode change's sequence at the
+switches (lp_switch_glitch). Each fault's figure is in its `says` in `signoff/driver.toml`.
 
 `signoff run signoff/core.toml` in the same run: zero DRC errors in KLayout's deck and in Magic's full
 rules, LVS match for the six leaves, both planted layout faults caught by LVS, core_iq on the whole driver
@@ -209,7 +212,7 @@ switch's degeneration at 31.8 kOhm (doc/failures.md). The noise at fs_hot went f
 nV/rtHz.
 
 The verdicts of the core, driver, stress and top runs are SIGNOFF PASS: every binding row and every row of
-the project's own is met, the six planted circuit faults of the driver (two of them the loop faults' LP
+the project's own is met, the eight planted circuit faults of the driver (two of them the loop faults' LP
 entries), the two layout faults and the stress fault are caught, and
 `signoff/pending` is empty. The sign-off notes that some operating points come from ngspice's transient
 fallback; the loop, noise and mc benches check each such point (output within 20 mV of the input, both
@@ -219,8 +222,19 @@ range read from the run's own LP pin against VDD; a pin between 20 and 80 % of V
 testmode bench takes the replica's ratio the same way (1:50, or 1:17 in LP). The lp_switch bench toggles
 LP low, high and low with PD low, in three copies of the driver (input at mid-supply, at 0.5 V, and at
 mid-supply with TEST high), and times each edge until the output stays within 1 mV of its hold's final
-value.
-`bash .ci/run` took 26.9 minutes of wall time on 8 cores in that run (the driver's rows 19.3 minutes).
+value, and reads the output's largest excursion from that value in the 5 us after each edge
+(lp_switch_glitch).
+
+The loop and mc benches break the loop in the feedback wire (`bench/breakpoint.inc`) and take the
+return ratio by double injection (Tian's method): one AC run with the series voltage source driven, one
+with the current source into INN driven, both at 0 V and 0 A DC so the operating point stays, and
+T = (T_v T_i - 1)/(T_v + T_i + 2) from the two (`measure/loop.py`). A voltage injection alone reads the
+loop loaded by one side only, and read the LP phase margin 8 deg high at ss_cold with 10 pF, where the
+input pairs' capacitance loads OUT. The gain margin is the return ratio's attenuation where its phase
+reaches -180 deg, and the loop bench also drives the closed follower at INP for the peaking of OUT/INP
+above its low-frequency value, at the same five levels.
+`bash .ci/run` took 25.7 minutes of wall time on 8 cores in that run (the driver's rows 16.3 minutes, its
+planted faults 3.7).
 The four drawn blocks made each simulation of the driver about half as long again as with their
 schematics (one THD run at tt: 14.7 s of analysis against 9.9 s), and the first whole run of the
 driver's rows with them took 22.7 minutes. Two changes that leave every figure as it was brought it
@@ -241,28 +255,27 @@ worst figures and where they fall. It was not run again on this core.
 `signoff/pending` is the one list of what is not met yet, and it is empty. The design failures met so
 far, with their causes and fixes, are in `doc/failures.md`; the design reviews' cases are in
 `doc/design_review.rst`, and `doc/review.md` gives the run that shows each finding of the plan's review.
-R13 of the third review stays open there: the model drops the loop levels within 0.2 V of mid-supply and
-so does not see the input pairs' hand-over; it is left for the model's next change.
+Open there: R13 (the model drops the loop levels within 0.2 V of mid-supply, so it does not see the
+input pairs' hand-over), R17 and R19 (phase margin against load capacitance and THD against frequency,
+for the datasheet), R20 to R22 and P7 (supplies a chip's grid can reach, the antenna rule, the views a
+flow accepts), R23 and P8 (the documents and the model's agreement beyond the THD row's condition).
 
-In the LP range, met but open:
-- the supply current, 91.1 uA at tt, is inside the row's 100 uA but over the architecture's budget of
-  80 uA: the input tail and the summing sources run at half their current in LP (with the summing
-  sources at a third the phase margin read 42.8 deg at ff_cold, doc/failures.md), and the hand-over
-  divider's 6.1 uA does not scale;
-- the model and the datasheet do not cover the LP range yet (the model's and the datasheet's next
-  change), and the crossed corners and the sweeps were not run with it.
-
-Of the drawing, met but open:
-- the LP range's phase margin lost room to the drawn input stage (its tail node TP carries about 455 fF,
-  a third of it the pair's well junction, where 40 fF was estimated) and to the shorter tail
-  degeneration: its worst level at ff_cold reads 52.6 deg against the row's 50 (59.1 before the drawing,
-  55.6 with the first degeneration), and the worst mismatch sample at ss_cold 48.7 deg against the yield
-  row's 45 deg;
+Met but open:
+- the output Iq still rises with the supply by more than the 20 % of its 1.8 V value that the
+  architecture aims at: 24.5 % at tt and 31.6 % at ss_cold from 1.6 to 1.98 V (28.8 and 36.6 % in LP;
+  idd bench, extracted). The PMOS stack's sink now sits under a cascode; most of the rest is the
+  floating pair's own VDS, and a floating pair at 1 um, which reached 18.9 % at tt, cost 6 deg of LP
+  phase margin (design review R18, doc/failures.md);
+- the LP supply current is inside the row's 100 uA but over the architecture's budget of 80 uA: the
+  input tail and the summing sources run at half their current in LP, and the hand-over divider's
+  6.1 uA does not scale;
+- the model and the datasheet do not cover the LP range yet, and the crossed corners and the sweeps were
+  not run with it;
 - the summing sources and the cascode bias diodes are copies across two cells that keep different
   surroundings (see Layout): their currents and headrooms are within a few percent of the design, and
   no row depends on those ratios within its margin, but their stress is not matched;
-- aod_bias (30422 um2) is a third wider than it needs: the mirror row's and the limit copy's diffusion
-  ends (20 um and 46 um) set its width, and shorter ends would hold the stress tolerance;
+- aod_bias is a third wider than it needs: the mirror row's and the limit copy's diffusion ends (20 um
+  and 46 um) set its width, and shorter ends would hold the stress tolerance.
 
 The model's THD sweeps (`doc/sweeps.md`) record where it parts from the transistors by more than 6 dB. At
 0.2 Vpp it reads 6 to 15 dB more distortion than they show, because its pulses cut off more sharply than
@@ -347,12 +360,12 @@ Strips and gates go to met2 tracks, tracks to one met3 spine a net, and the spin
 to the cell's lower edge and carry the labels. OUT, VSSO and VDDO carry the short-circuit limit of 20 mA within the DC current density of the
 kit's tech LEF (sky130_fd_sc_hd's, stated at Tj = 90 C, which covers 85 C): 7.5 um tracks of met2 (2.8
 mA/um, 21 mA), 3.5 um spines of met3 (6.8 mA/um, 23.8 mA), and strips of 0.6 um met1 (1.68 mA, against
-the 1.25 mA that one of MP's 16 drain strips takes at 20 mA). The Miller capacitors are four groups of two
-MIM units of 20 x 20 um each (the schematic says m=2): GP to ZP and to KP, GN to ZN and to KN, stacked left
-of the spines. Each group's top plate (met4) and bottom plate (met3, through a met4 strap below the
-units) run to their nets' spines over the spines between. The LP zero resistors, res_high_po of 0.35 by
-12 um from ZP and ZN to OUT, stand upright over the MIMs on the substrate, with met4 straps from their
-heads to the spines in the same way. One ground a cell: VSSO in aod_output, VSS in the other five.
+the 1.25 mA that one of MP's 16 drain strips takes at 20 mA). The Miller capacitors are four groups of
+MIM units of 20 x 20 um each: GP to ZP and to KP (two units each), GN to ZN (three) and to KN (one),
+stacked left of the spines. Each group's top plate (met4) and bottom plate (met3, through a met4 strap
+below the units) run to their nets' spines over the spines between. The LP zero resistors, res_high_po
+0.35 um wide, 12 um from ZP and 3 um from ZN to OUT, stand upright over the MIMs on the substrate, with
+met4 straps from their heads to the spines in the same way. One ground a cell: VSSO in aod_output, VSS in the other five.
 
 Magic reads poly under the resistor marker (66/13), inside rpm (86/20), psdm and npc, as the body of a
 res_high_po, and the poly beyond it as the contacts; the length of the marker is the l it writes.
@@ -366,10 +379,10 @@ kOhm at ss_hot and 11.08 kOhm at ff_cold (one-resistor ngspice runs).
 | aod_bias | 0 | 0 | match | 30422 | 815 |
 | aod_inpair | 0 | 0 | match | 15615 | 942 |
 | aod_summing | 0 | 0 | match | 13083 | 752 |
-| aod_classab | 0 | 0 | match | 15043 | 392 |
-| aod_output | 0 | 0 | match | 35218 | 1640 |
+| aod_classab | 0 | 0 | match | 18379 | 481 |
+| aod_output | 0 | 0 | match | 41071 | 2211 |
 | aod_test | 0 | 0 | match | 708 | 56 |
-| ale_output_driver (top) | 0 | 0 | match | 183267 | 5284 |
+| ale_output_driver (top) | 0 | 0 | match | 187750 | 5958 |
 
 The re-drawing for diffusion stress and the 20 mA metal took aod_output from 12474 to 22995 um2 and
 aod_classab from 5548 to 12590 um2 (most of it the long stack rows and the wide tracks). The LP range's
@@ -378,6 +391,9 @@ and their tracks and spines, and two rows of small devices as tall as their 7.5 
 and aod_classab to 15043 um2 (msc2's row and the longer PMOS stack row). On that drawing `signoff run
 signoff/core.toml` passes: both DRC decks clean, LVS matched, replica_on_out caught, and core_iq 104.6,
 59.0, 84.6, 129.0 and 109.0 uA at tt, ss_cold, ss_hot, ff_cold and fs_hot.
+The mode change's sequence (fifteen devices and five more nets in the switch rows) then took
+aod_output to 41071 um2, and the cascode under the PMOS stack's sink, a row of its own with its diode,
+took aod_classab to 18379 um2.
 
 `signoff/core.toml` checks the six leaves (KLayout's deck and Magic's full rules, netgen LVS, C-only
 extraction), runs core_iq on the whole driver with the six extracted (`bench/core.sp`) and one row on
