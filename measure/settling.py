@@ -67,6 +67,18 @@ def hold_settling(t, v, edges, band, final_s):
     final_s = number(final_s, "final_s")
     if final_s <= 0:
         raise ValueError(f"final_s must be positive, got {final_s}")
+    found = []
+    for edge, stop in _holds(t, edges):
+        if stop - edge <= final_s:
+            raise ValueError(f"the hold after {edge:.6g} s lasts {stop - edge:.3g} s, not more than final_s")
+        final = window_mean(t, v, stop - final_s, stop)
+        hold = t <= stop
+        found.append({"final": final, "time": settling_time(t[hold], v[hold], edge, band, final=final)})
+    return found
+
+
+def _holds(t, edges):
+    """Each edge with the end of its hold: the next edge, or the record's end after the last."""
     edges = [number(edge, "edge") for edge in edges]
     if not edges:
         raise ValueError("no edges")
@@ -74,14 +86,7 @@ def hold_settling(t, v, edges, band, final_s):
         raise ValueError(f"edges are not in increasing order: {edges}")
     if not t[0] <= edges[0] or not edges[-1] < t[-1]:
         raise ValueError(f"edges {edges} lie outside the record ({t[0]}, {t[-1]})")
-    found = []
-    for edge, stop in zip(edges, edges[1:] + [float(t[-1])]):
-        if stop - edge <= final_s:
-            raise ValueError(f"the hold after {edge:.6g} s lasts {stop - edge:.3g} s, not more than final_s")
-        final = window_mean(t, v, stop - final_s, stop)
-        hold = t <= stop
-        found.append({"final": final, "time": settling_time(t[hold], v[hold], edge, band, final=final)})
-    return found
+    return list(zip(edges, edges[1:] + [float(t[-1])]))
 
 
 def hold_excursion(t, v, edges, final_s, window_s):
@@ -97,15 +102,8 @@ def hold_excursion(t, v, edges, final_s, window_s):
     window_s = number(window_s, "window_s")
     if final_s <= 0 or window_s <= 0:
         raise ValueError(f"final_s and window_s must be positive, got {final_s} and {window_s}")
-    edges = [number(edge, "edge") for edge in edges]
-    if not edges:
-        raise ValueError("no edges")
-    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
-        raise ValueError(f"edges are not in increasing order: {edges}")
-    if not t[0] <= edges[0] or not edges[-1] < t[-1]:
-        raise ValueError(f"edges {edges} lie outside the record ({t[0]}, {t[-1]})")
     found = []
-    for edge, stop in zip(edges, edges[1:] + [float(t[-1])]):
+    for edge, stop in _holds(t, edges):
         # the final value's window lies after the excursion's, so that a kick cannot move its own reference
         if stop - edge < window_s + final_s:
             raise ValueError(f"the hold after {edge:.6g} s lasts {stop - edge:.3g} s, less than the "
