@@ -55,7 +55,8 @@ configuration of their own (`signoff/stress.toml`).
 
 Figures from `bash .ci/run` (`signoff run` on `signoff/core.toml`, `signoff/driver.toml`,
 `signoff/stress.toml` and `signoff/top.toml`) in a fresh clone, on commit 3632658; later commits change
-only text. In the driver's rows all six cells are Magic's extracted netlists
+only text and the structure of the settling measures (the lp_switch post reads the same figures from
+that run's records). In the driver's rows all six cells are Magic's extracted netlists
 (capacitance only, parallel fingers merged, shorted dummies dropped, see Layout). The load, bias and
 stimulus are the specification's,
 through 1 kOhm with 1 ns edges, LP low. Every limit is the specification's; rows marked as the project's
