@@ -54,9 +54,8 @@ configuration of their own (`signoff/stress.toml`).
 ## Results
 
 Figures from `bash .ci/run` (`signoff run` on `signoff/core.toml`, `signoff/driver.toml`,
-`signoff/stress.toml` and `signoff/top.toml`) in a fresh clone, on commit 3632658; later commits change
-only text and the structure of the settling measures (the lp_switch post reads the same figures from
-that run's records). In the driver's rows all six cells are Magic's extracted netlists
+`signoff/stress.toml` and `signoff/top.toml`) in a fresh clone, on commit ee2c8b6; later commits change
+only text. In the driver's rows all six cells are Magic's extracted netlists
 (capacitance only, parallel fingers merged, shorted dummies dropped, see Layout). The load, bias and
 stimulus are the specification's,
 through 1 kOhm with 1 ns edges, LP low. Every limit is the specification's; rows marked as the project's
@@ -143,7 +142,7 @@ alone (see Layout):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| core_iq (uA, output quiescent current, six extracted cells) | 40 to 250 | 91.5 | 50.5 | 76.1 | 108.7 | 98.7 | met |
+| core_iq (uA, output quiescent current, six extracted cells) | 40 to 250 | 91.7 | 59.4 | 81.7 | 101.2 | 94.1 | met |
 | inpair_offset (mV, aod_inpair alone, worst of 50 samples) | at most 8 | 1.84 | 1.96 | 2.05 | 1.80 | 2.18 | met |
 | summing_mirror (uA, aod_summing alone) | 22.5 to 26.7 | 24.93 |  |  |  |  | met |
 | bias_vbp_current (uA, aod_bias alone) | 9 to 11 | 9.93 | 9.59 | 9.85 | 9.98 | 9.88 | met |
@@ -154,44 +153,44 @@ sa, sb and sd, limits of its own equal to the rows it copies (see Layout, Diffus
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| test_mode_stress (%) | at most 15 | 0.41 | 0.30 | 0.32 | 0.49 | 0.27 | met |
-| tpin_screen_stress (uA, 1.8 V, 27 C) | 50 to 200 | 87.6 | 75.6 | 75.6 | 101.6 | 100.1 | met |
-| core_iq_stress (uA) | 40 to 250 | 87.3 | 47.2 | 73.0 | 102.6 | 95.4 | met |
-| lp_test_mode_stress (%, LP) | at most 15 | 0.04 | 0.24 | 0.09 | 0.02 | 0.12 | met |
-| lp_tpin_screen_stress (uA, LP, 1.8 V, 27 C) | 17 to 70 | 31.5 | 26.9 | 26.9 | 36.8 | 35.8 | met |
-| lp_core_iq_stress (uA, LP) | 10 to 80 | 31.5 | 16.7 | 25.4 | 38.4 | 33.3 | met |
-| offset_low_stress (mV, 0.2 V) | -8 to 8 | 0.20 | 0.20 | 0.17 | 0.24 | 0.35 | met |
-| offset_mid_stress (mV, mid-supply) | -8 to 8 | 0.09 | 0.12 | 0.04 | 0.12 | -0.04 | met |
-| offset_high_stress (mV, VDD - 0.2 V) | -8 to 8 | 0.05 | 0.12 | 0.01 | 0.08 | -0.14 | met |
+| test_mode_stress (%) | at most 15 | 0.41 | 0.25 | 0.31 | 0.49 | 0.28 | met |
+| tpin_screen_stress (uA, 1.8 V, 27 C) | 50 to 200 | 88.9 | 80.8 | 80.8 | 98.1 | 93.6 | met |
+| core_iq_stress (uA) | 40 to 250 | 88.6 | 56.5 | 79.3 | 96.6 | 91.9 | met |
+| lp_test_mode_stress (%, LP) | at most 15 | 0.03 | 0.27 | 0.09 | 0.01 | 0.11 | met |
+| lp_tpin_screen_stress (uA, LP, 1.8 V, 27 C) | 17 to 70 | 29.5 | 26.5 | 26.5 | 32.8 | 30.9 | met |
+| lp_core_iq_stress (uA, LP) | 10 to 80 | 29.5 | 18.4 | 25.5 | 33.6 | 29.6 | met |
+| offset_low_stress (mV, 0.2 V) | -8 to 8 | 0.20 | 0.20 | 0.17 | 0.23 | 0.35 | met |
+| offset_mid_stress (mV, mid-supply) | -8 to 8 | 0.09 | 0.12 | 0.04 | 0.12 | -0.06 | met |
+| offset_high_stress (mV, VDD - 0.2 V) | -8 to 8 | 0.05 | 0.12 | 0.01 | 0.08 | -0.15 | met |
 
-So test_mode reads 0.27 to 0.49 % with the drawn diffusion lengths and 0.03 to 0.20 % without them (the
-driver's row, extracted), and in LP, where the replica copies the 34 middle fingers, 0.02 to 0.24 % and
-0.03 to 0.21 %; the offsets with the drawn lengths stay within 0.35 mV at the three levels; the first drawing's replica read 15.6 % at tt and 18.7 % at ss_cold with its drawn
-lengths. msc, the stacks' source, and the VBP diode it copies in aod_bias now have the same drawn
-surroundings (0.414 per um each); before the diode was drawn, msc's extents alone had set the stress's
-share of the quiescent current (6 %). The
-planted fault `tests/faults/replica_own_diffusion.patch` (the replica on a diffusion of its own again)
-reads 19.5 to 26.1 % there and is caught by test_mode_stress; LVS and every extracted row pass it.
+So test_mode with the drawn diffusion lengths (test_mode_stress) stays within half a percent, and in LP,
+where the replica copies the 34 middle fingers, within 0.3 %; the offsets with the drawn lengths stay
+within 0.35 mV at the three levels; the first drawing's replica read 15.6 % at tt and 18.7 % at ss_cold
+with its drawn lengths. msc, the stacks' source, and the VBP diode it copies in aod_bias have the same
+drawn surroundings (0.414 per um each); before the diode was drawn, msc's extents alone had set the
+stress's share of the quiescent current (6 %). The planted fault
+`tests/faults/replica_own_diffusion.patch` (the replica on a diffusion of its own again) is caught by
+test_mode_stress; LVS and every extracted row pass it.
 
 Other figures of the same driver run, nominal devices:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | fs_hot |
 |---|---|---|---|---|---|
-| output quiescent current (uA) | 92 | 51 | 76 | 109 | 99 |
-| lowest unity-gain frequency over five levels (MHz) | 3.36 | 3.45 | 2.36 | 4.87 | 2.69 |
-| slew rate, rising step (V/us) | 1.71 | 1.51 | 1.47 | 2.00 | 1.61 |
-| start-up after IBIAS arrives last (us) | 0.57 | 0.95 | 0.62 | 0.85 | 0.58 |
+| output quiescent current (uA) | 92 | 59 | 82 | 101 | 94 |
+| lowest unity-gain frequency over five levels (MHz) | 3.31 | 3.42 | 2.39 | 4.68 | 2.60 |
+| slew rate, rising step (V/us) | 1.70 | 1.52 | 1.47 | 1.96 | 1.60 |
+| start-up after IBIAS arrives last (us) | 0.58 | 0.96 | 0.63 | 0.86 | 0.59 |
 | sink current into a short to VDD (mA) | 11.7 | 13.8 | 12.8 | 10.9 | 11.9 |
 | source current into a short to VSS (mA) | 6.9 | 4.3 | 4.0 | 11.5 | 6.1 |
-| loop gain at 0.3 V input (dB, noise bench) | 77.5 | 81.4 | 74.0 | 80.5 | 65.1 |
-| summing mirror's VDS - VDSAT at 0.3 V input (mV, noise bench) | 47.1 | 48.5 | 46.7 | 46.4 | 46.6 |
+| loop gain at 0.3 V input (dB, noise bench) | 77.4 | 81.4 | 73.9 | 80.4 | 64.7 |
+| summing mirror's VDS - VDSAT at 0.3 V input (mV, noise bench) | 47.1 | 48.4 | 46.7 | 46.4 | 46.6 |
 | IBIAS's own current in power-down, through its diode (uA) | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 |
-| output quiescent current (uA, LP) | 32.8 | 17.7 | 26.3 | 40.7 | 34.2 |
-| lowest unity-gain frequency over five levels (MHz, LP, 10 pF) | 3.45 | 5.16 | 3.62 | 4.32 | 3.35 |
-| slew rate, rising step (V/us, LP, 10 pF) | 1.82 | 1.62 | 1.66 | 2.03 | 1.79 |
+| output quiescent current (uA, LP) | 30.4 | 19.2 | 26.1 | 35.2 | 30.0 |
+| lowest unity-gain frequency over five levels (MHz, LP, 10 pF) | 2.50 | 3.82 | 2.07 | 3.48 | 2.04 |
+| slew rate, rising step (V/us, LP, 10 pF) | 1.56 | 1.42 | 1.43 | 1.73 | 1.52 |
 
-What the extraction of the four blocks drawn last changed was measured on the same commit against their
-own schematics (`signoff sim` of loop, thd, step, noise and mc with aod_bias, aod_inpair, aod_summing and
+What the extraction of the four blocks drawn last changed was measured on commit a85a43e, before this
+phase's changes to the loop measurement and the circuit, against their own schematics (`signoff sim` of loop, thd, step, noise and mc with aod_bias, aod_inpair, aod_summing and
 aod_test as schematics, the core extracted; outside CI). The schematics carry the drawn sa, sb and sd and
 no longer any estimated wire loads, so the difference is the drawn wiring. In the specification's range
 the phase margin fell by 1.3 to 2.7 deg (worst 58.6 against 61.4 deg at ff_cold), THD rose by 0.1 to
@@ -205,7 +204,7 @@ margin is 48.7 against 51.2 deg; the two sets of samples are not the same draws 
 schematic is an instance of its own, the extraction's merged fingers one instance with mult), so these
 compare as spreads only.
 
-Against the run before this drawing (commit 6bb143b, the previous version of these tables, where the four
+On a85a43e, against the run before that drawing (commit 6bb143b, where the four
 blocks were schematics with estimated wire loads), the quiescent current fell from 96 to 92 uA at tt, the
 worst phase margin from 60.3 to 58.6 deg and the worst LP phase margin from 59.1 to 52.6 deg (both at
 ff_cold), and the worst of thd_mismatch went from -61.1 dBc (ss_cold) to -62.6 dBc (fs_hot) with the tail
@@ -234,8 +233,9 @@ loop loaded by one side only, and read the LP phase margin 8 deg high at ss_cold
 input pairs' capacitance loads OUT. The gain margin is the return ratio's attenuation where its phase
 reaches -180 deg, and the loop bench also drives the closed follower at INP for the peaking of OUT/INP
 above its low-frequency value, at the same five levels.
-`bash .ci/run` took 25.7 minutes of wall time on 8 cores in that run (the driver's rows 16.3 minutes, its
-planted faults 3.7).
+`bash .ci/run` took 36.0 minutes of wall time on 8 cores in that run (the driver's rows 20.3 minutes, its
+planted faults 8.5), and 25.7 minutes on commit 3632658, whose figures are the same: the machine ran the
+same work about a third slower (203.7 against 158.2 minutes of user time).
 The four drawn blocks made each simulation of the driver about half as long again as with their
 schematics (one THD run at tt: 14.7 s of analysis against 9.9 s), and the first whole run of the
 driver's rows with them took 22.7 minutes. Two changes that leave every figure as it was brought it
