@@ -234,8 +234,8 @@ input pairs' capacitance loads OUT. The gain margin is the return ratio's attenu
 reaches -180 deg, and the loop bench also drives the closed follower at INP for the peaking of OUT/INP
 above its low-frequency value, at the same five levels.
 `bash .ci/run` took 36.0 minutes of wall time on 8 cores in that run (the driver's rows 20.3 minutes, its
-planted faults 8.5), and 25.7 minutes on commit 3632658, whose figures are the same: the machine ran the
-same work about a third slower (203.7 against 158.2 minutes of user time).
+planted faults 8.5), and 25.7 minutes on commit 3632658, whose figures are the same; the two runs took 203.7 and 158.2
+minutes of user time for the same simulations.
 The four drawn blocks made each simulation of the driver about half as long again as with their
 schematics (one THD run at tt: 14.7 s of analysis against 9.9 s), and the first whole run of the
 driver's rows with them took 22.7 minutes. Two changes that leave every figure as it was brought it
