@@ -6,7 +6,7 @@ specification and the plan, and the first whole circuit was reviewed once more a
 the limits file's four and with further benches (R1 to R7). The drawn core was reviewed a third time,
 with runs beyond the specification (R8 to R14), and the plan of the next phase once (P1 to P4; P1 and
 P2 concern the second load range, LP high, and are covered by its rows). The signed-off product was
-reviewed a fourth time, with its views used as a chip's flow uses them (R15 to R24), and the plan of
+reviewed a fourth time, with its views used as a chip's flow uses them (R15 to R25), and the plan of
 the product phase once (P5 to P9). Each case below held for the plan or the circuit as written. R17,
 R19, R23 and P8 stay open for the datasheet's next change. Severity is high where
 a binding row fails, medium where yield or a later step is at risk, low where only a check is weakened.
@@ -328,6 +328,11 @@ a binding row fails, medium where yield or a later step is at risk, low where on
        holds or missing a run or a wave is refused. The model's efficiency stays open for the model's next
        change.
      - tests/test_posts.py, tests/test_loop.py, tests/test_loop_deck.py, tests/test_lp_switch.py
+   * - R25
+     - The mode-change claim holds with 10 pF only, and the datasheet's start-up time was an older commit's.
+     - low
+     - Claim limited to 10 pF, 2 pF stated as failing, datasheet regenerated from the sign-off run.
+     - rows lp_switch_glitch (10 pF) and startup
    * - P1
      - In LP, scaling the bias alone leaves no Miller capacitance that meets both phase margin and
        settling at 10 pF: a third of the bias with the whole output stage gave 39.4 deg at tt with a third

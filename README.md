@@ -47,7 +47,7 @@ configuration of their own (`signoff/stress.toml`).
 | IBIAS | input | 10 uA into the chip; must be present whenever PD is low, since without it leakage drives the output gates to a rail when hot; keeps its path to VSS through its own diode in power-down, a current that is the bias source's and is not counted in the supply current |
 | PD | input | power-down, active high, static |
 | TEST | input | test mode, active high, static |
-| LP | input | load range, static. Low: the specification's range, 1 kOhm in parallel with 30 pF. High: an on-chip load, 10 kOhm in parallel with 2 to 10 pF. In LP the bias lines fall to a third (the summing sources and the input tail to a half), 66 of MN's 100 and 20 of MP's 32 fingers have their gates at their own rails, on GP two of the four Miller units are tied to their gate line and two take 12.9 kOhm in series, on GN one is tied and three take 3.4 kOhm, and the test pin carries the active MN current over 17 (2 replica fingers against 34). It costs drive and speed: the supply current falls to under half, and the output is meant for 10 kOhm, not 1 kOhm. A change of LP with PD low runs a two-phase sequence inside aod_output: the output moves by at most lp_switch_glitch and is back within 1 mV in lp_switch's time. |
+| LP | input | load range, static. Low: the specification's range, 1 kOhm in parallel with 30 pF. High: an on-chip load, 10 kOhm in parallel with 2 to 10 pF. In LP the bias lines fall to a third (the summing sources and the input tail to a half), 66 of MN's 100 and 20 of MP's 32 fingers have their gates at their own rails, on GP two of the four Miller units are tied to their gate line and two take 12.9 kOhm in series, on GN one is tied and three take 3.4 kOhm, and the test pin carries the active MN current over 17 (2 replica fingers against 34). It costs drive and speed: the supply current falls to under half, and the output is meant for 10 kOhm, not 1 kOhm. A change of LP with PD low runs a two-phase sequence inside aod_output. With 10 pF, at the five corners, the output moves by at most lp_switch_glitch and is back within 1 mV in lp_switch's time. With 2 pF, entering LP fails lp_switch_glitch: the output moves by more than 50 mV. |
 | VDD, VSS | supply | core |
 | VDDO, VSSO | supply | output stage alone, so that I(VSSO) is the output NMOS current; VDDO must be tied to VDD and VSSO to VSS, because with VDDO up and VDD at 0 V the output stage conducts through both devices |
 
@@ -107,9 +107,9 @@ row's `at`. lp_switch and lp_switch_test toggle the pin themselves (low, high, l
 | lp_peaking (dB, five levels, worse of 2 and 10 pF) | at most 3 | 0.58 | 0.00 | 0.27 | 0.63 | 0.51 | met |
 | lp_settle_rise (us, 0.1 %, 10 pF) | at most 1.0 | 0.80 | 0.73 | 0.74 | 0.68 | 0.87 | met |
 | lp_settle_fall (us, 0.1 %, 10 pF) | at most 1.0 | 0.69 | 0.80 | 0.83 | 0.58 | 0.78 | met |
-| lp_switch (us, LP toggled, both directions, two input levels) | at most 10 | 2.49 | 3.08 | 4.06 | 1.51 | 3.10 | met |
-| lp_switch_test (us, the same with TEST high) | at most 10 | 2.49 | 3.08 | 4.06 | 1.51 | 3.10 | met |
-| lp_switch_glitch (mV, largest excursion in the 5 us after either edge, every copy) | at most 50 | 27.9 | 19.6 | 21.5 | 41.7 | 25.6 | met |
+| lp_switch (us, LP toggled, both directions, two input levels, 10 kOhm, 10 pF) | at most 10 | 2.49 | 3.08 | 4.06 | 1.51 | 3.10 | met |
+| lp_switch_test (us, the same with TEST high, 10 kOhm, 10 pF) | at most 10 | 2.49 | 3.08 | 4.06 | 1.51 | 3.10 | met |
+| lp_switch_glitch (mV, largest excursion in the 5 us after either edge, every copy, 10 kOhm, 10 pF) | at most 50 | 27.9 | 19.6 | 21.5 | 41.7 | 25.6 | met |
 | lp_startup (us, worst of three events) | at most 10 | 0.92 | 1.26 | 0.93 | 1.02 | 0.95 | met |
 | lp_test_mode (%, 17 x I(TPIN) against the active MN) | at most 15 | 0.04 | 0.22 | 0.09 | 0.03 | 0.11 | met |
 | lp_tpin_screen (uA, 17 x I(TPIN) at 1.8 V, 27 C) | 17 to 70 | 30.4 | 27.3 | | 33.9 | 31.6 | met |

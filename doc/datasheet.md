@@ -78,32 +78,32 @@ Corner figures from the driver run in build/signoff/driver, a whole `signoff run
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Netlist |
 |---|---|---|---|---|---|---|---|
-| Output swing to VSS | VDD = 1.6 V, input at VSS, above VSS | 10.9 (ss_cold) | 15.5 | 36.8 (fs_hot) | mV | driver run, swing bench | extracted |
+| Output swing to VSS | VDD = 1.6 V, input at VSS, above VSS | 10.9 (ss_cold) | 15.5 | 36.6 (fs_hot) | mV | driver run, swing bench | extracted |
 | Output swing to VDD | VDD = 1.6 V, input at VDD, below VDD | 56.0 (ff_cold) | 73.0 | 89.0 (ss_hot) | mV | driver run, swing bench | extracted |
-| THD | 1.0 Vpp about mid-supply, 10 kHz, harmonics 2 to 10 | -78.1 (ff_cold) | -73.5 | -69.4 (ss_hot) | dBc | driver run, thd bench | extracted |
-| Phase margin | worst of five input levels, 0.3 V to VDD - 0.3 V | 58.6 (ff_cold) | 63.7 | 73.2 (ss_cold) | deg | driver run, loop bench | extracted |
-| Unity-gain frequency | lowest of the same five levels | 2.36 (ss_hot) | 3.36 | 4.87 (ff_cold) | MHz | driver run, loop bench | extracted |
-| Loop gain | low frequency, lowest of the same five levels | 64.2 (fs_hot) | 72.7 | 78.1 (ff_cold) | dB | driver run, loop bench | extracted |
-| Settling time, rising | 0.3 V to 1.3 V, to 1 mV (0.1 %) | 0.52 (ff_cold) | 0.61 | 0.71 (ss_hot) | us | driver run, step bench | extracted |
-| Settling time, falling | 1.3 V to 0.3 V, to 1 mV (0.1 %) | 0.51 (ff_cold) | 0.61 | 0.75 (ss_hot) | us | driver run, step bench | extracted |
-| Slew rate | rising step, 20 % to 80 % | 1.47 (ss_hot) | 1.71 | 2.00 (ff_cold) | V/us | driver run, step bench | extracted |
-| Supply current | VDD plus VDDO, idle, input at mid-supply, 1.8 V, 27 C | tt only | 202 | tt only | uA | driver run, idd bench | extracted |
-| Output quiescent current | output NMOS current, idle, input at mid-supply | 51 (ss_cold) | 92 | 109 (ff_cold) | uA | driver run, testmode bench | extracted |
-| Test-pin error | 50 x I(TPIN) against the output NMOS current, TEST high, TPIN at mid-supply | 0.03 (ff_cold) | 0.04 | 0.20 (ss_cold) | % | driver run, testmode bench | extracted |
-| Test-pin screen current | 50 x I(TPIN) at 1.8 V, 27 C, process of each corner | 79.0 (ss_cold) | 91.5 | 106.0 (ff_cold) | uA | driver run, testmode bench | extracted |
+| THD | 1.0 Vpp about mid-supply, 10 kHz, harmonics 2 to 10 | -76.8 (ff_cold) | -73.3 | -70.0 (ss_hot) | dBc | driver run, thd bench | extracted |
+| Phase margin | worst of five input levels, 0.3 V to VDD - 0.3 V | 59.0 (ff_cold) | 64.4 | 73.5 (ss_cold) | deg | driver run, loop bench | extracted |
+| Unity-gain frequency | lowest of the same five levels | 2.40 (ss_hot) | 3.32 | 4.70 (ff_cold) | MHz | driver run, loop bench | extracted |
+| Loop gain | low frequency, lowest of the same five levels | 63.6 (fs_hot) | 73.1 | 77.7 (ff_cold) | dB | driver run, loop bench | extracted |
+| Settling time, rising | 0.3 V to 1.3 V, to 1 mV (0.1 %) | 0.53 (ff_cold) | 0.61 | 0.72 (ss_hot) | us | driver run, step bench | extracted |
+| Settling time, falling | 1.3 V to 0.3 V, to 1 mV (0.1 %) | 0.51 (ff_cold) | 0.62 | 0.75 (ss_hot) | us | driver run, step bench | extracted |
+| Slew rate | rising step, 20 % to 80 % | 1.48 (ss_hot) | 1.70 | 1.97 (ff_cold) | V/us | driver run, step bench | extracted |
+| Supply current | VDD plus VDDO, idle, input at mid-supply, 1.8 V, 27 C | tt only | 203 | tt only | uA | driver run, idd bench | extracted |
+| Output quiescent current | output NMOS current, idle, input at mid-supply | 59 (ss_cold) | 92 | 101 (ff_cold) | uA | driver run, testmode bench | extracted |
+| Test-pin error | 50 x I(TPIN) against the output NMOS current, TEST high, TPIN at mid-supply | 0.03 (ff_cold) | 0.04 | 0.23 (ss_cold) | % | driver run, testmode bench | extracted |
+| Test-pin screen current | 50 x I(TPIN) at 1.8 V, 27 C, process of each corner | 83.3 (ss_cold) | 91.7 | 101.2 (ff_cold) | uA | driver run, testmode bench | extracted |
 | Test-pin leakage | TEST low, largest of TPIN at VSS, mid-supply and VDD | 0.004 (ss_cold) | 0.006 | 0.053 (ss_hot) | nA | driver run, tpinleak bench | extracted |
 | Power-down supply current | PD high, VDD plus VDDO, IBIAS's own current apart | 0.001 (ss_cold) | 0.002 | 0.619 (fs_hot) | uA | driver run, idd bench | extracted |
-| Power-down supply current | PD high, 1.8 V, 85 C | tt only | 49.5 | tt only | nA | datasheet-idd run, idd bench | extracted |
+| Power-down supply current | PD high, 1.8 V, 85 C | tt only | 49.3 | tt only | nA | datasheet-idd run, idd bench | extracted |
 | IBIAS current in power-down | PD high, through the bias input's own diode | tt only | 10.0 | tt only | uA | driver run, idd bench | extracted |
 | Short-circuit output current | OUT through 1 Ohm to either rail, input at the other rail, the larger | 11.5 (ff_cold) | 11.7 | 13.8 (ss_cold) | mA | driver run, short bench | extracted |
-| Start-up time | worst of PD release, supply ramp and IBIAS last, input at 0.5 V | 0.57 (tt) | 0.57 | 0.95 (ss_cold) | us | driver run, startup bench | extracted |
+| Start-up time | worst of PD release, supply ramp and IBIAS last, input at 0.5 V | 0.57 (tt) | 0.57 | 1.41 (ss_cold) | us | driver run, startup bench | extracted |
 | Input noise | 10 kHz, from .noise | 23 (ff_cold) | 29 | 37 (fs_hot) | nV/rtHz | driver run, noise bench | extracted |
-| THD, model | 1.0 Vpp about mid-supply, 10 kHz | -78.7 (ff_cold) | -76.8 | -70.9 (fs_hot) | dBc | driver run, model bench | model |
-| THD, transistors of the model bench | 1.0 Vpp about mid-supply, 10 kHz | -78.1 (ff_cold) | -73.5 | -69.4 (ss_hot) | dBc | driver run, model bench | extracted |
-| THD, model against transistors | difference of the two figures above | 0.6 (ff_cold) | 3.2 | 4.6 (ss_cold) | dB | driver run, model bench | model |
-| Efficiency, model | load power over supply power, 1.4 Vpp, 1 kHz | 29.8 (ff_cold) | 34.1 | 44.1 (ss_cold) | % | driver run, model bench | model |
-| Offset, model | systematic | -0.12 (fs_hot) | -0.04 | -0.02 (ff_cold) | mV | driver run, model bench | model |
-| Gain error, model | unity gain | 0.012 (ff_cold) | 0.023 | 0.061 (fs_hot) | % | driver run, model bench | model |
+| THD, model | 1.0 Vpp about mid-supply, 10 kHz | -77.8 (ff_cold) | -76.5 | -70.7 (fs_hot) | dBc | driver run, model bench | model |
+| THD, transistors of the model bench | 1.0 Vpp about mid-supply, 10 kHz | -76.8 (ff_cold) | -73.3 | -70.0 (ss_hot) | dBc | driver run, model bench | extracted |
+| THD, model against transistors | difference of the two figures above | 0.4 (fs_hot) | 3.2 | 3.3 (ss_cold) | dB | driver run, model bench | model |
+| Efficiency, model | load power over supply power, 1.4 Vpp, 1 kHz | 30.1 (ff_cold) | 33.9 | 43.6 (ss_cold) | % | driver run, model bench | model |
+| Offset, model | systematic | -0.14 (fs_hot) | -0.04 | -0.02 (ff_cold) | mV | driver run, model bench | model |
+| Gain error, model | unity gain | 0.013 (ff_cold) | 0.022 | 0.066 (fs_hot) | % | driver run, model bench | model |
 | Input noise, model | 10 kHz | 23 (ff_cold) | 29 | 37 (fs_hot) | nV/rtHz | driver run, model bench | model |
 <!-- end characteristics -->
 
@@ -196,8 +196,8 @@ figures. `make datasheet` then runs the step and loop benches at tt and the idd 
 the generated blocks of this file and the plots. It fails with a message naming what is missing when a
 run, a figure or `doc/sweeps.csv` is missing or cannot be read, and the block in question says so.
 
-The tables and plots of this revision come from the circuits and the model of commit 5b6485c: its driver
-run is the whole `signoff run signoff/driver.toml` of `make signoff` (verdict SIGNOFF PASS), with the
-core extracted as in the sign-off, and the three datasheet runs were made by `make datasheet` after it.
+The tables and plots of this revision come from the circuits and the model of commit b918bb7: its driver
+run is a whole `signoff run signoff/driver.toml` (verdict SIGNOFF PASS), with the core extracted as in
+the sign-off, and the three datasheet runs were made by `make datasheet` after it.
 The plot of THD against amplitude comes from `doc/sweeps.csv`, which `make sweeps` wrote before the third
 review's repairs and was not run again on this core.
