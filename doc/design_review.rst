@@ -6,7 +6,7 @@ specification and the plan, and the first whole circuit was reviewed once more a
 the limits file's four and with further benches (R1 to R7). The drawn core was reviewed a third time,
 with runs beyond the specification (R8 to R14), and the plan of the next phase once (P1 to P4; P1 and
 P2 concern the second load range, LP high, and are covered by its rows). The signed-off product was
-reviewed a fourth time, with its views used as a chip's flow uses them (R15 to R25), and the plan of
+reviewed a fourth time, with its views used as a chip's flow uses them (R15 to R24), and the plan of
 the product phase once (P5 to P9). Each case below held for the plan or the circuit as written. R17,
 R19, R23 and P8 stay open for the datasheet's next change. Severity is high where
 a binding row fails, medium where yield or a later step is at risk, low where only a check is weakened.
