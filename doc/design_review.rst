@@ -333,6 +333,12 @@ a binding row fails, medium where yield or a later step is at risk, low where on
      - low
      - Claim limited to 10 pF, 2 pF stated as failing, datasheet regenerated from the sign-off run.
      - rows lp_switch_glitch (10 pF) and startup
+   * - R26
+     - The datasheet's LP sentence gave an older design's supply current, phase margin and settling time,
+       the last shorter than the sign-off run's.
+     - medium
+     - The sentence gives the sign-off run's figures and the settling rows' load.
+     - rows lp_supply_current, lp_phase_margin, lp_settle_rise and lp_settle_fall
    * - P1
      - In LP, scaling the bias alone leaves no Miller capacitance that meets both phase margin and
        settling at 10 pF: a third of the bias with the whole output stage gave 39.4 deg at tt with a third
