@@ -36,8 +36,9 @@ when hot. IBIAS keeps its path to VSS in power-down.
 
 Every figure below is for LP low. With LP high the driver runs at about a third of its current for an
 on-chip load of 10 kOhm in parallel with 2 to 10 pF; the README's results give the LP range's rows at the
-five corners (supply current 89.5 uA at tt, phase margin 55.1 deg or more, settling to 0.1 % in 0.87 us or
-less with 10 pF). This datasheet does not characterize that range yet.
+five corners, from the same extracted driver run as the tables below (supply current 89.5 uA at tt,
+phase margin 55.1 deg or more, settling to 0.1 % in 0.87 us or less with 10 pF). This datasheet does not
+characterize that range yet.
 
 ## Operating conditions
 
